@@ -1,0 +1,5 @@
+Switch ON time over the 16 trim codes, 302 MHz LO, range 1
+
+.param flo = 302e6 rng = 1 lstep = 2p
+.include benches/duty.inc
+.end

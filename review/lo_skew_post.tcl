@@ -1,0 +1,38 @@
+# Prints the skew between the pulse ends of the two phases, less half an LO
+# period, and the ON time of each phase, from the table of the lo_skew deck.
+
+source [file join [file dirname [info script]] .. tcl measure.tcl]
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set period [expr {1.0 / 810e6}]
+
+# The first two LO periods are start-up.
+set data [measure::read_columns [file join $folder lo_skew.dat]]
+set data [measure::after $data [expr {2.0 * $period}]]
+set times [measure::column $data time]
+set level [expr {[lindex [measure::column $data supply] 0] / 2.0}]
+
+set ends_0 [measure::crossings $times [measure::column $data gate_b0] $level fall]
+set ends_180 [measure::crossings $times [measure::column $data gate_b180] $level fall]
+
+set skews {}
+foreach end $ends_0 {
+    foreach other $ends_180 {
+        if {$other > $end} {
+            lappend skews [expr {$other - $end - $period / 2.0}]
+            break
+        }
+    }
+}
+if {[llength $skews] == 0} {
+    error "lo_skew: no pair of pulse ends found"
+}
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / [llength $values]}
+}
+set on_0 [measure::on_times $times [measure::column $data gate_a0] [measure::column $data gate_b0] $level]
+set on_180 [measure::on_times $times [measure::column $data gate_a180] [measure::column $data gate_b180] $level]
+puts [format "skew_ps = %.3f" [expr {1e12 * [mean $skews]}]]
+puts [format "ton_0_ps = %.3f" [expr {1e12 * [mean $on_0]}]]
+puts [format "ton_180_ps = %.3f" [expr {1e12 * [mean $on_180]}]]

@@ -1,0 +1,96 @@
+# Whole-chain runs for the command benches: one deck a run, written into the
+# run folder around the corner's header and netlist, then measured.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval chain {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Frequency plans: LO, RF, IF, range and settling time.
+proc chain::plan {band} {
+    switch -- $band {
+        2g4 {return {flo 810e6 frf 2.44e9 fif 10e6 rng 0 tsettle 30e-9}}
+        1g63 {return {flo 810e6 frf 1.63e9 fif 10e6 rng 0 tsettle 30e-9}}
+        915 {return {flo 302e6 frf 915e6 fif 9e6 rng 1 tsettle 30e-9}}
+        default {error "chain: no frequency plan $band"}
+    }
+}
+
+proc chain::environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "chain: $name is not set; run this bench through signoff"
+    }
+    return $env($name)
+}
+
+# Runs the chain once in its own folder and returns the table it wrote. plan is
+# a dict from chain::plan, code and pav_dbm pick the trim code and the available
+# RF power, and control names the transient include, from the project root.
+proc chain::run {name plan code pav_dbm {control benches/chain_tran.inc}} {
+    variable root
+    set folder [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+
+    set t0 [dict get $plan tsettle]
+    set t1 [expr {$t0 + 1.0 / [dict get $plan fif]}]
+    set run [file join $folder $name]
+    file mkdir $run
+
+    set deck [open [file join $run deck.sp] w]
+    puts $deck "Whole chain, $name"
+    puts $deck ".include $header"
+    puts $deck ".include $netlist"
+    puts $deck [format ".param flo = %s frf = %s pav_dbm = %s code = %s rng = %s" \
+        [dict get $plan flo] [dict get $plan frf] $pav_dbm $code [dict get $plan rng]]
+    puts $deck [format ".param tsettle = %s tstop = %.6g" $t0 $t1]
+    puts $deck ".include [file join $root benches chain.inc]"
+    puts $deck ".include [file join $root $control]"
+    puts $deck ".end"
+    close $deck
+
+    set here [pwd]
+    cd $run
+    set failed [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "chain: ngspice failed in $run: $message"
+    }
+    set log [open [file join $run run.log] r]
+    set text [read $log]
+    close $log
+    if {[regexp -nocase -line {^.*(error|aborted|too small).*$} $text line]} {
+        error "chain: ngspice reported '$line' in $run"
+    }
+    return [measure::read_columns [file join $run chain.dat]]
+}
+
+# Runs the chain once and returns its gain in dB and the RF pin amplitude in V.
+proc chain::gain {name plan code pav_dbm} {
+    set data [run $name $plan $code $pav_dbm]
+    set t0 [dict get $plan tsettle]
+    set t1 [expr {$t0 + 1.0 / [dict get $plan fif]}]
+    set times [measure::column $data time]
+    set rf [measure::column $data rf]
+    set gain [measure::gain_db $times $rf [measure::column $data if] \
+        [dict get $plan frf] [dict get $plan fif] $t0 $t1]
+    lassign [measure::correlate $times $rf [dict get $plan frf] $t0 $t1] pin
+    return [list $gain $pin]
+}
+
+# The committed typical trim code, read from benches/typical.inc.
+proc chain::typical_code {{path {}}} {
+    variable root
+    if {$path eq {}} {
+        set path [file join $root benches typical.inc]
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param\s+typical_code\s*=\s*(\d+)\s*$} $text -> code]} {
+        error "chain: $path holds no '.param typical_code = N'"
+    }
+    return $code
+}

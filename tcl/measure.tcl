@@ -1,0 +1,336 @@
+# Waveform measurements shared by the benches: correlation gain, edge crossings,
+# ON times, extreme picks, the compression point and the trim search.
+
+namespace eval measure {
+    namespace export read_columns column after correlate gain_db crossings value_at \
+        on_times extreme compression_point trim_search
+}
+
+# TABLE INPUT
+
+# True for a finite decimal number. Tcl's own test takes nan and inf as well.
+proc measure::is_number {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+# Reads a whitespace table with a header line of names, as ngspice writes with
+# wr_singlescale and wr_vecnames. Returns a dict of column name to list.
+proc measure::read_columns {path} {
+    if {![file readable $path]} {
+        error "measure: no readable table at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines [lmap line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set line
+    }]
+    if {[llength $lines] < 3} {
+        error "measure: $path holds fewer than two data rows"
+    }
+
+    set names [lindex $lines 0]
+    foreach name $names {
+        if {[is_number $name]} {
+            error "measure: $path has no header line"
+        }
+    }
+    set width [llength $names]
+    set columns [lrepeat $width {}]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != $width} {
+            error "measure: $path line $row has [llength $line] fields, not $width"
+        }
+        set index 0
+        foreach value $line {
+            if {![is_number $value]} {
+                error "measure: $path line $row has a field that is no number: $value"
+            }
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table $name $column
+    }
+    return $table
+}
+
+# Returns one column of a table, failing where it is missing.
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no column $name (has [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# The rows of a table from time t0 on.
+proc measure::after {table t0} {
+    set times [column $table time]
+    set first [llength $times]
+    set index 0
+    foreach t $times {
+        if {$t >= $t0} {
+            set first $index
+            break
+        }
+        incr index
+    }
+    if {$first >= [llength $times] - 1} {
+        error "measure: fewer than two rows after $t0"
+    }
+    set result [dict create]
+    dict for {name values} $table {
+        dict set result $name [lrange $values $first end]
+    }
+    return $result
+}
+
+# CORRELATION
+
+# Amplitude and phase of the component at freq in values over [t0, t1], by
+# trapezoidal projection onto cos and sin. The samples may be unevenly spaced.
+# The phase is that of A cos(2 pi f t + phase).
+proc measure::correlate {times values freq t0 t1} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    if {$t1 <= $t0 || $freq <= 0} {
+        error "measure: bad window $t0 to $t1 or frequency $freq"
+    }
+    if {[lindex $times 0] > $t0 || [lindex $times end] < $t1} {
+        error "measure: window $t0 to $t1 lies outside the samples"
+    }
+
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2.0 * $pi * $freq}]
+    set sum_cos 0.0
+    set sum_sin 0.0
+    set previous_t {}
+    foreach t $times v $values {
+        if {$previous_t ne {} && $t > $t0 && $previous_t < $t1} {
+            set ta [expr {max($previous_t, $t0)}]
+            set tb [expr {min($t, $t1)}]
+            if {$tb > $ta} {
+                set slope [expr {($v - $previous_v) / ($t - $previous_t)}]
+                set va [expr {$previous_v + $slope * ($ta - $previous_t)}]
+                set vb [expr {$previous_v + $slope * ($tb - $previous_t)}]
+                set half [expr {0.5 * ($tb - $ta)}]
+                set sum_cos [expr {$sum_cos + $half * ($va * cos($omega * $ta) + $vb * cos($omega * $tb))}]
+                set sum_sin [expr {$sum_sin + $half * ($va * sin($omega * $ta) + $vb * sin($omega * $tb))}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+
+    set span [expr {$t1 - $t0}]
+    set in_phase [expr {2.0 * $sum_cos / $span}]
+    set quadrature [expr {2.0 * $sum_sin / $span}]
+    return [list [expr {hypot($in_phase, $quadrature)}] [expr {atan2(-$quadrature, $in_phase)}]]
+}
+
+# Gain in dB from the input tone to the output tone, both correlated over the
+# same window, which must hold a whole number of periods of the output tone.
+proc measure::gain_db {times input output f_in f_out t0 t1} {
+    set periods [expr {($t1 - $t0) * $f_out}]
+    if {abs($periods - round($periods)) > 1e-3 || round($periods) < 1} {
+        error "measure: window of $periods periods of $f_out Hz is not whole"
+    }
+    lassign [correlate $times $input $f_in $t0 $t1] a_in
+    lassign [correlate $times $output $f_out $t0 $t1] a_out
+    if {$a_in <= 0.0 || $a_out <= 0.0} {
+        error "measure: a tone of zero amplitude ($a_in in, $a_out out)"
+    }
+    return [expr {20.0 * log10($a_out / $a_in)}]
+}
+
+# EDGES
+
+# Times at which values cross level in the direction edge (rise or fall),
+# linearly interpolated between samples.
+proc measure::crossings {times values level edge} {
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not $edge"
+    }
+    set found {}
+    set previous_t {}
+    foreach t $times v $values {
+        if {$previous_t ne {}} {
+            set up [expr {$previous_v < $level && $v >= $level}]
+            set down [expr {$previous_v > $level && $v <= $level}]
+            if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+                lappend found [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $found
+}
+
+# Value of a sampled waveform at time t, linearly interpolated.
+proc measure::value_at {times values t} {
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "measure: time $t lies outside the samples"
+    }
+    set previous_t {}
+    foreach time $times v $values {
+        if {$time >= $t} {
+            if {$previous_t eq {} || $time == $previous_t} {
+                return $v
+            }
+            return [expr {$previous_v + ($v - $previous_v) * ($t - $previous_t) / ($time - $previous_t)}]
+        }
+        set previous_t $time
+        set previous_v $v
+    }
+}
+
+# ON time of a switch stack: from each rise of gate A to the first fall of
+# gate B after it, both at level. Starts of A with no later fall of B are dropped.
+proc measure::on_times {times gate_a gate_b level} {
+    set starts [crossings $times $gate_a $level rise]
+    set ends [crossings $times $gate_b $level fall]
+    set result {}
+    set index 0
+    foreach start $starts {
+        while {$index < [llength $ends] && [lindex $ends $index] <= $start} {
+            incr index
+        }
+        if {$index >= [llength $ends]} break
+        lappend result [expr {[lindex $ends $index] - $start}]
+    }
+    if {[llength $result] == 0} {
+        error "measure: no ON time found (gate A rises [llength $starts] times, gate B falls [llength $ends] times)"
+    }
+    return $result
+}
+
+# PICKS
+
+# The smallest (which = min) or largest (which = max) of values, as a list of
+# index and value. The first of equal values wins.
+proc measure::extreme {which values} {
+    if {$which ni {min max}} {
+        error "measure: pick min or max, not $which"
+    }
+    if {[llength $values] == 0} {
+        error "measure: nothing to pick from"
+    }
+    set best_index 0
+    set best [lindex $values 0]
+    set index 0
+    foreach value $values {
+        if {![is_number $value]} {
+            error "measure: $value is no number"
+        }
+        if {($which eq "min" && $value < $best) || ($which eq "max" && $value > $best)} {
+            set best $value
+            set best_index $index
+        }
+        incr index
+    }
+    return [list $best_index $best]
+}
+
+# COMPRESSION
+
+# Input level at which the gain has fallen by drop dB below the gain at the
+# lowest level, interpolated linearly in level. Returns the level and 1, or the
+# highest level and 0 where the sweep never compressed that far.
+proc measure::compression_point {levels gains {drop 1.0}} {
+    if {[llength $levels] != [llength $gains] || [llength $levels] < 2} {
+        error "measure: need two or more levels with a gain each"
+    }
+    set previous_level {}
+    foreach level $levels {
+        if {$previous_level ne {} && $level <= $previous_level} {
+            error "measure: levels must rise ($previous_level then $level)"
+        }
+        set previous_level $level
+    }
+
+    set target [expr {[lindex $gains 0] - $drop}]
+    set previous_level {}
+    foreach level $levels gain $gains {
+        if {$previous_level ne {} && $gain <= $target} {
+            set share [expr {($previous_gain - $target) / ($previous_gain - $gain)}]
+            return [list [expr {$previous_level + $share * ($level - $previous_level)}] 1]
+        }
+        set previous_level $level
+        set previous_gain $gain
+    }
+    return [list [lindex $levels end] 0]
+}
+
+# TRIM SEARCH
+
+# Best code of a gain that rises and then falls over the codes 0 to last, in at
+# most budget calls of evaluate (a command prefix taking the code). It climbs
+# from code 0 in steps of two until the gain falls, then spends its last call
+# on the neighbour of the best code on the side where the gain is higher.
+# Returns the best code, its gain and the code and gain pairs in the order run.
+proc measure::trim_search {evaluate last budget} {
+    if {$budget < 2} {
+        error "measure: a trim search needs a budget of two or more"
+    }
+    set tried [dict create]
+
+    set code 0
+    while {[dict size $tried] < $budget - 1 && $code <= $last} {
+        set gain [{*}$evaluate $code]
+        if {![is_number $gain]} {
+            error "measure: code $code gave no gain ($gain)"
+        }
+        dict set tried $code $gain
+        if {$code >= 2 && $gain < [dict get $tried [expr {$code - 2}]]} break
+        incr code 2
+    }
+
+    lassign [best_of $tried] best best_gain
+    set up [side_gain $tried $best 2]
+    set down [side_gain $tried $best -2]
+    set pick [expr {$up > $down ? $best + 1 : $best - 1}]
+    if {$pick < 0 || $pick > $last} {
+        set pick [expr {$up > $down ? $best - 1 : $best + 1}]
+    }
+    if {$pick >= 0 && $pick <= $last && ![dict exists $tried $pick]} {
+        set gain [{*}$evaluate $pick]
+        if {![is_number $gain]} {
+            error "measure: code $pick gave no gain ($gain)"
+        }
+        dict set tried $pick $gain
+        lassign [best_of $tried] best best_gain
+    }
+    return [list $best $best_gain $tried]
+}
+
+# Gain two codes from best on one side: measured, else extrapolated from the
+# other side, else very low.
+proc measure::side_gain {tried best step} {
+    set near [expr {$best + $step}]
+    set far [expr {$best - $step}]
+    if {[dict exists $tried $near]} {
+        return [dict get $tried $near]
+    }
+    if {[dict exists $tried $far]} {
+        return [expr {2.0 * [dict get $tried $best] - [dict get $tried $far]}]
+    }
+    return -1e300
+}
+
+proc measure::best_of {tried} {
+    set codes [dict keys $tried]
+    lassign [extreme max [dict values $tried]] index gain
+    return [list [lindex $codes $index] $gain]
+}
+
+package provide measure 1.0

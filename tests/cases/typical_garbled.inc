@@ -1,0 +1,2 @@
+* Typical best trim code
+.param typical_code = five

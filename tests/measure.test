@@ -1,0 +1,216 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl chain.tcl]
+set cases [file join $here cases]
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# Samples of offset + amplitude cos(2 pi f t + phase) on an even grid.
+proc tone {freq amplitude phase t0 t1 step {offset 0.0}} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    set count [expr {int(round(($t1 - $t0) / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$t0 + $i * $step}]
+        lappend times $t
+        lappend values [expr {$offset + $amplitude * cos(2 * $pi * $freq * $t + $phase)}]
+    }
+    return [list $times $values]
+}
+
+# TABLES
+
+test table-good {a table reads into named columns} -body {
+    set table [measure::read_columns [file join $cases table_good.dat]]
+    list [dict keys $table] [lindex [dict get $table if] 1]
+} -result {{time rf if} -2.5000000000e-03}
+
+test table-missing {a missing table fails} -body {
+    measure::read_columns [file join $cases no_such_table.dat]
+} -returnCodes error -match glob -result {*no readable table*}
+
+test table-nan {a field that is no number fails} -body {
+    measure::read_columns [file join $cases table_nan.dat]
+} -returnCodes error -match glob -result {*no number*}
+
+test table-ragged {a short row fails} -body {
+    measure::read_columns [file join $cases table_ragged.dat]
+} -returnCodes error -match glob -result {*fields*}
+
+test table-headless {a table with no header fails} -body {
+    measure::read_columns [file join $cases table_headless.dat]
+} -returnCodes error -match glob -result {*no header*}
+
+test column-missing {a missing column fails} -body {
+    measure::column [measure::read_columns [file join $cases table_good.dat]] out
+} -returnCodes error -match glob -result {*no column out*}
+
+test after-window {rows from a time on} -body {
+    measure::after [dict create time {0 1 2 3} v {5 6 7 8}] 1.5
+} -result {time {2 3} v {7 8}}
+
+test after-empty {a time past the rows fails} -body {
+    measure::after [dict create time {0 1 2 3} v {5 6 7 8}] 3
+} -returnCodes error -match glob -result {*fewer than two*}
+
+# CORRELATION
+
+test correlate-amplitude {amplitude and phase of a known tone over whole periods} -body {
+    lassign [tone 10e6 0.3 0.5 0 200e-9 0.5e-9 0.05] times values
+    lassign [measure::correlate $times $values 10e6 0 200e-9] amplitude phase
+    list [near $amplitude 0.3 1e-4] [near $phase 0.5 1e-3]
+} -result {1 1}
+
+test correlate-sign {an inverted tone is half a turn away} -body {
+    lassign [tone 10e6 -0.3 0.5 0 100e-9 0.5e-9] times values
+    lassign [measure::correlate $times $values 10e6 0 100e-9] amplitude phase
+    set pi [expr {acos(-1.0)}]
+    list [near $amplitude 0.3 1e-4] [near $phase [expr {0.5 - $pi}] 1e-3]
+} -result {1 1}
+
+test correlate-other-tone {a tone at another whole number of periods is rejected} -body {
+    lassign [tone 30e6 0.5 0 0 100e-9 0.1e-9] times values
+    lassign [measure::correlate $times $values 10e6 0 100e-9] amplitude
+    expr {$amplitude < 1e-4}
+} -result 1
+
+test correlate-window {a window beyond the samples fails} -body {
+    lassign [tone 10e6 0.3 0 0 100e-9 1e-9] times values
+    measure::correlate $times $values 10e6 0 150e-9
+} -returnCodes error -match glob -result {*outside*}
+
+test gain-known {gain from an RF tone to an IF tone of half its amplitude} -body {
+    lassign [tone 2.44e9 0.1 0.2 30e-9 130e-9 4e-12] times rf
+    lassign [tone 10e6 0.05 1.0 30e-9 130e-9 4e-12] - if
+    near [measure::gain_db $times $rf $if 2.44e9 10e6 30e-9 130e-9] -6.0206 0.01
+} -result 1
+
+test gain-swapped {swapping input and output changes the sign} -body {
+    lassign [tone 2.44e9 0.1 0.2 30e-9 130e-9 4e-12] times rf
+    lassign [tone 10e6 0.05 1.0 30e-9 130e-9 4e-12] - if
+    near [measure::gain_db $times $if $rf 10e6 2.44e9 30e-9 130e-9] 6.0206 0.01
+} -result 1
+
+test gain-window {a window of part of an IF period fails} -body {
+    lassign [tone 10e6 0.1 0 0 200e-9 1e-9] times values
+    measure::gain_db $times $values $values 10e6 10e6 0 150e-9
+} -returnCodes error -match glob -result {*not whole*}
+
+# EDGES
+
+set ramp_times {0 1 2 3 4 5 6 7 8}
+set ramp_values {0 0 1 1 1 0 0 1 1}
+
+test crossings-rise {rising crossings interpolate between samples} -body {
+    measure::crossings $ramp_times $ramp_values 0.25 rise
+} -result {1.25 6.25}
+
+test crossings-fall {falling crossings are the other edges} -body {
+    measure::crossings $ramp_times $ramp_values 0.25 fall
+} -result {4.75}
+
+test crossings-edge {an unknown edge fails} -body {
+    measure::crossings $ramp_times $ramp_values 0.5 both
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test value-at {a value between samples interpolates} -body {
+    measure::value_at {0 1 2} {0.0 1.0 3.0} 1.5
+} -result 2.0
+
+test value-outside {a time outside the samples fails} -body {
+    measure::value_at {0 1 2} {0.0 1.0 3.0} 2.5
+} -returnCodes error -match glob -result {*outside*}
+
+# Gate A rises at 1.0 and 3.0, gate B falls at 1.2 and 3.2, both with 0.1 edges.
+set gate_times {0 0.95 1.05 1.15 1.25 2.0 2.95 3.05 3.15 3.25 4.0}
+set gate_a {0 0 1 1 1 0 0 1 1 1 0}
+set gate_b {1 1 1 1 0 1 1 1 1 0 1}
+
+test on-times {ON time runs from gate A rising to gate B falling} -body {
+    lmap t [measure::on_times $gate_times $gate_a $gate_b 0.5] {format %.3f $t}
+} -result {0.200 0.200}
+
+test on-times-swapped {swapped gates give the other interval} -body {
+    lmap t [measure::on_times $gate_times $gate_b $gate_a 0.5] {format %.3f $t}
+} -result {2.000}
+
+test on-times-none {gates that never open fail} -body {
+    measure::on_times $gate_times $gate_a [lrepeat 11 0] 0.5
+} -returnCodes error -match glob -result {*no ON time*}
+
+# PICKS
+
+test extreme-min {the smallest value and its index} -body {
+    list [measure::extreme min {3.0 1.0 2.0}] [measure::extreme min {1.0 3.0 2.0}] [measure::extreme min {2.0 3.0 1.0}]
+} -result {{1 1.0} {0 1.0} {2 1.0}}
+
+test extreme-max {the largest value and its index} -body {
+    list [measure::extreme max {3.0 1.0 2.0}] [measure::extreme max {1.0 2.0 3.0}]
+} -result {{0 3.0} {2 3.0}}
+
+test extreme-negative {negative values pick by sign} -body {
+    list [measure::extreme max {-6.5 -1.2}] [measure::extreme max {-1.2 -6.5}] [measure::extreme min {-1.2 -6.5}]
+} -result {{1 -1.2} {0 -1.2} {1 -6.5}}
+
+test extreme-garbled {a value that is no number fails} -body {
+    measure::extreme min {1.0 x 2.0}
+} -returnCodes error -match glob -result {*no number*}
+
+test extreme-empty {an empty list fails} -body {
+    measure::extreme max {}
+} -returnCodes error -match glob -result {*nothing*}
+
+# COMPRESSION
+
+test compression-interpolated {1 dB point between two levels} -body {
+    measure::compression_point {-30 -10 -5 0} {-2.0 -2.0 -2.5 -3.5} 1.0
+} -result {-2.5 1}
+
+test compression-bound {no compression gives the top level as a bound} -body {
+    measure::compression_point {-30 -2 1} {-2.0 -2.2 -2.6} 1.0
+} -result {1 0}
+
+test compression-order {falling levels fail} -body {
+    measure::compression_point {-2 -30} {-3.5 -2.0} 1.0
+} -returnCodes error -match glob -result {*must rise*}
+
+test compression-short {one level fails} -body {
+    measure::compression_point {-30} {-2.0} 1.0
+} -returnCodes error -match glob -result {*two or more*}
+
+# TRIM SEARCH
+
+proc peaked {peak code} {
+    global calls
+    incr calls
+    expr {-0.5 * abs($code - $peak)}
+}
+
+foreach peak {0 1 3 5 15} {
+    test search-peak-$peak "the search finds a peak at $peak within four runs" -body {
+        set calls 0
+        lassign [measure::trim_search [list peaked $peak] 15 4] best gain
+        list [expr {$calls <= 4}] [expr {$peak <= 5 ? $best == $peak : $best >= 5}]
+    } -result {1 1}
+}
+
+test search-garbled {a run that gives no gain fails} -body {
+    measure::trim_search {apply {code {return nan}}} 15 4
+} -returnCodes error -match glob -result {*no gain*}
+
+# TYPICAL CODE
+
+test typical-code {the committed code is read} -body {
+    chain::typical_code [file join $cases typical_good.inc]
+} -result 5
+
+test typical-garbled {a code that is no number fails} -body {
+    chain::typical_code [file join $cases typical_garbled.inc]
+} -returnCodes error -match glob -result {*holds no*}
+
+cleanupTests
