@@ -16,7 +16,7 @@ set period [expr {1.0 / $f_lo}]
 set t_start [expr {2.0 * $period}]
 
 set on_times {}
-set reset_worst 0.0
+set reset_worst {}
 set peak_worst {}
 for {set code 0} {$code < 16} {incr code} {
     set data [measure::read_columns [file join $folder duty_$code.dat]]
@@ -32,18 +32,23 @@ for {set code 0} {$code < 16} {incr code} {
     lappend on_times $mean
     puts [format "code_%d_ton_ps = %.2f" $code [expr {1e12 * $mean}]]
 
-    # Starved node: at its reset rail before each rising input edge, near the
-    # other rail before each falling one.
+    # Starved node: its distance from the reset rail at each rising input edge,
+    # and its lowest value at each falling one.
     set starved [dict get $kept starved]
     set clock [dict get $kept clock]
     foreach edge [measure::crossings $kept_times $clock $level rise] {
         set value [measure::value_at $kept_times $starved $edge]
-        set reset_worst [expr {max($reset_worst, $value)}]
+        set value [expr {abs($value)}]
+        if {$reset_worst eq {} || $value > $reset_worst} {set reset_worst $value}
     }
     foreach edge [measure::crossings $kept_times $clock $level fall] {
         set value [measure::value_at $kept_times $starved $edge]
         if {$peak_worst eq {} || $value < $peak_worst} {set peak_worst $value}
     }
+}
+
+if {$reset_worst eq {} || $peak_worst eq {}} {
+    error "duty: the input never crossed half the supply"
 }
 
 lassign [measure::extreme min $on_times] low_code low

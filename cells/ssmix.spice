@@ -18,10 +18,10 @@ xop_n hold_n out_n out_n vbo vdd vss opamp
 
 * WIRE LOADS
 cw_hold_p hold_p vss 10f                                       ; 100 um to the followers
-cw_hold_n hold_n vss 10f
+cw_hold_n hold_n vss 10f                                       ; 100 um to the followers
 cw_dl0 dl0 vss 3f                                              ; 30 um from each delay line to the core
-cw_dl180 dl180 vss 3f
-cw_vbp vbp vss 10f                                             ; bias runs to both delay lines
-cw_vbo vbo vss 10f
+cw_dl180 dl180 vss 3f                                          ; 30 um from each delay line to the core
+cw_vbn vbn vss 10f                                             ; bias runs to both delay lines
+cw_vbo vbo vss 10f                                             ; bias runs to both followers
 
 .ends ssmix

@@ -1,0 +1,96 @@
+# x3 sub-sampling mixer on IHP SG13G2
+
+Hard IP for the I channel of a low-IF receiver at 2.44 GHz and 915 MHz. The
+mixer is a double-balanced passive sampler that converts the third LO
+harmonic, so the synthesizer runs at 810 MHz (2.44 GHz band) or 302 MHz
+(915 MHz band). Each of the four mixing paths is a stack of two series
+sg13_lv_nmos switches. One is gated by the LO and the other by its inverted,
+delayed copy, so the sampling pulse exists only inside the stack and no AND
+gate or pulse shaper is needed. A current-starved delay line with a 4-bit
+capacitor trim and a range pin sets the pulse length. Two PMOS-input Miller
+op-amps buffer the hold capacitors to the IF outputs.
+
+```
+ rf_p, rf_n ── rf_input (50 ohm each to vcm) ──────────────┐
+                                                            ▼
+ lo_p ─ lo_buffer ─ ck0 ───┬──────────────────────► ┌──────────────┐ hold_p ─ opamp ─ out_p
+                           └ delay_line ─ dl0 ────► │  mixer_core  │
+ lo_n ─ lo_buffer ─ ck180 ─┬──────────────────────► │  drivers,    │ hold_n ─ opamp ─ out_n
+                           └ delay_line ─ dl180 ──► │  4 stacks,   │
+ trim0..trim3, range ─► both delay lines            │  2 x 1 pF    │
+ iref (10 uA) ─ bias ─ vbn, vbp, vbo, vcm           └──────────────┘
+```
+
+## Results
+
+All figures come from the schematic, with estimated wire loads, in one run
+of `signoff run signoff/mixer.toml` (every bench at the corners its rows
+name). The worst corner is given. No block is drawn yet, so none of these is
+from an extracted layout, and the real-number model is not built.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.36 dB | tt | met |
+| function: the same at every corner | at least -6 dB | -2.92 dB | ss_cold | met |
+| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.92 dB (code 0) | ss_cold | met on the schematic, the row asks for the extracted core |
+| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.31 dB (code 0) | ss_cold | met |
+| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 17.29 % | ss_cold | missed (11.78 % at tt) |
+| duty_810_high: longest ON time, 810 MHz | at least 25 % | 23.59 % | ff_hot | missed (30.73 % at tt) |
+| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 10.83 % | ss_cold | met |
+| duty_302_high: longest ON time, 302 MHz | at least 25 % | 28.28 % | ff_hot | met |
+| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +3.40 dBm | tt | met |
+| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20 | at least 30 dB | 30.35 dB | tt, sample 4 | met, with little margin |
+| power: total, 810 MHz LO | at most 6 mW | 2.82 mW | tt | met |
+| follower_phase_margin | at least 60 deg | 62.4 deg | ff_hot | met |
+| model_810, model_302: model against transistors | at most 1 dB | | | model not built |
+| nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | missed (18.5 dB at tt) |
+
+Everything that is not met yet is listed in [signoff/pending](signoff/pending)
+with its figure and reason. The datasheet in [doc/datasheet.rst](doc/datasheet.rst)
+gives every corner, the ON time of every code and the best trim codes.
+
+## Set-up
+
+The project needs these tools on the PATH:
+
+- `signoff`, the project's sign-off command, which judges every row of the
+  specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF
+  OPEN` means that everything that failed is on the pending list.
+- ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT`
+  (`$PDK_ROOT/ihp-sg13g2`).
+- tclsh 8.6 with tcltest, GNU make and patch.
+
+Two commands cover normal use:
+
+```
+make demo     # whole chain at tt, code 0, prints its gain
+make check    # what CI runs: the measurement tests, then signoff run
+```
+
+`make demo CORNER=ss_cold` runs the chain at another corner. The design runs
+of the review are `make review-r1`, `make duty`, `make review-r3` and
+`make review-r5`; their results are in [doc/design_review.rst](doc/design_review.rst).
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| rf_p, rf_n | input | RF, 100 ohm differential termination, biased at vcm inside |
+| lo_p, lo_n | input | complementary rail-to-rail LO square wave at f_RF / 3 |
+| trim0 to trim3 | input | static duty trim code, trim3 is the MSB |
+| range | input | static, 0 for the 810 MHz LO and 1 for the 302 MHz LO |
+| iref | input | 10 uA reference current into the cell |
+| out_p, out_n | output | IF at vcm, each side drives 1 pF and 10 kohm to vss |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, and the top cell ssmix |
+| benches/ | ngspice decks and Tcl command benches, one a row |
+| tcl/ | measurement code (correlation gain, crossings, ON time, picks, compression, trim search) |
+| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| review/ | design runs for the review's findings |
+| tests/ | tcltest tests of the measurement code, test inputs and planted faults |
+| doc/ | datasheet, design review and design notes |
