@@ -1,5 +1,3 @@
-* Whole-chain fixture. The including deck sets flo, frf, pav_dbm, code and rng.
-
 .include cells/ssmix.spice
 .include benches/lo_drive.inc
 

@@ -1,6 +1,3 @@
-* Transient of the whole chain, writing the differential RF pin voltage and IF
-* output from the end of settling to tstop into chain.dat.
-
 .csparam tsettle = {tsettle}
 .csparam tstop = {tstop}
 

@@ -1,6 +1,3 @@
-* Duty sweep over the 16 trim codes. The including deck sets flo, rng and the
-* linearize step lstep, and names its tables with prefix.
-
 .param pav_dbm = -40 frf = {3 * flo + 10e6} code = 0
 .csparam flo = {flo}
 .csparam lstep = {lstep}

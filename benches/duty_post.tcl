@@ -1,7 +1,3 @@
-# Prints the switch ON time of every trim code and the duty range from the
-# tables of a duty deck, with the starved node's extremes.
-# Usage: tclsh benches/duty_post.tcl F_LO
-
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 lassign $argv f_lo

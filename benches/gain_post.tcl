@@ -1,6 +1,3 @@
-# Prints the conversion gain of a chain run from the table that its deck wrote.
-# Usage: tclsh benches/gain_post.tcl TABLE F_RF F_IF T0 T1 [PREFIX]
-
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 lassign $argv table f_rf f_if t0 t1 prefix

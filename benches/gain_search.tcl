@@ -1,6 +1,3 @@
-# Trim search for the best conversion gain of one band, at most four chain runs.
-# Usage: tclsh benches/gain_search.tcl 2g4|915
-
 source [file join [file dirname [info script]] .. tcl chain.tcl]
 
 set band [lindex $argv 0]

@@ -1,5 +1,3 @@
-# Prints the second-harmonic rejection from the two tables of the h2_rejection deck.
-
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]

@@ -1,8 +1,3 @@
-# Input 1 dB compression at 2.44 GHz and the typical trim code, at most five
-# chain runs. The first two runs (-30 and -2 dBm) decide which side of -2 dBm
-# the other three look at.
-# Usage: tclsh benches/icp1db.tcl
-
 source [file join [file dirname [info script]] .. tcl chain.tcl]
 
 set plan [chain::plan 2g4]
@@ -21,6 +16,7 @@ set results [dict create]
 foreach level {-30 -2} {
     dict set results $level [run_level $plan $code $level]
 }
+# The first two runs decide which side of -2 dBm the other three look at.
 set small [lindex [dict get $results -30] 0]
 set drop [expr {$small - [lindex [dict get $results -2] 0]}]
 set more [expr {$drop >= 1.0 ? {-14 -8 -5} : {1 4 7}}]

@@ -1,5 +1,3 @@
-* Supply, reference, LO and static trim pins. The including deck sets flo, code and rng.
-
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref vdd iref 10u

@@ -1,2 +1,1 @@
-* Typical best trim code, from the gain_2g4 search at tt
-.param typical_code = 0
+.param typical_code = 0    ; best code of the gain_2g4 search at tt

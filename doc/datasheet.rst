@@ -10,8 +10,8 @@ copy falls. Both phases write each 1 pF hold capacitor through crossed
 paths, so at f_RF = 3 f_LO + f_IF the two phases add and at 2 f_LO they
 cancel. The IF is taken from two unity-gain followers.
 
-Every figure below is from the schematic with estimated wire loads, from one
-run of ``signoff run signoff/mixer.toml``. The corners are tt (1.2 V, 27 C),
+Every figure below is from the schematic with estimated wire loads, from the
+``signoff run signoff/mixer.toml`` that ``.ci/run`` made on a clean clone. The corners are tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -40 C, worst-case passives) and ff_hot (ff, 1.32 V,
 85 C, best-case passives).
 
@@ -62,19 +62,19 @@ rf_p minus rf_n, correlated over one whole IF period after 30 ns, with
      - -0.37
      - gain_915
    * - follower phase margin (deg)
-     - 65.1
-     - 68.8
-     - 62.4
+     - 65.4
+     - 69.2
+     - 62.6
      - stability
    * - follower unity-gain frequency (MHz)
-     - 52.3
-     - 56.6
-     - 50.1
+     - 52.1
+     - 56.3
+     - 50.0
      - stability
    * - follower loss at 10 MHz (dB)
      - 0.08
      - 0.08
-     - 0.06
+     - 0.07
      - stability
    * - SSB noise figure, estimate (dB)
      - 18.5
@@ -117,6 +117,11 @@ h2_rejection and power, is committed in ``benches/typical.inc``.
      - 0
      - 0
      - 0
+
+.. figure:: ton.png
+
+   ON time against trim code at the three corners, schematic, from the duty
+   benches of the same run. Drawn by ``tclsh doc/plots.tcl``.
 
 .. list-table:: ON time in ps against trim code
    :header-rows: 1

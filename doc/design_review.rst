@@ -77,3 +77,114 @@ run that covers it. Runs are named as they exist in this project.
      - minor
      - Corrected.
      - ``icp1db`` bench prints the pin swing at the compression point.
+
+Results of the design runs
+--------------------------
+
+All runs are on the schematic with estimated wire loads.
+
+**R1** (``make review-r1``, tt). The chain gain follows the duty as the
+review predicted, and code 0 is the best code at every corner. Above code 0
+the chain is better than the plan's table, by 0.7 to 1.5 dB, so the 0.5 dB
+agreement asked for holds only at code 0. The table takes the duty from the
+gate crossings at half the supply, while the stack conducts only above
+vcm + Vt, which is the edge correction of R6. The held value stays within
+3.4 dB of the pin at every code, so the loss at long pulses comes from the
+tracked part, as R1 found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - duty (%)
+     - chain gain (dB)
+     - held value (dB)
+     - plan's table, tau_h near 65 ps (dB)
+   * - 0
+     - 11.78
+     - -1.36
+     - -1.19
+     - -1.55
+   * - 4
+     - 15.92
+     - -2.29
+     - -1.88
+     - -2.98
+   * - 8
+     - 21.09
+     - -4.17
+     - -2.77
+     - -5.62
+   * - 12
+     - 26.68
+     - -7.45
+     - -3.37
+     - -8.20
+
+**R2** (``duty_810`` and ``duty_302`` in the CI run, every corner). T_on
+rises with every code at every corner in both ranges. The starved node is
+within 6.6 mV of its reset rail at every rising input edge (worst at
+ff_hot), against the 50 mV asked for. With the 810 MHz LO the range misses
+both ends at the outer corners (17.3 % at ss_cold, 23.6 % at ff_hot), which
+signoff/pending lists. The rerun with the starving mirror moved by 10 % is
+not built.
+
+**R3** (``make review-r3``, 20 samples at tt, code 0). The skew between the
+two phases' pulse ends, less half a period, has a mean of 0.96 ps and a
+standard deviation of 2.93 ps over the 20 samples, against the 1.2 ps rms
+budget. The ON times differ between the phases by 2.6 ps rms on 143 ps.
+Over the same 20 samples the h2_rejection bench gives 30.35 dB at worst and
+36.5 dB at the median, so the row is met with 0.35 dB to spare. The skew
+budget is not met yet.
+
+**R4** (``.ci/run`` on a clean clone, 8 cores). The whole CI run took 20.1
+minutes and 128.3 CPU minutes, under the 180 CPU minute budget. Each bench's
+time below is the span of its one-thread runs, from ``review/run_times.tcl``,
+which ``.ci/run`` prints after the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - minutes
+   * - h2_rejection
+     - 20
+     - 61.3
+   * - gain_2g4
+     - 3
+     - 16.1
+   * - duty_302
+     - 3
+     - 15.1
+   * - gain_915
+     - 3
+     - 12.6
+   * - duty_810
+     - 3
+     - 8.1
+   * - icp1db
+     - 1
+     - 8.1
+   * - function
+     - 3
+     - 5.8
+   * - fault delay_polarity
+     - 1
+     - 1.7
+   * - power
+     - 1
+     - 0.8
+   * - stability, noise
+     - 6
+     - under 0.1
+   * - total
+     -
+     - 129.7
+
+A chain run of 130 ns takes about 1.8 minutes, against the 1.5 that the plan assumed.
+
+**R5** (``stability`` in the CI run, ``make review-r5``). With the 10 kohm
+load and its current flowing, the worst phase margin of the runs at vcm and
+at 0.42 V is 65.4 degrees at tt, 69.2 at ss_cold and 62.6 at ff_hot. The
+10 MHz loss is at most 0.083 dB.

@@ -1,7 +1,3 @@
-# Draws the datasheet's ON time curves (doc/ton.png) from the duty benches of
-# a sign-off run. Needs gnuplot.
-# Usage: tclsh doc/plots.tcl [build/signoff/mixer]
-
 set top [lindex $argv 0]
 if {$top eq ""} {
     set top build/signoff/mixer

@@ -1,6 +1,3 @@
-# Chain gain at codes 0, 4, 8 and 12 at 2.44 GHz, with the held value, the
-# correlated IF and the duty of each, against the gain table of the plan.
-
 source [file join [file dirname [info script]] .. tcl chain.tcl]
 
 # Gain against duty from stepping the RC model of the hold node, for tau_h of
@@ -26,6 +23,7 @@ proc table_gain {duties gains duty} {
     return [lindex $gains end]
 }
 
+# CHAIN RUNS AT FOUR CODES
 set plan [chain::plan 2g4]
 set f_rf [dict get $plan frf]
 set f_if [dict get $plan fif]

@@ -1,5 +1,3 @@
-* Transient of the whole chain that also keeps the switch gates and hold nodes.
-
 .csparam tsettle = {tsettle}
 .csparam tstop = {tstop}
 

@@ -1,6 +1,3 @@
-# Prints the skew between the pulse ends of the two phases, less half an LO
-# period, and the ON time of each phase, from the table of the lo_skew deck.
-
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]

@@ -1,8 +1,3 @@
-# Prints the time of every bench from the run folders of a sign-off run, and
-# the total. Each run is one ngspice thread, so the span from its first file to
-# its last is its CPU time where the runs did not share a core.
-# Usage: tclsh review/run_times.tcl [build/signoff/mixer]
-
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 set top [lindex $argv 0]
@@ -25,6 +20,8 @@ proc file_times {folder} {
     return $times
 }
 
+# A run is one ngspice thread, so the span from its first file to its last
+# is its CPU time where the runs did not share a core.
 proc span {folder} {
     set times [file_times $folder]
     lassign [measure::extreme min $times] - first

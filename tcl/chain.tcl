@@ -1,6 +1,3 @@
-# Whole-chain runs for the command benches: one deck a run, written into the
-# run folder around the corner's header and netlist, then measured.
-
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval chain {
@@ -89,7 +86,7 @@ proc chain::typical_code {{path {}}} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^\.param\s+typical_code\s*=\s*(\d+)\s*$} $text -> code]} {
+    if {![regexp -line {^\.param\s+typical_code\s*=\s*(\d+)\s*(;.*)?$} $text -> code]} {
         error "chain: $path holds no '.param typical_code = N'"
     }
     return $code

@@ -1,6 +1,3 @@
-# Waveform measurements shared by the benches: correlation gain, edge crossings,
-# ON times, extreme picks, the compression point and the trim search.
-
 namespace eval measure {
     namespace export read_columns column after correlate gain_db crossings value_at \
         on_times extreme compression_point trim_search

@@ -1,4 +1,3 @@
-# Runs every tcltest file in this folder and exits non-zero on any failure.
 package require tcltest
 namespace import ::tcltest::*
 

@@ -1,2 +1,1 @@
-* Typical best trim code
-.param typical_code = five
+.param typical_code = five    ; best code of the search at tt

@@ -1,2 +1,1 @@
-* Typical best trim code
-.param typical_code = 5
+.param typical_code = 5    ; best code of the search at tt

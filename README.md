@@ -23,9 +23,9 @@ op-amps buffer the hold capacitors to the IF outputs.
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads, in one run
-of `signoff run signoff/mixer.toml` (every bench at the corners its rows
-name). The worst corner is given. No block is drawn yet, so none of these is
+All figures come from the schematic, with estimated wire loads, in the run
+of `signoff run signoff/mixer.toml` that `.ci/run` made on a clean clone
+(every bench at the corners its rows name). The worst corner is given. No block is drawn yet, so none of these is
 from an extracted layout, and the real-number model is not built.
 
 | row | limit | figure | where | status |
@@ -41,7 +41,7 @@ from an extracted layout, and the real-number model is not built.
 | icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +3.40 dBm | tt | met |
 | h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20 | at least 30 dB | 30.35 dB | tt, sample 4 | met, with little margin |
 | power: total, 810 MHz LO | at most 6 mW | 2.82 mW | tt | met |
-| follower_phase_margin | at least 60 deg | 62.4 deg | ff_hot | met |
+| follower_phase_margin | at least 60 deg | 62.6 deg | ff_hot | met |
 | model_810, model_302: model against transistors | at most 1 dB | | | model not built |
 | nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | missed (18.5 dB at tt) |
 
