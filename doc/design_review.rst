@@ -137,8 +137,8 @@ Over the same 20 samples the h2_rejection bench gives 30.35 dB at worst and
 36.5 dB at the median, so the row is met with 0.35 dB to spare. The skew
 budget is not met yet.
 
-**R4** (``.ci/run`` on a clean clone, 8 cores). The whole CI run took 20.1
-minutes and 128.3 CPU minutes, under the 180 CPU minute budget. Each bench's
+**R4** (``.ci/run`` on a clean clone, 8 cores). The whole CI run took 16.9
+minutes and 111.5 CPU minutes, under the 180 CPU minute budget. Each bench's
 time below is the span of its one-thread runs, from ``review/run_times.tcl``,
 which ``.ci/run`` prints after the sign-off.
 
@@ -150,39 +150,39 @@ which ``.ci/run`` prints after the sign-off.
      - minutes
    * - h2_rejection
      - 20
-     - 61.3
+     - 54.0
    * - gain_2g4
      - 3
-     - 16.1
+     - 13.8
    * - duty_302
      - 3
-     - 15.1
+     - 13.1
    * - gain_915
      - 3
-     - 12.6
+     - 10.6
    * - duty_810
      - 3
-     - 8.1
+     - 7.5
    * - icp1db
      - 1
-     - 8.1
+     - 6.9
    * - function
      - 3
-     - 5.8
+     - 4.3
    * - fault delay_polarity
      - 1
-     - 1.7
+     - 1.5
    * - power
      - 1
-     - 0.8
+     - 0.6
    * - stability, noise
      - 6
      - under 0.1
    * - total
      -
-     - 129.7
+     - 112.2
 
-A chain run of 130 ns takes about 1.8 minutes, against the 1.5 that the plan assumed.
+A chain run of 130 ns takes about 1.5 minutes, as the plan assumed.
 
 **R5** (``stability`` in the CI run, ``make review-r5``). With the 10 kohm
 load and its current flowing, the worst phase margin of the runs at vcm and
