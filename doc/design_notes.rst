@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each note is a failure met while designing, with its cause and the fix. All
-figures are from the schematic.
+figures are from the schematic. They come from block decks run while
+designing, each block alone with its real source and load, at tt unless a
+corner is named. Those decks are not kept in the repository. The figures of
+the finished cells are in the datasheet.
 
 Simulation
 ----------
