@@ -24,11 +24,11 @@ cdc_n rf_n_dc rf_n 20p
 xrf rf_p rf_n vcm 0 rf_input
 
 * CORE WITH PHASE 0 ON
-vck0 ck0 0 {vdd}
+vref0 ref0 0 {vdd}
 vdl0 dl0 0 {vdd}
-vck180 ck180 0 0
+vref180 ref180 0 0
 vdl180 dl180 0 0
-xcore rf_p rf_n hold_p hold_n ck0 ck180 dl0 dl180 vdd 0 mixer_core
+xcore rf_p rf_n hold_p hold_n ref0 ref180 dl0 dl180 vdd 0 mixer_core
 
 .control
 noise v(hold_p, hold_n) vrf_p dec 20 1meg 200g

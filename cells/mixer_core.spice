@@ -1,36 +1,100 @@
-.subckt mixer_core rf_p rf_n hold_p hold_n ck0 ck180 dl0 dl180 vdd vss
+.subckt mixer_core rf_p rf_n hold_p hold_n ref0 ref180 dl0 dl180 vdd vss
 
 * PHASE 0 DRIVERS
-xn_a0_1 a0_d ck0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1        ; fanout 4 into the final stage
-xp_a0_1 a0_d ck0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2        ; twice the NMOS for equal edges
+* Every PMOS on a gate path is at L 0.25 um, because the kit's 2 nm of L
+* mismatch moves a minimum-length edge by about 1 ps per sigma.
+xn_a0_1 a0_d ref0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1       ; fanout 3 into the final stage
+xp_a0_1 a0_d ref0 vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2      ; long PMOS for L matching, twice the NMOS W
 xn_a0_2 ga0 a0_d vss vss sg13_lv_nmos w=16u l=0.13u ng=4       ; 15 ps edges into 80 um of switch gate
-xp_a0_2 ga0 a0_d vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8       ; twice the NMOS for equal edges
-xn_b0_1 b0_d dl0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1        ; same as the ck0 driver, so T_on follows the delay line
-xp_b0_1 b0_d dl0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2        ; same as the ck0 driver
-xn_b0_2 gb0 b0_d vss vss sg13_lv_nmos w=16u l=0.13u ng=4       ; same as the ck0 driver, its fall ends the sample
-xp_b0_2 gb0 b0_d vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8       ; same as the ck0 driver
+xp_a0_2 ga0 a0_d vdd vdd sg13_lv_pmos w=48u l=0.25u ng=8       ; its rise opens the sample, long for L matching
+xn_b0_1 b0_d dl0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1        ; same as the ref0 driver, so T_on follows the delay line
+xp_b0_1 b0_d dl0 vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2       ; carries the pulse-ending edge
+xn_b0_2 gb0 b0_d vss vss sg13_lv_nmos w=16u l=0.13u ng=4       ; its fall ends the sample
+xp_b0_2 gb0 b0_d vdd vdd sg13_lv_pmos w=48u l=0.25u ng=8       ; same as the ref0 driver
 
 * PHASE 180 DRIVERS
-xn_a180_1 a180_d ck180 vss vss sg13_lv_nmos w=4u l=0.13u ng=1  ; copy of phase 0 for matched skew
-xp_a180_1 a180_d ck180 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; copy of phase 0
+xn_a180_1 a180_d ref180 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ; copy of phase 0 for matched skew
+xp_a180_1 a180_d ref180 vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2 ; copy of phase 0
 xn_a180_2 ga180 a180_d vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; copy of phase 0
-xp_a180_2 ga180 a180_d vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ; copy of phase 0
-xn_b180_1 b180_d dl180 vss vss sg13_lv_nmos w=4u l=0.13u ng=1  ; copy of phase 0
-xp_b180_1 b180_d dl180 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; copy of phase 0
+xp_a180_2 ga180 a180_d vdd vdd sg13_lv_pmos w=48u l=0.25u ng=8 ; copy of phase 0
+xn_b180_1 b180_d dl180 vss vss sg13_lv_nmos w=6u l=0.13u ng=1  ; copy of phase 0
+xp_b180_1 b180_d dl180 vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2 ; copy of phase 0
 xn_b180_2 gb180 b180_d vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; copy of phase 0
-xp_b180_2 gb180 b180_d vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ; copy of phase 0
+xp_b180_2 gb180 b180_d vdd vdd sg13_lv_pmos w=48u l=0.25u ng=8 ; copy of phase 0
 
 * SWITCH STACKS
 * The delayed switch sits on the RF side. Its turn-off ends the sample while the
 * hold-side switch still ties the middle diffusion to the hold capacitor.
-xs_p0_r rf_p gb0 m_p0 vss sg13_lv_nmos w=40u l=0.13u ng=8           ; 30 ohm at vcm, tau_h near 65 ps with 1 pF
-xs_p0_h m_p0 ga0 hold_p vss sg13_lv_nmos w=40u l=0.13u ng=8         ; same as the RF side, shared diffusion
-xs_n0_r rf_n gb0 m_n0 vss sg13_lv_nmos w=40u l=0.13u ng=8           ; copy of p0
-xs_n0_h m_n0 ga0 hold_n vss sg13_lv_nmos w=40u l=0.13u ng=8         ; copy of p0
-xs_p180_r rf_p gb180 m_p180 vss sg13_lv_nmos w=40u l=0.13u ng=8     ; copy of p0, crossed to hold_n
-xs_p180_h m_p180 ga180 hold_n vss sg13_lv_nmos w=40u l=0.13u ng=8   ; copy of p0
-xs_n180_r rf_n gb180 m_n180 vss sg13_lv_nmos w=40u l=0.13u ng=8     ; copy of p0, crossed to hold_p
-xs_n180_h m_n180 ga180 hold_p vss sg13_lv_nmos w=40u l=0.13u ng=8   ; copy of p0
+* Each path is eight units of two 5 um fingers in series, one uncontacted middle
+* island each, exactly as the drawn stack has them, so that LVS can match.
+
+xs_p0_r1 rf_p gb0 m_p0_1 vss sg13_lv_nmos w=5u l=0.13u ng=1            ; 8 x 5 um, 30 ohm a path at vcm, tau_h near 65 ps with 1 pF
+xs_p0_h1 m_p0_1 ga0 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1          ; same as the RF side, shared diffusion
+xs_p0_r2 rf_p gb0 m_p0_2 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_h2 m_p0_2 ga0 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_r3 rf_p gb0 m_p0_3 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_h3 m_p0_3 ga0 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_r4 rf_p gb0 m_p0_4 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_h4 m_p0_4 ga0 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_r5 rf_p gb0 m_p0_5 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_h5 m_p0_5 ga0 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_r6 rf_p gb0 m_p0_6 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_h6 m_p0_6 ga0 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_r7 rf_p gb0 m_p0_7 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_h7 m_p0_7 ga0 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_r8 rf_p gb0 m_p0_8 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p0_h8 m_p0_8 ga0 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+
+xs_n0_r1 rf_n gb0 m_n0_1 vss sg13_lv_nmos w=5u l=0.13u ng=1            ; copy of p0
+xs_n0_h1 m_n0_1 ga0 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1          ; copy of p0
+xs_n0_r2 rf_n gb0 m_n0_2 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_h2 m_n0_2 ga0 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_r3 rf_n gb0 m_n0_3 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_h3 m_n0_3 ga0 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_r4 rf_n gb0 m_n0_4 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_h4 m_n0_4 ga0 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_r5 rf_n gb0 m_n0_5 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_h5 m_n0_5 ga0 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_r6 rf_n gb0 m_n0_6 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_h6 m_n0_6 ga0 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_r7 rf_n gb0 m_n0_7 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_h7 m_n0_7 ga0 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_r8 rf_n gb0 m_n0_8 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n0_h8 m_n0_8 ga0 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+
+xs_p180_r1 rf_p gb180 m_p180_1 vss sg13_lv_nmos w=5u l=0.13u ng=1      ; copy of p0, crossed to hold_n
+xs_p180_h1 m_p180_1 ga180 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1    ; copy of p0
+xs_p180_r2 rf_p gb180 m_p180_2 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_h2 m_p180_2 ga180 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_r3 rf_p gb180 m_p180_3 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_h3 m_p180_3 ga180 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_r4 rf_p gb180 m_p180_4 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_h4 m_p180_4 ga180 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_r5 rf_p gb180 m_p180_5 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_h5 m_p180_5 ga180 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_r6 rf_p gb180 m_p180_6 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_h6 m_p180_6 ga180 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_r7 rf_p gb180 m_p180_7 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_h7 m_p180_7 ga180 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_r8 rf_p gb180 m_p180_8 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_p180_h8 m_p180_8 ga180 hold_n vss sg13_lv_nmos w=5u l=0.13u ng=1
+
+xs_n180_r1 rf_n gb180 m_n180_1 vss sg13_lv_nmos w=5u l=0.13u ng=1      ; copy of p0, crossed to hold_p
+xs_n180_h1 m_n180_1 ga180 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1    ; copy of p0
+xs_n180_r2 rf_n gb180 m_n180_2 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_h2 m_n180_2 ga180 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_r3 rf_n gb180 m_n180_3 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_h3 m_n180_3 ga180 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_r4 rf_n gb180 m_n180_4 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_h4 m_n180_4 ga180 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_r5 rf_n gb180 m_n180_5 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_h5 m_n180_5 ga180 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_r6 rf_n gb180 m_n180_6 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_h6 m_n180_6 ga180 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_r7 rf_n gb180 m_n180_7 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_h7 m_n180_7 ga180 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_r8 rf_n gb180 m_n180_8 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xs_n180_h8 m_n180_8 ga180 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
 
 * HOLD CAPACITORS
 xc_p hold_p vss cap_cmim w=25.8u l=25.8u                       ; 1 pF, kT/C and droop against tau_h
