@@ -1,9 +1,11 @@
 .subckt opamp inp inn out vbo vdd vss
 
 * INPUT PAIR
+* The tail swings with the input, and the gate capacitance of xp_inp couples it into whatever drives
+* inp. A 20/0.5 um pair lost about 10 degrees of margin this way at 50 MHz, so the pair is kept small.
 xp_tail tail vbo vdd vdd sg13_lv_pmos w=2u l=1u                 ; 1:1 copy of the bias diode, 10 uA
-xp_inp first inp tail tail sg13_lv_pmos w=20u l=0.5u ng=4        ; weak inversion for gm, bulk on the tail to save headroom
-xp_inn left inn tail tail sg13_lv_pmos w=20u l=0.5u ng=4        ; same as xp_inp
+xp_inp first inp tail tail sg13_lv_pmos w=6u l=0.3u ng=2         ; moderate inversion at 5 uA, bulk on the tail to save headroom
+xp_inn left inn tail tail sg13_lv_pmos w=6u l=0.3u ng=2          ; same as xp_inp
 xn_ldl left left vss vss sg13_lv_nmos w=1u l=0.5u                ; small mirror keeps its pole far above the unity-gain frequency
 xn_ldr first left vss vss sg13_lv_nmos w=1u l=0.5u               ; same as xn_ldl
 
@@ -13,8 +15,8 @@ xn_out out first vss vss sg13_lv_nmos w=40u l=0.4u ng=8          ; near weak inv
 
 * COMPENSATION
 * The zero is placed on the output pole at the 90 uA that the load leaves, so Rz = (1 + CL/Cc) / gm2.
-xr_z first zero vss rppd w=1u l=14u b=0                          ; 3.7 kohm for gm2 of 1.56 mS at 87 uA
-xc_c zero out cap_cmim w=12u l=12u                               ; 0.22 pF, sets the unity-gain frequency near 50 MHz
+xr_z first zero vss rppd w=1u l=20u b=0                          ; 5.2 kohm for gm2 of 1.56 mS at 87 uA
+xc_c zero out cap_cmim w=10u l=10u                               ; 0.15 pF, unity-gain frequency 47 to 84 MHz over corners
 
 * WIRE LOADS
 cw_inp inp vss 1.5f                                              ; 15 um
