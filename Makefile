@@ -35,3 +35,16 @@ review-r5:
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# One signoff run for each crossing with the blocks' shortest benches, outside CI.
+# CROSSING_JOBS caps the cores of each run.
+
+CROSSING_JOBS ?= 4
+
+.PHONY: crossings
+
+crossings:
+	tclsh review/crossings.test
+	tclsh review/crossings.tcl run $(CROSSING_JOBS) $(SIGNOFF)
+	tclsh review/crossings.tcl table
