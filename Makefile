@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/mixer.toml
+CONFIGS := signoff/mixer_core.toml signoff/mixer.toml
 REVIEW := review/review.toml
 CORNER ?= tt
 
@@ -12,8 +13,13 @@ check: test signoff
 test:
 	tclsh tests/all.tcl
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# The core's configuration goes first, because the chain simulates its extraction.
+# Both run even when one fails, so the log holds every verdict.
+signoff: layout
+	status=0; for config in $(CONFIGS); do \
+	    echo "== signoff $$(basename $$config .toml)"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
