@@ -5,7 +5,7 @@ CONFIG := signoff/mixer.toml
 REVIEW := review/review.toml
 CORNER ?= tt
 
-.PHONY: check test signoff demo duty stability review-r1 review-r3 review-r5 clean
+.PHONY: check test signoff demo duty stability review-r1 review-r3 review-r5 layout layout-png clean
 
 check: test signoff
 
@@ -17,6 +17,17 @@ signoff:
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
+
+# LAYOUT
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl </dev/null
+
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py build/layout/mixer_core.gds doc/mixer_core_layout.png
 
 # DESIGN RUNS
 

@@ -100,14 +100,4 @@ xs_n180_h8 m_n180_8 ga180 hold_p vss sg13_lv_nmos w=5u l=0.13u ng=1
 xc_p hold_p vss cap_cmim w=25.8u l=25.8u                       ; 1 pF, kT/C and droop against tau_h
 xc_n hold_n vss cap_cmim w=25.8u l=25.8u                       ; same as hold_p
 
-* WIRE LOADS
-cw_ga0 ga0 vss 6f                                              ; 60 um across the stacks
-cw_gb0 gb0 vss 6f                                              ; 60 um across the stacks
-cw_ga180 ga180 vss 6f                                          ; 60 um across the stacks
-cw_gb180 gb180 vss 6f                                          ; 60 um across the stacks
-cw_rf_p rf_p vss 5f                                            ; 50 um from the pads
-cw_rf_n rf_n vss 5f                                            ; 50 um from the pads
-cw_hold_p hold_p vss 4f                                        ; 40 um to the capacitors
-cw_hold_n hold_n vss 4f                                        ; 40 um to the capacitors
-
 .ends mixer_core

@@ -1,0 +1,407 @@
+# DRIVER SIZES
+# Total width, length and fingers of each device, as in cells/mixer_core.spice.
+set pre_n   {6 0.13 1}
+set pre_p   {12 0.25 2}
+set final_n {16 0.13 4}
+set final_p {48 0.25 8}
+
+# SWITCH STACK
+set unit_w 5.0                      ;# finger width of every switch
+set gate_l 0.13
+set contact_to_gate 0.12
+set island 0.20                     ;# uncontacted middle diffusion
+set units_per_strip 16
+set column_pitch [expr {0.16 + 2 * $contact_to_gate + 2 * $gate_l + $island}]
+
+# FLOORPLAN
+set strip_n_y 35.0                  ;# bottom of the rf_n strip
+set strip_p_y 42.2                  ;# bottom of the rf_p strip
+set driver_y 60.0                   ;# line between the driver NMOS and PMOS rows
+set edge 29.8
+set out build/layout/mixer_core.gds
+
+units microns
+load mixer_core
+box values 0 0 0 0
+
+proc fmt {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [fmt [expr {min($x1, $x2)}]] [fmt [expr {min($y1, $y2)}]] \
+        [fmt [expr {max($x1, $x2)}]] [fmt [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# A via of the given cut layer with both metals grown around it
+proc via {cut x1 y1 x2 y2} {
+    set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
+    foreach metal [dict get $metals $cut] {
+        rect $metal [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    }
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+proc via_at {cut x y {w 0.2} {h 0.2}} {
+    via $cut [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+
+# Poly head with its contact, M1 pad and a via to the M2 bus above it
+proc gate_head {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    via_at via1 $x $y
+}
+
+proc label_on {name layer x y} {
+    box values [fmt $x] [fmt $y] [fmt $x] [fmt $y]
+    label $name c $layer
+    port make
+}
+
+# Substrate or well tap strip
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} { set plus psd; set contact psc } else { set plus nsd; set contact nsc }
+    rect $plus [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect $contact $x1 $y1 $x2 $y2
+}
+
+proc device {type size x y args} {
+    lassign $size w l nf
+    set cell [magic::gencell_makecell sg13g2::$type w [expr {$w / double($nf)}] l $l nf $nf \
+        guard 0 conn_gates 1 viagate 0 doports 0 {*}$args]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [fmt $x] [fmt $y]
+}
+
+# Column centres of a generated device, west to east
+proc columns {size x} {
+    lassign $size w l nf
+    set pitch [expr {$l + 0.38}]
+    set result {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend result [expr {$x + ($k - $nf / 2.0) * $pitch}] }
+    return $result
+}
+
+# STACK STRIPS
+# Column k holds rf when odd, the phase-0 hold net when k mod 4 is 0 and the
+# phase-180 hold net when k mod 4 is 2. Units run 0 180 180 0, so the two phases
+# sharing an RF column alternate finger by finger and the pattern reads the same
+# from both ends.
+
+proc column_x {k} {
+    global column_pitch units_per_strip
+    return [expr {($k - $units_per_strip / 2.0) * $column_pitch}]
+}
+
+proc unit_phase {k} { return [expr {($k % 4) < 2 ? 0 : 180}] }
+
+# Gate centres of unit k (between columns k - 1 and k): {rf_side hold_side}
+proc unit_gates {k} {
+    global contact_to_gate gate_l island
+    set left [expr {[column_x [expr {$k - 1}]] + 0.08 + $contact_to_gate + $gate_l / 2}]
+    set right [expr {$left + $gate_l + $island}]
+    if {$k % 2} { return [list $right $left] }
+    return [list $left $right]
+}
+
+# Bus rows: the channel between the strips carries the RF-side gates and the
+# outer rows the hold-side gates. Each net takes the near row on one strip and
+# the far row on the other, so both phases see the same poly and metal.
+set row_gb(0)   [expr {$strip_p_y - 0.7}]
+set row_gb(180) [expr {$strip_p_y - 1.5}]
+set row_ga_p(0)   [expr {$strip_p_y + $unit_w + 0.7}]
+set row_ga_p(180) [expr {$strip_p_y + $unit_w + 1.5}]
+set row_ga_n(180) [expr {$strip_n_y - 0.7}]
+set row_ga_n(0)   [expr {$strip_n_y - 1.5}]
+
+proc strip {y0 hold_side hold_rows} {
+    global unit_w gate_l units_per_strip row_gb
+    set x0 [column_x 0]
+    set x1 [column_x $units_per_strip]
+    set top [expr {$y0 + $unit_w}]
+    rect ndiff [expr {$x0 - 0.15}] $y0 [expr {$x1 + 0.15}] $top
+
+    # Hold-side gates run out to their own side, RF-side gates into the channel
+    for {set k 1} {$k <= $units_per_strip} {incr k} {
+        lassign [unit_gates $k] rf_gate hold_gate
+        set phase [unit_phase $k]
+        set head [dict get $hold_rows $phase]
+        if {$hold_side eq "up"} { set far [expr {$y0 - 0.18}] } else { set far [expr {$top + 0.18}] }
+        rect poly [expr {$hold_gate - $gate_l / 2}] $far [expr {$hold_gate + $gate_l / 2}] $head
+        gate_head $hold_gate $head
+    }
+
+    # Source and drain columns
+    for {set k 0} {$k <= $units_per_strip} {incr k} {
+        set x [column_x $k]
+        rect m1 [expr {$x - 0.13}] [expr {$y0 + 0.02}] [expr {$x + 0.13}] [expr {$top - 0.02}]
+        rect ndc [expr {$x - 0.08}] [expr {$y0 + 0.07}] [expr {$x + 0.08}] [expr {$top - 0.07}]
+    }
+}
+
+# RF-side gates cross both strips and the channel in one poly line
+proc rf_gates {} {
+    global strip_n_y strip_p_y unit_w gate_l units_per_strip row_gb
+    for {set k 1} {$k <= $units_per_strip} {incr k} {
+        set x [lindex [unit_gates $k] 0]
+        rect poly [expr {$x - $gate_l / 2}] [expr {$strip_n_y - 0.18}] [expr {$x + $gate_l / 2}] [expr {$strip_p_y + $unit_w + 0.18}]
+        gate_head $x $row_gb([unit_phase $k])
+    }
+}
+
+# Three M2 buses over each strip; bus index 0 is the bottom one
+proc bus_span {y0 index} {
+    set bottom [expr {$y0 + 0.2 + 1.7 * $index}]
+    return [list $bottom [expr {$bottom + 1.2}]]
+}
+
+proc strip_buses {y0 hold0_index hold180_index xleft xright rf_end} {
+    global units_per_strip
+    foreach {index x_end} [list $hold0_index [lindex $xleft 0] 1 $rf_end $hold180_index [lindex $xright 0]] {
+        lassign [bus_span $y0 $index] bottom top
+        set x0 [expr {[column_x 0] - 0.3}]
+        set x1 [expr {[column_x $units_per_strip] + 0.3}]
+        rect m2 [expr {min($x0, $x_end)}] $bottom [expr {max($x1, $x_end)}] $top
+    }
+    for {set k 0} {$k <= $units_per_strip} {incr k} {
+        if {$k % 2} { set index 1 } elseif {$k % 4 == 0} { set index $hold0_index } else { set index $hold180_index }
+        lassign [bus_span $y0 $index] bottom top
+        set x [column_x $k]
+        via via1 [expr {$x - 0.1}] [expr {$bottom + 0.15}] [expr {$x + 0.1}] [expr {$top - 0.15}]
+    }
+}
+
+proc gate_bus {y x_end} {
+    global units_per_strip
+    set x0 [expr {[column_x 0]}]
+    set x1 [expr {[column_x $units_per_strip]}]
+    rect m2 [expr {min($x0, $x_end)}] [expr {$y - 0.2}] [expr {max($x1, $x_end)}] [expr {$y + 0.2}]
+}
+
+# Trunk x positions, phase 0 on the left and phase 180 mirrored on the right
+set x_gb(0) -1.55
+set x_gb(180) 1.55
+set x_ga(0) -13.55
+set x_ga(180) 13.55
+set x_hold(0) -11.0
+set x_hold(180) 11.0
+set x_vss [expr {$edge - 0.3}]
+
+strip $strip_p_y up [list 0 $row_ga_p(0) 180 $row_ga_p(180)]
+strip $strip_n_y down [list 0 $row_ga_n(0) 180 $row_ga_n(180)]
+rf_gates
+
+# rf_p strip: hold_p at the bottom, hold_n at the top; the rf_n strip mirrored
+strip_buses $strip_p_y 0 2 $x_hold(0) $x_hold(180) [expr {-$edge}]
+strip_buses $strip_n_y 0 2 $x_hold(180) $x_hold(0) $edge
+
+foreach phase {0 180} {
+    gate_bus $row_gb($phase) $x_gb($phase)
+    gate_bus $row_ga_p($phase) $x_ga($phase)
+    gate_bus $row_ga_n($phase) $x_ga($phase)
+}
+
+# Dummy gates off each strip end, tied to the substrate ring
+set ring_x [expr {[column_x $units_per_strip] + 1.0}]
+set channel_y [expr {($row_gb(0) + $row_gb(180)) / 2}]
+foreach side {-1 1} {
+    set x [expr {$side * ([column_x $units_per_strip] + 0.15 + 0.07 + $gate_l / 2)}]
+    rect poly [expr {$x - $gate_l / 2}] [expr {$strip_n_y - 0.18}] [expr {$x + $gate_l / 2}] [expr {$strip_p_y + $unit_w + 0.18}]
+    rect poly [expr {$x - 0.15}] [expr {$channel_y - 0.15}] [expr {$x + 0.15}] [expr {$channel_y + 0.15}]
+    rect m1 [expr {$x - $side * 0.15}] [expr {$channel_y - 0.15}] [expr {$side * $ring_x}] [expr {$channel_y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$channel_y - 0.08}] [expr {$x + 0.08}] [expr {$channel_y + 0.08}]
+}
+
+# SUBSTRATE RING
+set ring_bottom [expr {$row_ga_n(0) - 0.9}]
+set ring_top [expr {$row_ga_p(180) + 0.9}]
+foreach side {-1 1} {
+    set x [expr {$side * $ring_x}]
+    tap p [expr {$x - 0.1}] [expr {$ring_bottom - 0.1}] [expr {$x + 0.1}] [expr {$ring_top + 0.1}]
+}
+foreach y [list $ring_bottom $ring_top] {
+    tap p [expr {-$ring_x - 0.1}] [expr {$y - 0.1}] [expr {$ring_x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {-$x_vss - 0.25}] [expr {$y - 0.2}] [expr {$x_vss + 0.25}] [expr {$y + 0.2}]
+    foreach side {-1 1} {
+        via_at via1 [expr {$side * $ring_x}] $y
+        via_at via2 [expr {$side * $x_vss}] $y
+    }
+}
+
+# DRIVERS
+# One driver is two inverters, pre-driver and final stage. Sense -1 mirrors it,
+# so that the phase-180 drivers are the mirror image of the phase-0 ones.
+
+proc span {xd sense a b} {
+    return [list [expr {$xd + $sense * $a}] [expr {$xd + $sense * $b}]]
+}
+
+proc driver {xd sense} {
+    global pre_n pre_p final_n final_p driver_y
+    set y $driver_y
+
+    # Pre-driver: NMOS source on the column away from the output
+    set xn [expr {$xd + $sense * 1.0}]
+    set xp [expr {$xd + $sense * 1.3}]
+    if {$sense > 0} { set vias {viasrc -40 viadrn 0} } else { set vias {viasrc 0 viadrn -40} }
+    device sg13_lv_nmos $pre_n $xn [expr {$y - 4.0}] topc 1 botc 0 {*}$vias
+    device sg13_lv_pmos $pre_p $xp [expr {$y + 4.0}] topc 0 botc 1 viasrc 0 viadrn +40
+
+    # Final stage
+    set xf [expr {$xd + $sense * 6.6}]
+    device sg13_lv_nmos $final_n $xf [expr {$y - 3.0}] topc 1 botc 0 viasrc 0 viadrn -40
+    device sg13_lv_pmos $final_p $xf [expr {$y + 4.0}] topc 0 botc 1 viasrc 0 viadrn +40
+
+    # Sources to the rails
+    set ncols [columns $pre_n $xn]
+    set source [lindex $ncols [expr {$sense > 0 ? 0 : 1}]]
+    rect m1 [expr {$source - 0.08}] [expr {$y - 7.6}] [expr {$source + 0.08}] [expr {$y - 6.5}]
+    set k 0
+    foreach x [columns $final_n $xf] {
+        if {$k % 2} { rect m1 [expr {$x - 0.08}] [expr {$y - 7.6}] [expr {$x + 0.08}] [expr {$y - 4.5}] }
+        incr k
+    }
+    foreach size [list $pre_p $final_p] x [list $xp $xf] {
+        set k 0
+        foreach column [columns $size $x] {
+            if {$k % 2} { rect m1 [expr {$column - 0.08}] [expr {$y + 6.5}] [expr {$column + 0.08}] [expr {$y + 7.6}] }
+            incr k
+        }
+    }
+
+    # Gate spines (M1) and the gate straps out to them
+    foreach at {0.0 2.75} {
+        lassign [span $xd $sense [expr {$at - 0.15}] [expr {$at + 0.15}]] a b
+        rect m1 $a [expr {$y - 0.86}] $b [expr {$y + 0.86}]
+    }
+    lassign [span $xd $sense 0.0 1.2] a b
+    rect m1 $a [expr {$y - 0.86}] $b [expr {$y - 0.70}]
+    lassign [span $xd $sense 0.0 1.8] a b
+    rect m1 $a [expr {$y + 0.70}] $b [expr {$y + 0.86}]
+    lassign [span $xd $sense 2.75 6.0] a b
+    rect m1 $a [expr {$y - 0.86}] $b [expr {$y - 0.70}]
+    lassign [span $xd $sense 2.75 4.6] a b
+    rect m1 $a [expr {$y + 0.70}] $b [expr {$y + 0.86}]
+
+    # Pre-driver output: drain straps and spine on M2, via down to the final gates
+    set drain [lindex $ncols [expr {$sense > 0 ? 1 : 0}]]
+    lassign [span $xd $sense 2.6 2.9] a b
+    rect m2 $drain [expr {$y - 3.0}] $b [expr {$y - 1.3}]
+    set pcols [columns $pre_p $xp]
+    rect m2 [lindex $pcols 0] [expr {$y + 1.3}] $b [expr {$y + 3.0}]
+    rect m2 [lindex $pcols end] [expr {$y + 1.3}] $b [expr {$y + 3.0}]
+    rect m2 $a [expr {$y - 3.0}] $b [expr {$y + 3.0}]
+    via_at via1 [expr {$xd + $sense * 2.75}] $y
+
+    # Final output: straps and spine on M2, down past the vss rail
+    set fn [columns $final_n $xf]
+    set fp [columns $final_p $xf]
+    lassign [span $xd $sense 9.8 10.1] a b
+    rect m2 [lindex $fn 0] [expr {$y - 2.5}] $b [expr {$y - 1.3}]
+    rect m2 [lindex $fn end] [expr {$y - 2.5}] $b [expr {$y - 1.3}]
+    rect m2 [lindex $fp 0] [expr {$y + 1.3}] $b [expr {$y + 3.0}]
+    rect m2 [lindex $fp end] [expr {$y + 1.3}] $b [expr {$y + 3.0}]
+    rect m2 $a [expr {$y - 9.0}] $b [expr {$y + 3.0}]
+
+    # Input on M2 up past the vdd rail
+    lassign [span $xd $sense -0.15 0.15] a b
+    rect m2 $a $y $b [expr {$y + 9.0}]
+    via_at via1 $xd $y
+    return [list [expr {$xd + $sense * 9.95}] [expr {$y - 8.8}] $xd [expr {$y + 8.8}]]
+}
+
+set drivers {ga0 ref0 -23.5 1 gb0 dl0 -11.5 1 gb180 dl180 11.5 -1 ga180 ref180 23.5 -1}
+foreach {net input xd sense} $drivers {
+    lassign [driver $xd $sense] x_out y_out x_in y_in
+    set pin($net) [list $x_out $y_out]
+    label_on $input m2 $x_in $y_in
+}
+
+# Rails, taps and the well
+set y $driver_y
+rect nwell -25.0 [expr {$y + 0.5}] 25.0 [expr {$y + 8.2}]
+tap n -24.6 [expr {$y + 7.5}] 24.6 [expr {$y + 7.7}]
+rect m1 -25.6 [expr {$y + 7.45}] 25.6 [expr {$y + 7.75}]
+tap p -24.6 [expr {$y - 7.7}] 24.6 [expr {$y - 7.5}]
+rect m1 [expr {-$x_vss - 0.25}] [expr {$y - 7.75}] [expr {$x_vss + 0.25}] [expr {$y - 7.45}]
+label_on vdd m1 25.3 [expr {$y + 7.6}]
+label_on vss m1 25.3 [expr {$y - 7.6}]
+
+# GATE TRUNKS
+# Every trunk runs on M3 over the same span for its pair, so each phase-0 net
+# and its phase-180 partner have the same length and the same crossings.
+set gb_bottom [expr {$row_gb(180) - 0.3}]
+set ga_bottom [expr {$row_ga_n(0) - 0.3}]
+foreach phase {0 180} {
+    set x $x_gb($phase)
+    lassign $pin(gb$phase) xo yo
+    rect m3 [expr {$x - 0.25}] $gb_bottom [expr {$x + 0.25}] [expr {$yo + 0.2}]
+    via_at via2 $x $yo
+    via_at via2 $x $row_gb($phase)
+    label_on gb$phase m3 $x [expr {$yo - 1.0}]
+
+    set x $x_ga($phase)
+    lassign $pin(ga$phase) xo yo
+    rect m3 [expr {$x - 0.25}] $ga_bottom [expr {$x + 0.25}] [expr {$yo + 0.2}]
+    via_at via2 $x $yo
+    via_at via2 $x $row_ga_p($phase)
+    via_at via2 $x $row_ga_n($phase)
+    label_on ga$phase m3 $x [expr {$yo - 1.0}]
+}
+
+# HOLD CAPACITORS
+# Side by side under the stacks, each reached from its own side on a mirrored
+# trunk and via stack. The top plate (TopMetal1) is the hold node.
+set cap_w 25.8
+set cap_y 13.5
+set cap_x [expr {$cap_w / 2 + 0.6 + 0.6}]
+set tab_y [expr {$cap_y + $cap_w / 2 + 0.6}]
+set hold_top [lindex [bus_span $strip_p_y 2] 1]
+foreach phase {0 180} side {-1 1} net {hold_p hold_n} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_w l $cap_w doports 0]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [fmt [expr {$side * $cap_x}]] [fmt $cap_y]
+
+    set x $x_hold($phase)
+    set stack_y [expr {$tab_y + 2.0}]
+    rect m3 [expr {$x - 0.5}] [expr {$stack_y - 0.5}] [expr {$x + 0.5}] $hold_top
+    foreach index {0 2} {
+        lassign [bus_span $strip_p_y $index] bottom top
+        if {($index == 0) == ($phase == 0)} { via via2 [expr {$x - 0.35}] [expr {$bottom + 0.15}] [expr {$x + 0.35}] [expr {$top - 0.15}] }
+        lassign [bus_span $strip_n_y $index] bottom top
+        if {($index == 2) == ($phase == 0)} { via via2 [expr {$x - 0.35}] [expr {$bottom + 0.15}] [expr {$x + 0.35}] [expr {$top - 0.15}] }
+    }
+    via via3 [expr {$x - 0.3}] [expr {$stack_y - 0.3}] [expr {$x + 0.3}] [expr {$stack_y + 0.3}]
+    via via4 [expr {$x - 0.3}] [expr {$stack_y - 0.3}] [expr {$x + 0.3}] [expr {$stack_y + 0.3}]
+    rect m5 [expr {$x - 0.9}] [expr {$stack_y - 0.9}] [expr {$x + 0.9}] [expr {$stack_y + 0.9}]
+    rect m6 [expr {$x - 1.0}] [expr {$cap_y + $cap_w / 2 - 1.0}] [expr {$x + 1.0}] [expr {$stack_y + 1.0}]
+    rect via5 [expr {$x - 0.4}] [expr {$stack_y - 0.4}] [expr {$x + 0.4}] [expr {$stack_y + 0.4}]
+    label_on $net m3 $x [expr {$stack_y + 3.0}]
+
+    # Bottom plate to vss through the edge trunk
+    set xe [expr {$side * $x_vss}]
+    set xb [expr {$side * ($cap_x + $cap_w / 2 + 1.5)}]
+    rect m3 [expr {$xe - 0.25}] [expr {$cap_y - 2.0}] [expr {$xe + 0.25}] [expr {$driver_y - 7.45}]
+    rect m2 [expr {$xe - 0.3}] [expr {$driver_y - 7.9}] [expr {$xe + 0.3}] [expr {$driver_y - 7.3}]
+    via_at via1 $xe [expr {$driver_y - 7.6}]
+    via_at via2 $xe [expr {$driver_y - 7.6}]
+    rect m5 [expr {$side * ($cap_x + $cap_w / 2)}] [expr {$cap_y - 1.5}] $xb [expr {$cap_y + 1.5}]
+    rect m4 $xe [expr {$cap_y - 1.5}] $xb [expr {$cap_y + 1.5}]
+    via via3 [expr {$xe - 0.15}] [expr {$cap_y - 1.3}] [expr {$xe + 0.15}] [expr {$cap_y + 1.3}]
+    via via4 [expr {$xb - 0.15}] [expr {$cap_y - 1.3}] [expr {$xb + 0.15}] [expr {$cap_y + 1.3}]
+}
+
+# RF PINS
+lassign [bus_span $strip_p_y 1] bottom top
+label_on rf_p m2 [expr {-$edge + 0.3}] [expr {($bottom + $top) / 2}]
+lassign [bus_span $strip_n_y 1] bottom top
+label_on rf_n m2 [expr {$edge - 0.3}] [expr {($bottom + $top) / 2}]
+
+select top cell
+drc catchup
+puts "MAGIC DRC [drc list count total]"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
