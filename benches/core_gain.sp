@@ -45,6 +45,12 @@ xcore rf_p rf_n hold_p hold_n ref0 ref180 dl0 dl180 vdd 0 mixer_core
 cin_p hold_p 0 {c_follower}
 cin_n hold_n 0 {c_follower}
 
+* The hold nodes have no DC path while the hold-side switches are off, and the
+* operating point fails at ss_cold without one. 10 Gohm to vcm gives it, with a
+* time constant of 10 ms against the 100 ns IF period.
+rdc_p hold_p vcm 10g
+rdc_n hold_n vcm 10g
+
 .csparam tsettle = {tsettle}
 .csparam tstop = {tstop}
 

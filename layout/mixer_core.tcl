@@ -53,10 +53,10 @@ proc gate_head {x y} {
     via_at via1 $x $y
 }
 
-proc label_on {name layer x y} {
+proc label_on {name layer x y {port 1}} {
     box values [fmt $x] [fmt $y] [fmt $x] [fmt $y]
     label $name c $layer
-    port make
+    if {$port} { port make }
 }
 
 # Substrate or well tap strip
@@ -85,10 +85,11 @@ proc columns {size x} {
 }
 
 # STACK STRIPS
-# Column k holds rf when odd, the phase-0 hold net when k mod 4 is 0 and the
-# phase-180 hold net when k mod 4 is 2. Units run 0 180 180 0, so the two phases
-# sharing an RF column alternate finger by finger and the pattern reads the same
-# from both ends.
+# The stacks are painted here, because the kit's MOS generator contacts both
+# sides of every finger and can't leave the middle island bare. Column k is rf
+# when odd, the phase-0 hold net when k mod 4 is 0 and the phase-180 hold net
+# when k mod 4 is 2. Units run 0 180 180 0, so the phases that share an RF
+# column alternate finger by finger and the pattern reads the same from both ends.
 
 proc column_x {k} {
     global column_pitch units_per_strip
@@ -106,9 +107,10 @@ proc unit_gates {k} {
     return [list $left $right]
 }
 
-# Bus rows: the channel between the strips carries the RF-side gates and the
-# outer rows the hold-side gates. Each net takes the near row on one strip and
-# the far row on the other, so both phases see the same poly and metal.
+# GATE ROWS
+# The channel between the strips carries the RF-side gates and the outer rows
+# the hold-side gates. Each net takes the near row on one strip and the far row
+# on the other, so both phases see the same poly and metal.
 set row_gb(0)   [expr {$strip_p_y - 0.7}]
 set row_gb(180) [expr {$strip_p_y - 1.5}]
 set row_ga_p(0)   [expr {$strip_p_y + $unit_w + 0.7}]
@@ -117,7 +119,7 @@ set row_ga_n(180) [expr {$strip_n_y - 0.7}]
 set row_ga_n(0)   [expr {$strip_n_y - 1.5}]
 
 proc strip {y0 hold_side hold_rows} {
-    global unit_w gate_l units_per_strip row_gb
+    global unit_w gate_l units_per_strip
     set x0 [column_x 0]
     set x1 [column_x $units_per_strip]
     set top [expr {$y0 + $unit_w}]
@@ -151,7 +153,7 @@ proc rf_gates {} {
     }
 }
 
-# Three M2 buses over each strip; bus index 0 is the bottom one
+# Three M2 buses over each strip, index 0 at the bottom
 proc bus_span {y0 index} {
     set bottom [expr {$y0 + 0.2 + 1.7 * $index}]
     return [list $bottom [expr {$bottom + 1.2}]]
@@ -159,10 +161,10 @@ proc bus_span {y0 index} {
 
 proc strip_buses {y0 hold0_index hold180_index xleft xright rf_end} {
     global units_per_strip
-    foreach {index x_end} [list $hold0_index [lindex $xleft 0] 1 $rf_end $hold180_index [lindex $xright 0]] {
+    set x0 [expr {[column_x 0] - 0.3}]
+    set x1 [expr {[column_x $units_per_strip] + 0.3}]
+    foreach {index x_end} [list $hold0_index $xleft 1 $rf_end $hold180_index $xright] {
         lassign [bus_span $y0 $index] bottom top
-        set x0 [expr {[column_x 0] - 0.3}]
-        set x1 [expr {[column_x $units_per_strip] + 0.3}]
         rect m2 [expr {min($x0, $x_end)}] $bottom [expr {max($x1, $x_end)}] $top
     }
     for {set k 0} {$k <= $units_per_strip} {incr k} {
@@ -175,8 +177,8 @@ proc strip_buses {y0 hold0_index hold180_index xleft xright rf_end} {
 
 proc gate_bus {y x_end} {
     global units_per_strip
-    set x0 [expr {[column_x 0]}]
-    set x1 [expr {[column_x $units_per_strip]}]
+    set x0 [column_x 0]
+    set x1 [column_x $units_per_strip]
     rect m2 [expr {min($x0, $x_end)}] [expr {$y - 0.2}] [expr {max($x1, $x_end)}] [expr {$y + 0.2}]
 }
 
@@ -193,7 +195,7 @@ strip $strip_p_y up [list 0 $row_ga_p(0) 180 $row_ga_p(180)]
 strip $strip_n_y down [list 0 $row_ga_n(0) 180 $row_ga_n(180)]
 rf_gates
 
-# rf_p strip: hold_p at the bottom, hold_n at the top; the rf_n strip mirrored
+# rf_p strip with hold_p at the bottom, rf_n strip mirrored
 strip_buses $strip_p_y 0 2 $x_hold(0) $x_hold(180) [expr {-$edge}]
 strip_buses $strip_n_y 0 2 $x_hold(180) $x_hold(0) $edge
 
@@ -340,7 +342,7 @@ foreach phase {0 180} {
     rect m3 [expr {$x - 0.25}] $gb_bottom [expr {$x + 0.25}] [expr {$yo + 0.2}]
     via_at via2 $x $yo
     via_at via2 $x $row_gb($phase)
-    label_on gb$phase m3 $x [expr {$yo - 1.0}]
+    label_on gb$phase m3 $x [expr {$yo - 1.0}] 0
 
     set x $x_ga($phase)
     lassign $pin(ga$phase) xo yo
@@ -348,7 +350,7 @@ foreach phase {0 180} {
     via_at via2 $x $yo
     via_at via2 $x $row_ga_p($phase)
     via_at via2 $x $row_ga_n($phase)
-    label_on ga$phase m3 $x [expr {$yo - 1.0}]
+    label_on ga$phase m3 $x [expr {$yo - 1.0}] 0
 }
 
 # HOLD CAPACITORS
@@ -401,7 +403,7 @@ label_on rf_n m2 [expr {$edge - 0.3}] [expr {($bottom + $top) / 2}]
 
 select top cell
 drc catchup
-puts "MAGIC DRC [drc list count total]"
+puts "Magic DRC errors: [drc list count total]"
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
