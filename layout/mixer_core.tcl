@@ -16,8 +16,6 @@ set column_pitch [expr {0.16 + 2 * $contact_to_gate + 2 * $gate_l + $island}]
 # FLOORPLAN
 set strip_n_y 35.0                  ;# bottom of the rf_n strip
 set strip_p_y 42.2                  ;# bottom of the rf_p strip
-set driver_y 60.0                   ;# line between the driver NMOS and PMOS rows
-set edge 29.8
 set out build/layout/mixer_core.gds
 
 units microns
@@ -75,12 +73,16 @@ proc device {type size x y args} {
     getcell $cell child 0 0 parent [fmt $x] [fmt $y]
 }
 
+# Finger width, column pitch and diffusion width of a generated device
+proc finger {size} { lassign $size w l nf; return [expr {$w / double($nf)}] }
+proc pitch {size} { return [expr {[lindex $size 1] + 0.38}] }
+proc extent {size} { return [expr {[lindex $size 2] * [pitch $size] + 0.3}] }
+
 # Column centres of a generated device, west to east
 proc columns {size x} {
-    lassign $size w l nf
-    set pitch [expr {$l + 0.38}]
+    set nf [lindex $size 2]
     set result {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend result [expr {$x + ($k - $nf / 2.0) * $pitch}] }
+    for {set k 0} {$k <= $nf} {incr k} { lappend result [expr {$x + ($k - $nf / 2.0) * [pitch $size]}] }
     return $result
 }
 
@@ -182,14 +184,28 @@ proc gate_bus {y x_end} {
     rect m2 [expr {min($x0, $x_end)}] [expr {$y - 0.2}] [expr {max($x1, $x_end)}] [expr {$y + 0.2}]
 }
 
+# DRIVER ROW
+# Positions follow the driver sizes at the top of the file. Stage 1 and stage 2
+# sit side by side, with the gate spine of each on its input side and the
+# output spine of stage 2 on the far side.
+set stage1 [expr {max([extent $pre_n], [extent $pre_p])}]
+set stage2 [expr {max([extent $final_n], [extent $final_p])}]
+set spine2 [expr {1.2 + $stage1}]
+set output_x [expr {$spine2 + 0.6 + $stage2 + 0.6}]
+set rail_n [expr {1.6 + max([finger $pre_n], [finger $final_n])}]
+set rail_p [expr {1.6 + max([finger $pre_p], [finger $final_p])}]
+
 # Trunk x positions, phase 0 on the left and phase 180 mirrored on the right
+set ring_x [expr {[column_x $units_per_strip] + 1.0}]
 set x_gb(0) -1.55
-set x_gb(180) 1.55
-set x_ga(0) -13.55
-set x_ga(180) 13.55
-set x_hold(0) -11.0
-set x_hold(180) 11.0
+set x_hold(0) [expr {-$ring_x - 3.1}]
+set xd_b [expr {$x_gb(0) - $output_x}]
+set xd_a [expr {min($xd_b - 1.8, $x_hold(0) - 1.2) - $output_x}]
+set x_ga(0) [expr {$xd_a + $output_x}]
+foreach name {x_gb x_ga x_hold} { set ${name}(180) [expr {-[set ${name}(0)]}] }
+set edge [expr {max(29.8, 1.5 - $xd_a)}]
 set x_vss [expr {$edge - 0.3}]
+set driver_y [expr {$row_ga_p(180) + 0.9 + $rail_n + 2.6}]
 
 strip $strip_p_y up [list 0 $row_ga_p(0) 180 $row_ga_p(180)]
 strip $strip_n_y down [list 0 $row_ga_n(0) 180 $row_ga_n(180)]
@@ -206,7 +222,6 @@ foreach phase {0 180} {
 }
 
 # Dummy gates off each strip end, tied to the substrate ring
-set ring_x [expr {[column_x $units_per_strip] + 1.0}]
 set channel_y [expr {($row_gb(0) + $row_gb(180)) / 2}]
 foreach side {-1 1} {
     set x [expr {$side * ([column_x $units_per_strip] + 0.15 + 0.07 + $gate_l / 2)}]
@@ -240,81 +255,75 @@ proc span {xd sense a b} {
     return [list [expr {$xd + $sense * $a}] [expr {$xd + $sense * $b}]]
 }
 
-proc driver {xd sense} {
-    global pre_n pre_p final_n final_p driver_y
-    set y $driver_y
-
-    # Pre-driver: NMOS source on the column away from the output
-    set xn [expr {$xd + $sense * 1.0}]
-    set xp [expr {$xd + $sense * 1.3}]
-    if {$sense > 0} { set vias {viasrc -40 viadrn 0} } else { set vias {viasrc 0 viadrn -40} }
-    device sg13_lv_nmos $pre_n $xn [expr {$y - 4.0}] topc 1 botc 0 {*}$vias
-    device sg13_lv_pmos $pre_p $xp [expr {$y + 4.0}] topc 0 botc 1 viasrc 0 viadrn +40
-
-    # Final stage
-    set xf [expr {$xd + $sense * 6.6}]
-    device sg13_lv_nmos $final_n $xf [expr {$y - 3.0}] topc 1 botc 0 viasrc 0 viadrn -40
-    device sg13_lv_pmos $final_p $xf [expr {$y + 4.0}] topc 0 botc 1 viasrc 0 viadrn +40
-
-    # Sources to the rails
-    set ncols [columns $pre_n $xn]
-    set source [lindex $ncols [expr {$sense > 0 ? 0 : 1}]]
-    rect m1 [expr {$source - 0.08}] [expr {$y - 7.6}] [expr {$source + 0.08}] [expr {$y - 6.5}]
-    set k 0
-    foreach x [columns $final_n $xf] {
-        if {$k % 2} { rect m1 [expr {$x - 0.08}] [expr {$y - 7.6}] [expr {$x + 0.08}] [expr {$y - 4.5}] }
-        incr k
-    }
-    foreach size [list $pre_p $final_p] x [list $xp $xf] {
-        set k 0
-        foreach column [columns $size $x] {
-            if {$k % 2} { rect m1 [expr {$column - 0.08}] [expr {$y + 6.5}] [expr {$column + 0.08}] [expr {$y + 7.6}] }
-            incr k
-        }
-    }
-
-    # Gate spines (M1) and the gate straps out to them
-    foreach at {0.0 2.75} {
-        lassign [span $xd $sense [expr {$at - 0.15}] [expr {$at + 0.15}]] a b
-        rect m1 $a [expr {$y - 0.86}] $b [expr {$y + 0.86}]
-    }
-    lassign [span $xd $sense 0.0 1.2] a b
-    rect m1 $a [expr {$y - 0.86}] $b [expr {$y - 0.70}]
-    lassign [span $xd $sense 0.0 1.8] a b
-    rect m1 $a [expr {$y + 0.70}] $b [expr {$y + 0.86}]
-    lassign [span $xd $sense 2.75 6.0] a b
-    rect m1 $a [expr {$y - 0.86}] $b [expr {$y - 0.70}]
-    lassign [span $xd $sense 2.75 4.6] a b
-    rect m1 $a [expr {$y + 0.70}] $b [expr {$y + 0.86}]
-
-    # Pre-driver output: drain straps and spine on M2, via down to the final gates
-    set drain [lindex $ncols [expr {$sense > 0 ? 1 : 0}]]
-    lassign [span $xd $sense 2.6 2.9] a b
-    rect m2 $drain [expr {$y - 3.0}] $b [expr {$y - 1.3}]
-    set pcols [columns $pre_p $xp]
-    rect m2 [lindex $pcols 0] [expr {$y + 1.3}] $b [expr {$y + 3.0}]
-    rect m2 [lindex $pcols end] [expr {$y + 1.3}] $b [expr {$y + 3.0}]
-    rect m2 $a [expr {$y - 3.0}] $b [expr {$y + 3.0}]
-    via_at via1 [expr {$xd + $sense * 2.75}] $y
-
-    # Final output: straps and spine on M2, down past the vss rail
-    set fn [columns $final_n $xf]
-    set fp [columns $final_p $xf]
-    lassign [span $xd $sense 9.8 10.1] a b
-    rect m2 [lindex $fn 0] [expr {$y - 2.5}] $b [expr {$y - 1.3}]
-    rect m2 [lindex $fn end] [expr {$y - 2.5}] $b [expr {$y - 1.3}]
-    rect m2 [lindex $fp 0] [expr {$y + 1.3}] $b [expr {$y + 3.0}]
-    rect m2 [lindex $fp end] [expr {$y + 1.3}] $b [expr {$y + 3.0}]
-    rect m2 $a [expr {$y - 9.0}] $b [expr {$y + 3.0}]
-
-    # Input on M2 up past the vdd rail
-    lassign [span $xd $sense -0.15 0.15] a b
-    rect m2 $a $y $b [expr {$y + 9.0}]
-    via_at via1 $xd $y
-    return [list [expr {$xd + $sense * 9.95}] [expr {$y - 8.8}] $xd [expr {$y + 8.8}]]
+# Drain columns of a device and the generator options that put vias on them.
+# Odd finger counts swap drain and source in the mirrored driver.
+proc drains {size sense anchor} {
+    set nf [lindex $size 2]
+    if {$nf % 2 && $sense < 0} { return [list 1 [list viasrc $anchor viadrn 0]] }
+    return [list 0 [list viasrc 0 viadrn $anchor]]
 }
 
-set drivers {ga0 ref0 -23.5 1 gb0 dl0 -11.5 1 gb180 dl180 11.5 -1 ga180 ref180 23.5 -1}
+proc inverter {n p x y sense spine} {
+    global rail_n rail_p
+    lassign [drains $n $sense -40] n_first n_vias
+    lassign [drains $p $sense +40] p_first p_vias
+    set n_top [expr {$y - 1.0}]
+    set p_bottom [expr {$y + 1.0}]
+    device sg13_lv_nmos $n $x [expr {$n_top - [finger $n] / 2}] topc 1 botc 0 {*}$n_vias
+    device sg13_lv_pmos $p $x [expr {$p_bottom + [finger $p] / 2}] topc 0 botc 1 {*}$p_vias
+
+    # Sources to the rails, drains on M2 straps out to the output spine
+    set n_strap [list [expr {$n_top - 0.35 * ([finger $n] - 0.15)}] [expr {$n_top - 0.3}]]
+    set p_strap [list [expr {$p_bottom + 0.3}] [expr {$p_bottom + 0.35 * ([finger $p] - 0.15)}]]
+    foreach size [list $n $p] first [list $n_first $p_first] strap [list $n_strap $p_strap] \
+            from [list [expr {$n_top - [finger $n] + 0.5}] [expr {$p_bottom + [finger $p] - 0.5}]] \
+            to [list [expr {$y - $rail_n}] [expr {$y + $rail_p}]] {
+        set k 0
+        set far {}
+        foreach column [columns $size $x] {
+            if {($k - $first) % 2} {
+                rect m1 [expr {$column - 0.08}] $from [expr {$column + 0.08}] $to
+            } elseif {$far eq {} || abs($column - $spine) > abs($far - $spine)} {
+                set far $column
+            }
+            incr k
+        }
+        rect m2 $far [lindex $strap 0] [expr {$spine + 0.15 * $sense}] [lindex $strap 1]
+    }
+    return [list [lindex $n_strap 0] [lindex $p_strap 1]]
+}
+
+proc driver {xd sense} {
+    global pre_n pre_p final_n final_p driver_y stage1 stage2 spine2 output_x rail_n rail_p
+    set y $driver_y
+    set x1 [expr {$xd + $sense * (0.6 + $stage1 / 2)}]
+    set x2 [expr {$xd + $sense * ($spine2 + 0.6 + $stage2 / 2)}]
+    set s2 [expr {$xd + $sense * $spine2}]
+    set out [expr {$xd + $sense * $output_x}]
+
+    # Pre-driver, its output spine on M2 with a via down to the final gates
+    lassign [inverter $pre_n $pre_p $x1 $y $sense $s2] low high
+    rect m2 [expr {$s2 - 0.15}] $low [expr {$s2 + 0.15}] $high
+    via_at via1 $s2 $y
+
+    # Final stage, its output spine down past the vss rail
+    lassign [inverter $final_n $final_p $x2 $y $sense $out] low high
+    rect m2 [expr {$out - 0.15}] [expr {$y - $rail_n - 1.4}] [expr {$out + 0.15}] $high
+
+    # Gate spines on M1 and the gate straps out to the device centres
+    foreach spine [list $xd $s2] centre [list $x1 $x2] {
+        rect m1 [expr {$spine - 0.15}] [expr {$y - 0.86}] [expr {$spine + 0.15}] [expr {$y + 0.86}]
+        rect m1 $spine [expr {$y - 0.86}] $centre [expr {$y - 0.70}]
+        rect m1 $spine [expr {$y + 0.70}] $centre [expr {$y + 0.86}]
+    }
+
+    # Input on M2 up past the vdd rail
+    rect m2 [expr {$xd - 0.15}] $y [expr {$xd + 0.15}] [expr {$y + $rail_p + 1.4}]
+    via_at via1 $xd $y
+    return [list $out [expr {$y - $rail_n - 1.2}] $xd [expr {$y + $rail_p + 1.2}]]
+}
+
+set drivers [list ga0 ref0 $xd_a 1 gb0 dl0 $xd_b 1 gb180 dl180 [expr {-$xd_b}] -1 ga180 ref180 [expr {-$xd_a}] -1]
 foreach {net input xd sense} $drivers {
     lassign [driver $xd $sense] x_out y_out x_in y_in
     set pin($net) [list $x_out $y_out]
@@ -323,13 +332,14 @@ foreach {net input xd sense} $drivers {
 
 # Rails, taps and the well
 set y $driver_y
-rect nwell -25.0 [expr {$y + 0.5}] 25.0 [expr {$y + 8.2}]
-tap n -24.6 [expr {$y + 7.5}] 24.6 [expr {$y + 7.7}]
-rect m1 -25.6 [expr {$y + 7.45}] 25.6 [expr {$y + 7.75}]
-tap p -24.6 [expr {$y - 7.7}] 24.6 [expr {$y - 7.5}]
-rect m1 [expr {-$x_vss - 0.25}] [expr {$y - 7.75}] [expr {$x_vss + 0.25}] [expr {$y - 7.45}]
-label_on vdd m1 25.3 [expr {$y + 7.6}]
-label_on vss m1 25.3 [expr {$y - 7.6}]
+set row [expr {0.15 - $xd_a}]
+rect nwell [expr {-$row - 0.6}] [expr {$y + 0.5}] [expr {$row + 0.6}] [expr {$y + $rail_p + 0.6}]
+tap n [expr {-$row}] [expr {$y + $rail_p - 0.1}] $row [expr {$y + $rail_p + 0.1}]
+rect m1 [expr {-$row - 1.0}] [expr {$y + $rail_p - 0.15}] [expr {$row + 1.0}] [expr {$y + $rail_p + 0.15}]
+tap p [expr {-$row}] [expr {$y - $rail_n - 0.1}] $row [expr {$y - $rail_n + 0.1}]
+rect m1 [expr {-$x_vss - 0.25}] [expr {$y - $rail_n - 0.15}] [expr {$x_vss + 0.25}] [expr {$y - $rail_n + 0.15}]
+label_on vdd m1 [expr {$row + 0.7}] [expr {$y + $rail_p}]
+label_on vss m1 [expr {$row + 0.7}] [expr {$y - $rail_n}]
 
 # GATE TRUNKS
 # Every trunk runs on M3 over the same span for its pair, so each phase-0 net
@@ -385,10 +395,11 @@ foreach phase {0 180} side {-1 1} net {hold_p hold_n} {
     # Bottom plate to vss through the edge trunk
     set xe [expr {$side * $x_vss}]
     set xb [expr {$side * ($cap_x + $cap_w / 2 + 1.5)}]
-    rect m3 [expr {$xe - 0.25}] [expr {$cap_y - 2.0}] [expr {$xe + 0.25}] [expr {$driver_y - 7.45}]
-    rect m2 [expr {$xe - 0.3}] [expr {$driver_y - 7.9}] [expr {$xe + 0.3}] [expr {$driver_y - 7.3}]
-    via_at via1 $xe [expr {$driver_y - 7.6}]
-    via_at via2 $xe [expr {$driver_y - 7.6}]
+    set rail_y [expr {$driver_y - $rail_n}]
+    rect m3 [expr {$xe - 0.25}] [expr {$cap_y - 2.0}] [expr {$xe + 0.25}] [expr {$rail_y + 0.15}]
+    rect m2 [expr {$xe - 0.3}] [expr {$rail_y - 0.3}] [expr {$xe + 0.3}] [expr {$rail_y + 0.3}]
+    via_at via1 $xe $rail_y
+    via_at via2 $xe $rail_y
     rect m5 [expr {$side * ($cap_x + $cap_w / 2)}] [expr {$cap_y - 1.5}] $xb [expr {$cap_y + 1.5}]
     rect m4 $xe [expr {$cap_y - 1.5}] $xb [expr {$cap_y + 1.5}]
     via via3 [expr {$xe - 0.15}] [expr {$cap_y - 1.3}] [expr {$xe + 0.15}] [expr {$cap_y + 1.3}]
