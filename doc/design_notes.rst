@@ -57,3 +57,29 @@ Delay line
   ss_cold and 0.62 times at ff_hot. A balanced trip brought ff_hot to 0.78
   times. At ss_cold the step is still 1.47 times, and range 0 misses its
   corner limits (see signoff/pending).
+
+Drawn core (mixer_core)
+-----------------------
+
+These come from ``signoff extract`` and ``signoff run signoff/mixer_core.toml``
+while the core was drawn.
+
+- **Kit generator cannot leave the middle bare.** The MOS generator contacts
+  both sides of every finger, so a stack drawn from it would have a
+  contacted middle. The switch strips are painted by the script (diffusion,
+  poly, contacts), and the drivers and hold capacitors come from the kit's
+  generators.
+- **LVS failed on the wire loads.** The schematic's estimated wire
+  capacitors count as ideal elements. The WIRE LOADS section was removed
+  from cells/mixer_core.spice, since the extraction now carries the wiring.
+- **M1.b, M1.c1 and M1.d at the left dummy-gate tie.** The metal was grown
+  on the wrong side of the poly head. It is now grown from the head's outer
+  edge.
+- **MIM.i.** A vss Via4 landed on a hold capacitor's bottom plate. It was
+  moved to an M5 tab outside the plate.
+- **M2.d at the vss rail ends.** The stacked Via1 and Via2 had too little M2
+  area. A 0.6 um M2 pad was added.
+- **Core bench lost its operating point at ss_cold.** The hold nodes have no
+  DC path while the hold-side switches are off, and a ``.nodeset`` did not
+  help. benches/core_gain.sp ties each hold node to vcm through 10 Gohm,
+  which moved the gain only in the fourth digit.
