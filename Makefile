@@ -2,21 +2,38 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/mixer.toml
+CONFIGS := signoff/mixer_core.toml signoff/mixer.toml
 REVIEW := review/review.toml
 CORNER ?= tt
 
-.PHONY: check test signoff demo duty stability review-r1 review-r3 review-r5 clean
+.PHONY: check test signoff demo duty stability review-r1 review-r3 review-r5 layout layout-png clean
 
 check: test signoff
 
 test:
 	tclsh tests/all.tcl
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# The core's configuration goes first, because the chain simulates its extraction.
+# Both run even when one fails, so the log holds every verdict.
+signoff: layout
+	status=0; for config in $(CONFIGS); do \
+	    echo "== signoff $$(basename $$config .toml)"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
+
+# LAYOUT
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl </dev/null
+
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py build/layout/mixer_core.gds doc/mixer_core_layout.png
 
 # DESIGN RUNS
 
