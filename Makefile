@@ -61,6 +61,9 @@ CROSSING_JOBS ?= 4
 
 .PHONY: crossings
 
+# The chain benches simulate the core's extraction.
+crossings: layout
+
 crossings:
 	tclsh review/crossings.test
 	tclsh review/crossings.tcl run $(CROSSING_JOBS) $(SIGNOFF)
