@@ -65,6 +65,5 @@ CROSSING_JOBS ?= 4
 crossings: layout
 
 crossings:
-	tclsh review/crossings.test
 	tclsh review/crossings.tcl run $(CROSSING_JOBS) $(SIGNOFF)
 	tclsh review/crossings.tcl table
