@@ -1,5 +1,5 @@
 Switch ON time over the 16 trim codes, 810 MHz LO, range 0
 
-.param flo = 810e6 rng = 0 lstep = 1p
+.param flo = 810e6 rng = 0 lstep = 1p code = 0
 .include benches/duty.inc
 .end

@@ -2,25 +2,27 @@
 
 * PHASE 0 DRIVERS
 * Every PMOS on a gate path is at L 0.25 um, because the kit's 2 nm of L
-* mismatch moves a minimum-length edge by about 1 ps per sigma.
-xn_a0_1 a0_d ref0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1       ; fanout 3 into the final stage
-xp_a0_1 a0_d ref0 vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2      ; long PMOS for L matching, twice the NMOS W
-xn_a0_2 ga0 a0_d vss vss sg13_lv_nmos w=16u l=0.13u ng=4       ; 15 ps edges into 80 um of switch gate
-xp_a0_2 ga0 a0_d vdd vdd sg13_lv_pmos w=48u l=0.25u ng=8       ; its rise opens the sample, long for L matching
-xn_b0_1 b0_d dl0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1        ; same as the ref0 driver, so T_on follows the delay line
-xp_b0_1 b0_d dl0 vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2       ; carries the pulse-ending edge
+* mismatch moves a minimum-length edge by about 1 ps per sigma. Both first
+* stages are alike and balanced, so that ga0 rising (NMOS then PMOS) and gb0
+* falling (PMOS then NMOS) take the same time through the drivers.
+xn_a0_1 a0_d ref0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1       ; pulls the final PMOS gate, 90 fF
+xp_a0_1 a0_d ref0 vdd vdd sg13_lv_pmos w=24u l=0.25u ng=4      ; as strong as the NMOS at L 0.25 um
+xn_a0_2 ga0 a0_d vss vss sg13_lv_nmos w=16u l=0.13u ng=4       ; 30 ps edges into 80 um of switch gate
+xp_a0_2 ga0 a0_d vdd vdd sg13_lv_pmos w=32u l=0.25u ng=8       ; its rise opens the sample, 4 um fingers for less gate load
+xn_b0_1 b0_d dl0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1        ; same as the ref0 driver
+xp_b0_1 b0_d dl0 vdd vdd sg13_lv_pmos w=24u l=0.25u ng=4       ; carries the pulse-ending edge
 xn_b0_2 gb0 b0_d vss vss sg13_lv_nmos w=16u l=0.13u ng=4       ; its fall ends the sample
-xp_b0_2 gb0 b0_d vdd vdd sg13_lv_pmos w=48u l=0.25u ng=8       ; same as the ref0 driver
+xp_b0_2 gb0 b0_d vdd vdd sg13_lv_pmos w=32u l=0.25u ng=8       ; same as the ref0 driver
 
 * PHASE 180 DRIVERS
 xn_a180_1 a180_d ref180 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ; copy of phase 0 for matched skew
-xp_a180_1 a180_d ref180 vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2 ; copy of phase 0
+xp_a180_1 a180_d ref180 vdd vdd sg13_lv_pmos w=24u l=0.25u ng=4 ; copy of phase 0
 xn_a180_2 ga180 a180_d vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; copy of phase 0
-xp_a180_2 ga180 a180_d vdd vdd sg13_lv_pmos w=48u l=0.25u ng=8 ; copy of phase 0
+xp_a180_2 ga180 a180_d vdd vdd sg13_lv_pmos w=32u l=0.25u ng=8 ; copy of phase 0
 xn_b180_1 b180_d dl180 vss vss sg13_lv_nmos w=6u l=0.13u ng=1  ; copy of phase 0
-xp_b180_1 b180_d dl180 vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2 ; copy of phase 0
+xp_b180_1 b180_d dl180 vdd vdd sg13_lv_pmos w=24u l=0.25u ng=4 ; copy of phase 0
 xn_b180_2 gb180 b180_d vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; copy of phase 0
-xp_b180_2 gb180 b180_d vdd vdd sg13_lv_pmos w=48u l=0.25u ng=8 ; copy of phase 0
+xp_b180_2 gb180 b180_d vdd vdd sg13_lv_pmos w=32u l=0.25u ng=8 ; copy of phase 0
 
 * SWITCH STACKS
 * The delayed switch sits on the RF side. Its turn-off ends the sample while the

@@ -6,12 +6,12 @@ Skew between the two phases' pulse ends over the LO path alone, typical trim cod
 .include benches/lo_drive.inc
 
 * LO PATH WITH THE CORE AS ITS LOAD
-xbias iref vbn vbp vbo vcm vdd 0 bias
+xbias iref vbs vbo vcm vdd 0 bias
 xrf rf_p rf_n vcm 0 rf_input
 xlo lo_p lo_n ck0 ck180 vdd 0 lo_buffer
-xdl0 ck0 dl0 trim0 trim1 trim2 trim3 range vbn vbp vdd 0 delay_line
-xdl180 ck180 dl180 trim0 trim1 trim2 trim3 range vbn vbp vdd 0 delay_line
-xcore rf_p rf_n hold_p hold_n ck0 ck180 dl0 dl180 vdd 0 mixer_core
+xdl0 ck0 dl0 ref0 trim0 trim1 trim2 trim3 range vbs vdd 0 delay_line
+xdl180 ck180 dl180 ref180 trim0 trim1 trim2 trim3 range vbs vdd 0 delay_line
+xcore rf_p rf_n hold_p hold_n ref0 ref180 dl0 dl180 vdd 0 mixer_core
 
 .control
 save v(xcore.ga0) v(xcore.gb0) v(xcore.ga180) v(xcore.gb180) v(vdd)
