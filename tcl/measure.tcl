@@ -1,6 +1,6 @@
 namespace eval measure {
     namespace export read_columns column after correlate gain_db crossings value_at \
-        on_times extreme compression_point trim_search
+        on_times gaps level_at extreme compression_point trim_search
 }
 
 # TABLE INPUT
@@ -209,6 +209,53 @@ proc measure::on_times {times gate_a gate_b level} {
         error "measure: no ON time found (gate A rises [llength $starts] times, gate B falls [llength $ends] times)"
     }
     return $result
+}
+
+# Gap on the other LO edge: from each fall of gate A to the first rise of gate B
+# after it, both at level. Falls of A with no later rise of B are dropped.
+proc measure::gaps {times gate_a gate_b level} {
+    set falls [crossings $times $gate_a $level fall]
+    set rises [crossings $times $gate_b $level rise]
+    set result {}
+    set index 0
+    foreach fall $falls {
+        while {$index < [llength $rises] && [lindex $rises $index] <= $fall} {
+            incr index
+        }
+        if {$index >= [llength $rises]} break
+        lappend result [expr {[lindex $rises $index] - $fall}]
+    }
+    if {[llength $result] == 0} {
+        error "measure: no gap found (gate A falls [llength $falls] times, gate B rises [llength $rises] times)"
+    }
+    return $result
+}
+
+# THRESHOLD
+
+# The swept value at which a rising response first reaches target, linearly
+# interpolated, as from a DC sweep of a gate against the drain current.
+proc measure::level_at {sweep response target} {
+    if {[llength $sweep] != [llength $response] || [llength $sweep] < 2} {
+        error "measure: need two or more sweep points with a response each"
+    }
+    set previous_x {}
+    foreach x $sweep y $response {
+        if {![is_number $x] || ![is_number $y]} {
+            error "measure: sweep point $x gives $y"
+        }
+        if {$previous_x ne {}} {
+            if {$x <= $previous_x} {
+                error "measure: sweep must rise ($previous_x then $x)"
+            }
+            if {$previous_y < $target && $y >= $target} {
+                return [expr {$previous_x + ($target - $previous_y) * ($x - $previous_x) / ($y - $previous_y)}]
+            }
+        }
+        set previous_x $x
+        set previous_y $y
+    }
+    error "measure: the response never reaches $target"
 }
 
 # PICKS

@@ -143,6 +143,41 @@ test on-times-none {gates that never open fail} -body {
     measure::on_times $gate_times $gate_a [lrepeat 11 0] 0.5
 } -returnCodes error -match glob -result {*no ON time*}
 
+# Gate A falls at 2.0 and 4.0, gate B rises at 2.3 and 4.1.
+set gap_times {0 1.95 2.05 2.25 2.35 3.0 3.95 4.05 4.15 5}
+set gap_a {1 1 0 0 0 1 1 0 0 0}
+set gap_b {0 0 0 0 1 0 0 0 1 1}
+
+test gaps {gap runs from gate A falling to the next rise of gate B} -body {
+    lmap t [measure::gaps $gap_times $gap_a $gap_b 0.5] {format %.3f $t}
+} -result {0.300 0.100}
+
+test gaps-none {a gate B that never rises fails} -body {
+    measure::gaps $gap_times $gap_a [lrepeat 10 0] 0.5
+} -returnCodes error -match glob -result {*no gap*}
+
+# THRESHOLD
+
+test level-at {the gate voltage at a drain current between sweep points} -body {
+    format %.4f [measure::level_at {0.0 0.5 1.0} {0.0 1e-6 3e-6} 2e-6]
+} -result 0.7500
+
+test level-at-first {the first crossing of a response that rises twice} -body {
+    format %.4f [measure::level_at {0.0 0.5 1.0 1.5} {0.0 4e-6 0.0 4e-6} 2e-6]
+} -result 0.2500
+
+test level-at-never {a response that never reaches the target fails} -body {
+    measure::level_at {0.0 0.5 1.0} {0.0 1e-6 3e-6} 5e-6
+} -returnCodes error -match glob -result {*never reaches*}
+
+test level-at-order {a falling sweep fails} -body {
+    measure::level_at {1.0 0.5 0.0} {0.0 1e-6 3e-6} 2e-6
+} -returnCodes error -match glob -result {*must rise*}
+
+test level-at-garbled {a response that is no number fails} -body {
+    measure::level_at {0.0 0.5 1.0} {0.0 nan 3e-6} 2e-6
+} -returnCodes error -match glob -result {*gives*}
+
 # PICKS
 
 test extreme-min {the smallest value and its index} -body {
