@@ -16,26 +16,35 @@ xp_roff vbx range_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; extra fingers off
 * The starving devices sit on the node with their sources on vdd and never switch,
 * so nothing but the node moves on them. The reset device holds the node against
 * their current between ramps.
-xp_slow node vbs vdd vdd sg13_lv_pmos w=18u l=1.2u ng=6   ; 6 fingers of the bias diode, range 1
-xp_fast node vbx vdd vdd sg13_lv_pmos w=30u l=1.2u ng=10  ; 10 fingers more with range low
+xp_slow node vbs vdd vdd sg13_lv_pmos w=32u l=1.2u ng=8   ; 8 fingers of the bias diode, range 1
+xp_fast node vbx vdd vdd sg13_lv_pmos w=52u l=1.2u ng=13  ; 13 fingers more with range low
 
 * STARVED NODE
-xn_reset node x vss vss sg13_lv_nmos w=12u l=0.13u ng=3   ; holds the node near vss against the starving current
+xn_reset node x vss vss sg13_lv_nmos w=16u l=0.13u ng=4   ; holds the node near vss against the starving current
 
 * TRIM BANK
 * Bottom-plate switches keep their gate drive at the full supply over the whole ramp.
-xc_trim0 node bottom0 cap_cmim w=3.7u l=3.7u              ; 20.5 fF unit
-xc_trim1 node bottom1 cap_cmim w=3.7u l=3.7u m=2              ; binary weights from unit copies
-xc_trim2 node bottom2 cap_cmim w=3.7u l=3.7u m=4
-xc_trim3 node bottom3 cap_cmim w=3.7u l=3.7u m=8
+xc_trim0 node bottom0 cap_cmim w=4.9u l=4.9u              ; 36 fF unit
+xc_trim1 node bottom1 cap_cmim w=4.9u l=4.9u m=2              ; binary weights from unit copies
+xc_trim2 node bottom2 cap_cmim w=4.9u l=4.9u m=4
+xc_trim3 node bottom3 cap_cmim w=4.9u l=4.9u m=8
 xn_trim0 bottom0 trim0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   ; width follows the bit weight
 xn_trim1 bottom1 trim1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xn_trim2 bottom2 trim2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 xn_trim3 bottom3 trim3 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 
+* BOTTOM-PLATE LEAKERS
+* An off bit's bottom plate would float and keep whatever charge start-up left on it,
+* so the two lines would differ for some tens of LO periods. Each leaker pulls it back
+* to vss with a time constant near 5 ns, long against the ramp.
+xn_leak0 bottom0 vdd vss vss sg13_lv_nmos w=0.15u l=7.7u ng=1
+xn_leak1 bottom1 vdd vss vss sg13_lv_nmos w=0.3u l=7.7u ng=1
+xn_leak2 bottom2 vdd vss vss sg13_lv_nmos w=0.6u l=7.7u ng=1
+xn_leak3 bottom3 vdd vss vss sg13_lv_nmos w=1.2u l=7.7u ng=1
+
 * RESTORING INVERTERS
 xn_restore1 a node vss vss sg13_lv_nmos w=12u l=0.5u ng=2   ; 6 um2 for the trip point's matching
-xp_restore1 a node vdd vdd sg13_lv_pmos w=5u l=0.4u ng=1    ; 2 um2, trip near half the supply
+xp_restore1 a node vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2   ; 4 um2, resets the output within the half period at ss, 85 C
 xp_restore2 b a vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2     ; pulse-ending edge, as strong as the NMOS
 xn_restore2 b a vss vss sg13_lv_nmos w=3u l=0.13u ng=1      ; reset edge
 xn_restore3 out b vss vss sg13_lv_nmos w=5u l=0.13u ng=1    ; ends the pulse into the core driver

@@ -3,9 +3,9 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set period [expr {1.0 / 810e6}]
 
-# The first two LO periods are start-up.
+# The starving bias settles over the first 20 LO periods or so.
 set data [measure::read_columns [file join $folder lo_skew.dat]]
-set data [measure::after $data [expr {2.0 * $period}]]
+set data [measure::after $data [expr {20.0 * $period}]]
 set times [measure::column $data time]
 set level [expr {[lindex [measure::column $data supply] 0] / 2.0}]
 

@@ -13,9 +13,9 @@ xdl180 ck180 dl180 ref180 trim0 trim1 trim2 trim3 range vbs vdd 0 delay_line
 xcore rf_p rf_n hold_p hold_n ref0 ref180 dl0 dl180 vdd 0 mixer_core
 
 * STARVING CURRENT MOVED
-* Extra current drawn through the 32 uA bias diode moves every starving device
+* Extra current drawn through the 76 uA bias diode moves every starving device
 * by the same share.
-ishift vbs 0 {shift * 32u}
+ishift vbs 0 {shift * 76u}
 
 .control
 set wr_singlescale
