@@ -1,22 +1,24 @@
 .subckt bias iref vbs vbo vcm vdd vss
 
 * REFERENCE
-xn_ref iref iref vss vss sg13_lv_nmos w=4u l=2u     ; 0.18 V overdrive at 10 uA, so the copies keep 0.15 V of headroom
+xn_ref iref iref vss vss sg13_lv_nmos w=1u l=2u     ; 0.36 V overdrive at 10 uA, long for low lambda
 
 * STARVING BIAS
 * One diode sets the starving gates of both delay lines, so that their currents
 * differ only by the starving devices' own mismatch. The gates carry no extra
 * capacitor: the node edges kick them by some 70 mV either way, and a capacitor
 * would only slow the return of their mean after start-up.
-xn_ms vbs iref vss vss sg13_lv_nmos w=30.4u l=2u ng=4 ; 76 uA, for a bias that settles within a few LO periods
+xp_sr sref vbp vdd vdd sg13_lv_pmos w=2u l=1u         ; 10 uA copy for a reference of low overdrive
+xn_sr sref sref vss vss sg13_lv_nmos w=8u l=2u        ; 0.15 V overdrive, so its copy keeps headroom under vbs at 1.08 V
+xn_ms vbs sref vss vss sg13_lv_nmos w=60.8u l=2u ng=8 ; 76 uA, for a bias that settles within a few LO periods
 xp_ds vbs vbs vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2     ; two starving fingers as a diode
 
 * OP-AMP BIAS
-xn_mo vbo iref vss vss sg13_lv_nmos w=4u l=2u       ; 1:1 copy of the reference
+xn_mo vbo iref vss vss sg13_lv_nmos w=1u l=2u       ; 1:1 copy of the reference
 xp_do vbo vbo vdd vdd sg13_lv_pmos w=2u l=1u        ; op-amp tails mirror this diode
 
 * INPUT COMMON MODE
-xn_mp vbp iref vss vss sg13_lv_nmos w=4u l=2u       ; 1:1 copy of the reference
+xn_mp vbp iref vss vss sg13_lv_nmos w=1u l=2u       ; 1:1 copy of the reference
 xp_dp vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u        ; 10 uA diode for the vcm source
 xp_cm vcm vbp vdd vdd sg13_lv_pmos w=2u l=1u        ; 10 uA into the vcm resistor
 xr_cm vcm vss vss rppd w=1u l=109u b=0              ; 28 kohm carrying 10 uA, vcm near 0.28 V

@@ -20,14 +20,14 @@ xp_slow node vbs vdd vdd sg13_lv_pmos w=32u l=1.2u ng=8   ; 8 fingers of the bia
 xp_fast node vbx vdd vdd sg13_lv_pmos w=52u l=1.2u ng=13  ; 13 fingers more with range low
 
 * STARVED NODE
-xn_reset node x vss vss sg13_lv_nmos w=16u l=0.13u ng=4   ; holds the node near vss against the starving current
+xn_reset node x vss vss sg13_lv_nmos w=20u l=0.13u ng=5   ; holds the node near vss against the starving current
 
 * TRIM BANK
 * Bottom-plate switches keep their gate drive at the full supply over the whole ramp.
-xc_trim0 node bottom0 cap_cmim w=4.9u l=4.9u              ; 36 fF unit
-xc_trim1 node bottom1 cap_cmim w=4.9u l=4.9u m=2              ; binary weights from unit copies
-xc_trim2 node bottom2 cap_cmim w=4.9u l=4.9u m=4
-xc_trim3 node bottom3 cap_cmim w=4.9u l=4.9u m=8
+xc_trim0 node bottom0 cap_cmim w=5.6u l=5.6u              ; 47 fF unit
+xc_trim1 node bottom1 cap_cmim w=5.6u l=5.6u m=2              ; binary weights from unit copies
+xc_trim2 node bottom2 cap_cmim w=5.6u l=5.6u m=4
+xc_trim3 node bottom3 cap_cmim w=5.6u l=5.6u m=8
 xn_trim0 bottom0 trim0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   ; width follows the bit weight
 xn_trim1 bottom1 trim1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xn_trim2 bottom2 trim2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
@@ -36,15 +36,15 @@ xn_trim3 bottom3 trim3 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 * BOTTOM-PLATE LEAKERS
 * An off bit's bottom plate would float and keep whatever charge start-up left on it,
 * so the two lines would differ for some tens of LO periods. Each leaker pulls it back
-* to vss with a time constant near 5 ns, long against the ramp.
-xn_leak0 bottom0 vdd vss vss sg13_lv_nmos w=0.15u l=7.7u ng=1
-xn_leak1 bottom1 vdd vss vss sg13_lv_nmos w=0.3u l=7.7u ng=1
-xn_leak2 bottom2 vdd vss vss sg13_lv_nmos w=0.6u l=7.7u ng=1
-xn_leak3 bottom3 vdd vss vss sg13_lv_nmos w=1.2u l=7.7u ng=1
+* to vss with a time constant near 10 ns, long against the ramp.
+xn_leak0 bottom0 vdd vss vss sg13_lv_nmos w=0.15u l=15u ng=1
+xn_leak1 bottom1 vdd vss vss sg13_lv_nmos w=0.3u l=15u ng=1
+xn_leak2 bottom2 vdd vss vss sg13_lv_nmos w=0.6u l=15u ng=1
+xn_leak3 bottom3 vdd vss vss sg13_lv_nmos w=1.2u l=15u ng=1
 
 * RESTORING INVERTERS
 xn_restore1 a node vss vss sg13_lv_nmos w=12u l=0.5u ng=2   ; 6 um2 for the trip point's matching
-xp_restore1 a node vdd vdd sg13_lv_pmos w=10u l=0.4u ng=2   ; 4 um2, resets the output within the half period at ss, 85 C
+xp_restore1 a node vdd vdd sg13_lv_pmos w=5u l=0.4u ng=1    ; 2 um2, trip near 0.4 V to keep the ramp's charge low
 xp_restore2 b a vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2     ; pulse-ending edge, as strong as the NMOS
 xn_restore2 b a vss vss sg13_lv_nmos w=3u l=0.13u ng=1      ; reset edge
 xn_restore3 out b vss vss sg13_lv_nmos w=5u l=0.13u ng=1    ; ends the pulse into the core driver
@@ -53,7 +53,7 @@ xp_restore3 out b vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4   ; as strong as the N
 * REPLICA
 * Copies of the restorers, driven from the input stage. Each stage is balanced, so
 * that its rising and falling edges stand in for the restorers' opposite ones.
-xp_replica1 r1 x vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2
+xp_replica1 r1 x vdd vdd sg13_lv_pmos w=6u l=0.25u ng=2
 xn_replica1 r1 x vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xn_replica2 r2 r1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xp_replica2 r2 r1 vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2
