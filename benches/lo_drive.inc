@@ -1,3 +1,8 @@
+* CONVERGENCE
+* A starved node whose reset is off has no DC path but the starving current, and
+* the operating point then fails at -40 C. A 1 Tohm shunt on every node gives it one.
+.option rshunt=1e12
+
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref vdd iref 10u

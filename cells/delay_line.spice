@@ -16,8 +16,8 @@ xp_roff vbx range_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; extra fingers off
 * The starving devices sit on the node with their sources on vdd and never switch,
 * so nothing but the node moves on them. The reset device holds the node against
 * their current between ramps.
-xp_slow node vbs vdd vdd sg13_lv_pmos w=32u l=1.2u ng=8   ; 8 fingers of the bias diode, range 1
-xp_fast node vbx vdd vdd sg13_lv_pmos w=52u l=1.2u ng=13  ; 13 fingers more with range low
+xp_slow node vbs vdd vdd sg13_lv_pmos w=36u l=1.2u ng=9   ; 9 fingers of the bias diode, range 1
+xp_fast node vbx vdd vdd sg13_lv_pmos w=48u l=1.2u ng=12  ; 12 fingers more with range low
 
 * STARVED NODE
 xn_reset node x vss vss sg13_lv_nmos w=20u l=0.13u ng=5   ; holds the node near vss against the starving current
@@ -36,7 +36,7 @@ xn_trim3 bottom3 trim3 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 * BOTTOM-PLATE LEAKERS
 * An off bit's bottom plate would float and keep whatever charge start-up left on it,
 * so the two lines would differ for some tens of LO periods. Each leaker pulls it back
-* to vss with a time constant near 10 ns, long against the ramp.
+* to vss with a time constant near 15 ns, long against the ramp.
 xn_leak0 bottom0 vdd vss vss sg13_lv_nmos w=0.15u l=15u ng=1
 xn_leak1 bottom1 vdd vss vss sg13_lv_nmos w=0.3u l=15u ng=1
 xn_leak2 bottom2 vdd vss vss sg13_lv_nmos w=0.6u l=15u ng=1
@@ -51,8 +51,9 @@ xn_restore3 out b vss vss sg13_lv_nmos w=5u l=0.13u ng=1    ; ends the pulse int
 xp_restore3 out b vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4   ; as strong as the NMOS
 
 * REPLICA
-* Copies of the restorers, driven from the input stage. Each stage is balanced, so
-* that its rising and falling edges stand in for the restorers' opposite ones.
+* Copies of the restorers, driven from the input stage. Each stage's rising edge
+* stands in for the restorer's falling one. The first is weaker to stand in for
+* the first restorer's slow response to the ramp.
 xp_replica1 r1 x vdd vdd sg13_lv_pmos w=6u l=0.25u ng=2
 xn_replica1 r1 x vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xn_replica2 r2 r1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
