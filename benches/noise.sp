@@ -12,7 +12,7 @@ SSB noise figure estimate at 2.44 GHz from ON-state noise of the switch-and-hold
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbn vbp vbo vcm vdd 0 bias
+xbias iref vbs vbo vcm vdd 0 bias
 
 * SOURCE, 50 OHM PER SIDE THROUGH DC BLOCKS
 vrf_p rf_p_src 0 dc 0 ac 1

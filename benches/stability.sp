@@ -4,7 +4,7 @@ IF follower stability with its output load
 vdd vdd 0 {vdd}
 vsense vdd vdd_amp 0
 iref vdd iref 10u
-xbias iref vbn vbp vbo vcm vdd 0 bias
+xbias iref vbs vbo vcm vdd 0 bias
 
 * FOLLOWER
 * The loop is broken by a series source between out and inn, which keeps the follower's operating point.

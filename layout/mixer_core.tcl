@@ -1,9 +1,9 @@
 # DRIVER SIZES
 # Total width, length and fingers of each device, as in cells/mixer_core.spice.
 set pre_n   {6 0.13 1}
-set pre_p   {12 0.25 2}
+set pre_p   {24 0.25 4}
 set final_n {16 0.13 4}
-set final_p {48 0.25 8}
+set final_p {32 0.25 8}
 
 # SWITCH STACK
 set unit_w 5.0                      ;# finger width of every switch
