@@ -7,11 +7,11 @@ Switch-and-hold core alone, 2.44 GHz RF to 10 MHz across the hold nodes
 .param tlo = {1 / flo}
 .param edge = 50p
 
-* Follower input load. xp_inp of cells/opamp.spice (sg13_lv_pmos 20u/0.5u, ng=4)
-* has Cgg = 45 fF at its operating point with the input at vcm (tt, from its
-* [cgg] in an op run of the follower). The follower's own input capacitance is
-* lower, 38 fF above 1 GHz and 12 fF at 10 MHz, so the full Cgg is used.
-.param c_follower = 45f
+* FOLLOWER INPUT LOAD
+* The follower in unity gain shows 5 to 6 fF at its input from 10 MHz to 2.44 GHz
+* (AC run of cells/opamp.spice with its bias at tt), and the 100 um route to it
+* carries about 10 fF.
+.param c_follower = 16f
 
 * SUPPLY
 vdd vdd 0 {vdd}

@@ -37,6 +37,26 @@ IF follower (opamp)
   65 MHz for less than 0.1 dB of loss at 10 MHz. Near 0.3 pF the 60 degree
   margin and the loss could not both be met, so Cc is 0.22 pF and the
   nulling resistor 3.7 kohm.
+- **Margin lost through the input pair's gate capacitance.** The tail swings
+  with about half the input, and the 20/0.5 um pair's 45 fF of gate
+  capacitance coupled it into the 28 kohm vcm node that drives inp in the
+  stability bench. Stage 1's transconductance lagged 16 to 19 degrees at 50
+  to 90 MHz, and the margin was 60.1 degrees at ff, 1.32 V, -40 C. A 6/0.3 um
+  pair gained 9 to 15 degrees. With the 1 pF hold capacitor at inp, as in
+  the chain, the margin at that crossing is 76.2 degrees instead of 72.0.
+- **Margin against loss is set by temperature.** gm1 is in weak inversion
+  and moves 1.4 times from -40 to 85 C, so the 10 MHz loss limits the design
+  at slow and hot and the margin at fast and cold. Three tries over every
+  corner and crossing (``signoff sim ... stability``): a 10/0.5 um pair with
+  0.22 pF lost 0.25 dB at ss, 1.08 V, 85 C; the same pair with 0.15 pF and
+  3.7 kohm had 59.7 degrees at ff, -40 C; a 6/0.3 um pair with 0.15 pF and
+  5.2 kohm met both (71.3 degrees, 0.139 dB at worst).
+- **Chain operating point at ss_cold hung on the nulling resistor.** With a
+  static LO the hold nodes float and settle on leakage at 0.47 to 0.77 V,
+  above the follower's input range at 1.08 V, so the operating point was
+  ill-conditioned. It converged with the resistor at 21 um and failed at 18,
+  19, 20 and 22 um. The LO benches now set ``rshunt`` (see the delay line's
+  notes), which gives every node a DC path.
 
 Delay line
 ----------
@@ -55,8 +75,41 @@ Delay line
 - **Trip point tracked the NMOS threshold.** A strong-NMOS first restorer
   set a low trip point, so the code step was 1.55 times the tt step at
   ss_cold and 0.62 times at ff_hot. A balanced trip brought ff_hot to 0.78
-  times. At ss_cold the step is still 1.47 times, and range 0 misses its
-  corner limits (see signoff/pending).
+  times. At ss_cold the step was still 1.47 times, and range 0 missed its
+  corner limits. The replica and the new starving source below fixed this.
+
+The second cut of the delay line (replica, shared starving bias, starving
+devices on the node) met these while it was designed, in
+``signoff sim signoff/mixer.toml duty_810`` and its kin at single corners.
+
+- **Supply-side ramp switch kicked the shared bias.** A switch on the
+  supply side of the starving devices moved the shared starving gate line by
+  about 0.17 V at each edge. The starving devices now sit on the node and
+  never switch, and a full-strength reset NMOS holds the node against their
+  current between ramps.
+- **Starving mirror in triode.** The bias NMOS that copies the reference sat
+  at 0.13 to 0.3 V of drain voltage and collapsed at ss, 1.08 V, 85 C, where
+  code 15 never formed a pulse. It now has its own 10 uA reference of low
+  overdrive, so the copy keeps its headroom at 1.08 V.
+- **Floating trim bottom plates.** An off bit's bottom plate kept its
+  start-up charge, so the two lines differed by 1.1 ps at code 0 and 0.08 ps
+  at code 15. A long NMOS leaker on each bottom plate pulls it to vss with a
+  time constant near 15 ns. With 1.5 ns leakers the offset went away but
+  code 0 grew by about 20 ps, so the slow ones were kept.
+- **Operating point failed at -40 C.** A starved node whose reset is off
+  has no DC path but the starving current. The LO benches set
+  ``.option rshunt=1e12`` (1 Tohm on every node), a numerical aid only.
+- **Heavier second restorer.** At 16 um it slowed the first restorer's
+  reset to about 600 ps at ss, 85 C, and no pulse formed. It went back to
+  10 um.
+- **Long-channel first restorer.** At L 1 um (NMOS) and 0.8 um (PMOS) its
+  output took about 400 ps to reset. It is now at 0.5 and 0.4 um.
+- **Slow drivers stretched the pulse.** With every driver PMOS at L 0.25 um
+  and the first stages as before, ref0 to ga0 rising took 103 ps and dl0 to
+  gb0 falling 198 ps at tt, and the chain lost 1.4 dB at code 0
+  (``signoff sim signoff/mixer.toml function --corner tt``: -2.84 dB against
+  -1.44 dB). The first-stage PMOS went from 12 to 24 um and the final PMOS
+  from 48 to 32 um, after which the two edges took 115.9 and 113.9 ps.
 
 Drawn core (mixer_core)
 -----------------------

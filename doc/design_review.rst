@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. The table keeps each fault
-that the review could show, with the fix taken into the plan and the test or
-run that covers it. Runs are named as they exist in this project.
+The plan was reviewed before any circuit existed (R1 to R7), and again after
+the first circuit, when the LO path and the core were changed (R8 to R15).
+The table keeps each fault that the reviews could show, with the fix taken
+into the plan and the test or run that covers it. Runs are named as they
+exist in this project.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +36,8 @@ run that covers it. Runs are named as they exist in this project.
        at full strength.
      - ``duty_810`` and ``duty_302`` benches at every corner print T_on for
        all 16 codes, whether it rises with every code, and the starved node
-       at each rising input edge (within 50 mV of its rail). The rerun with
-       the starving mirror moved by 10 % is not yet built.
+       at each rising input edge (within 50 mV of its rail);
+       ``make starving-shift`` moves the starving current by 10 % both ways.
    * - R3
      - The rejection budget left out the stronger conversion at 1.63 GHz,
        the worst of 20 samples and the kit's 2 nm of L mismatch per device,
@@ -46,7 +48,7 @@ run that covers it. Runs are named as they exist in this project.
        inverters of 2 um2 or more, identical loads.
      - ``make review-r3`` (20 samples of the LO path alone, skew between the
        two phases' pulse ends and both ON times); ``h2_rejection`` bench over
-       20 samples at the committed typical code.
+       20 samples at the committed typical code. See R10 and R13.
    * - R4
      - CI on two cores. The plan's 95 minutes left out the faults, the
        analog configuration, the build and the slower extracted netlist.
@@ -77,6 +79,83 @@ run that covers it. Runs are named as they exist in this project.
      - minor
      - Corrected.
      - ``icp1db`` bench prints the pin swing at the compression point.
+   * - R8
+     - Code 0 of range 0 held about 145 ps of plain logic delay at tt,
+       because dl0 passed five stages that ck0 did not. It grew 1.47 times
+       at ss_cold, so code 0 gave 17.3 % there against at most 15 %.
+     - serious
+     - The hold-side gates are driven from a replica of the delay line's
+       unstarved stages (output ref), so T_on is the starved stage's delay
+       alone. dl must still rise at least 15 ps after ref falls on the
+       other edge.
+     - ``duty_810`` and ``duty_302`` at every corner and in
+       ``make crossings``, printing code 0 and code 15 at both definitions
+       of T_on and the gap at the core's gates.
+   * - R9
+     - Range 0's starving current was set by headroom, since the range
+       switch sat in series between the extra fingers and the switch node.
+       The charge on that node, dumped onto the starved node at each edge,
+       scaled with the supply. Code 15 gave 23.6 % at ff_hot against at
+       least 25 %.
+     - serious
+     - The starving devices stay saturated at 1.08 V with the node at its
+       trip point. Range switches the extra fingers on their gate side, and
+       no charge that scales with the supply reaches the node.
+     - ``make starving`` (starving current in both ranges at every corner
+       and crossing, node held at its trip point); the duty benches at the
+       crossings.
+   * - R10
+     - The pulse-end skew was 2.93 ps rms against 1.2 ps, from the 2 nm of
+       L mismatch on five PMOS at L 0.13 um that carry the pulse-ending
+       edge. The 20-sample h2_rejection pass of 30.35 dB rested on the
+       seeds.
+     - serious
+     - Every PMOS that carries an edge of either gate has L of at least
+       0.25 um. Skew budget 1.2 ps rms, aim 0.9 ps.
+     - ``make review-r3`` (20 samples); ``make l-shift`` (each device's L
+       moved by 2 nm, one at a time); h2_rejection over 20 samples.
+   * - R11
+     - The follower's phase margin was 60.1 degrees at ff, 1.32 V, -40 C,
+       bcs, a crossing that no locked corner covers.
+     - serious
+     - At least 65 degrees at every corner and crossing on the schematic.
+     - ``stability`` at every corner and in ``make crossings``.
+   * - R12
+     - The duty benches took T_on at half the supply, while the stack
+       conducts only above vcm + Vt. The difference reached 55 ps at
+       ss_cold.
+     - moderate
+     - The rows keep the half-supply definition. The benches also print
+       T_on at the conduction threshold, found in the same run, and the
+       design meets the limits on both.
+     - ``duty_810`` and ``duty_302`` print low_vt_pct and high_vt_pct.
+   * - R13
+     - The changed plan had no skew budget for the starved stage, which
+       now sets the whole pulse. Separate starving mirrors and first
+       restorers gave about 1.05 % of T_on between the lines.
+     - serious
+     - One shared starving bias for both lines, large starving devices and
+       restorers, so the currents match within 0.3 % rms and the trip
+       points within 1 mV rms. The L rule covers the hold-side gate's path.
+     - ``make review-r3`` prints the starved stage's share beside each
+       device's.
+   * - R14
+     - With the extracted core in every chain bench, the added
+       configuration, the crossings, the model and the faults, the CPU
+       budget did not close (about 194 CPU minutes against 180).
+     - serious
+     - The duty benches run the LO path with the core as load, the fault
+       aims at the shortest item, and the first extracted run records the
+       factor.
+     - The bench times below, from the CI run.
+   * - R15
+     - A drawn stack with alternating gates and uncontacted middles has one
+       middle island per finger pair, while the schematic wrote each path
+       as two devices sharing one middle net. LVS would fail.
+     - serious
+     - Each path is written as the eight two-switch units that the layout
+       draws, each with its own middle node.
+     - LVS of mixer_core in ``signoff run signoff/mixer_core.toml``.
 
 Results of the design runs
 --------------------------
