@@ -4,21 +4,26 @@ Hard IP for the I channel of a low-IF receiver at 2.44 GHz and 915 MHz. The
 mixer is a double-balanced passive sampler that converts the third LO
 harmonic, so the synthesizer runs at 810 MHz (2.44 GHz band) or 302 MHz
 (915 MHz band). Each of the four mixing paths is a stack of two series
-sg13_lv_nmos switches. One is gated by the LO and the other by its inverted,
-delayed copy, so the sampling pulse exists only inside the stack and no AND
-gate or pulse shaper is needed. A current-starved delay line with a 4-bit
-capacitor trim and a range pin sets the pulse length. Two PMOS-input Miller
-op-amps buffer the hold capacitors to the IF outputs.
+sg13_lv_nmos switches on one diffusion. The hold-side switch is gated by the
+LO through a replica of the delay line's fixed stages (ref), and the RF-side
+switch by the delay line's inverted, delayed copy (dl), so the sampling pulse
+exists only inside the stack and no AND gate or pulse shaper is needed. The
+pulse lasts as long as the starved stage's delay, which a 4-bit capacitor
+trim and a range pin set. Two PMOS-input Miller op-amps buffer the hold
+capacitors to the IF outputs. The switch-and-hold core with its final LO
+drivers is drawn (layout/mixer_core.tcl) and every chain bench simulates its
+extraction.
 
 ```
- rf_p, rf_n ── rf_input (50 ohm each to vcm) ──────────────┐
-                                                            ▼
- lo_p ─ lo_buffer ─ ck0 ───┬──────────────────────► ┌──────────────┐ hold_p ─ opamp ─ out_p
-                           └ delay_line ─ dl0 ────► │  mixer_core  │
- lo_n ─ lo_buffer ─ ck180 ─┬──────────────────────► │  drivers,    │ hold_n ─ opamp ─ out_n
-                           └ delay_line ─ dl180 ──► │  4 stacks,   │
- trim0..trim3, range ─► both delay lines            │  2 x 1 pF    │
- iref (10 uA) ─ bias ─ vbn, vbp, vbo, vcm           └──────────────┘
+ rf_p, rf_n ── rf_input (50 ohm each to vcm) ─────────────────┐
+                                                              ▼
+ lo_p ─ lo_buffer ─ ck0 ─── delay_line ─ ref0 ──────► ┌──────────────┐ hold_p ─ opamp ─ out_p
+                                       └ dl0 ───────► │  mixer_core  │
+ lo_n ─ lo_buffer ─ ck180 ─ delay_line ─ ref180 ────► │  (drawn)     │ hold_n ─ opamp ─ out_n
+                                       └ dl180 ─────► │  drivers,    │
+ trim0..trim3, range ─► both delay lines              │  4 stacks,   │
+ iref (10 uA) ─ bias ─ vbs (shared starving bias),    │  2 x 1 pF    │
+                       vbo, vcm                       └──────────────┘
 ```
 
 ## Results
@@ -58,18 +63,27 @@ The project needs these tools on the PATH:
   OPEN` means that everything that failed is on the pending list.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT`
   (`$PDK_ROOT/ihp-sg13g2`).
+- Magic, netgen and KLayout, for the drawn core (`make layout` and the
+  core's sign-off).
 - tclsh 8.6 with tcltest, GNU make and patch.
 
 Two commands cover normal use:
 
 ```
 make demo     # whole chain at tt, code 0, prints its gain
-make check    # what CI runs: the measurement tests, then signoff run
+make check    # what CI runs: the measurement tests, then the layout and signoff run on both configurations
 ```
 
-`make demo CORNER=ss_cold` runs the chain at another corner. The design runs
-of the review are `make review-r1`, `make duty`, `make review-r3` and
-`make review-r5`; their results are in [doc/design_review.rst](doc/design_review.rst).
+`make check` runs `signoff run` on signoff/mixer_core.toml (the drawn core:
+DRC, LVS, extraction and its own row) and then on signoff/mixer.toml (every
+row of the specification, with the core's extraction in every chain bench).
+
+`make demo CORNER=ss_cold` runs the chain at another corner. `make layout`
+writes build/layout/mixer_core.gds and `make layout-png` redraws
+doc/mixer_core_layout.png from it. The design runs of the review are
+`make review-r1`, `make duty`, `make review-r3`, `make review-r5`,
+`make starving`, `make starving-shift`, `make l-shift` and `make crossings`.
+Their results are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Pins
 
@@ -90,7 +104,8 @@ of the review are `make review-r1`, `make duty`, `make review-r3` and
 | cells/ | one hand-written SPICE subcircuit a block, and the top cell ssmix |
 | benches/ | ngspice decks and Tcl command benches, one a row |
 | tcl/ | measurement code (correlation gain, crossings, ON time, picks, compression, trim search) |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
-| review/ | design runs for the review's findings |
+| layout/ | the Magic script that draws mixer_core from the kit's device generators |
+| signoff/ | the locked limits, the two sign-off configurations and the pending list |
+| review/ | design runs for the review's findings, the crossings and the corners of the project's own |
 | tests/ | tcltest tests of the measurement code, test inputs and planted faults |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet, design review, design notes and the plots with their scripts |
