@@ -44,22 +44,23 @@ xn_leak3 bottom3 vdd vss vss sg13_lv_nmos w=1.2u l=15u ng=1
 
 * RESTORING INVERTERS
 xn_restore1 a node vss vss sg13_lv_nmos w=12u l=0.5u ng=2   ; 6 um2 for the trip point's matching
-xp_restore1 a node vdd vdd sg13_lv_pmos w=5u l=0.4u ng=1    ; 2 um2, trip near 0.4 V to keep the ramp's charge low
-xp_restore2 b a vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2     ; pulse-ending edge, as strong as the NMOS
-xn_restore2 b a vss vss sg13_lv_nmos w=3u l=0.13u ng=1      ; reset edge
-xn_restore3 out b vss vss sg13_lv_nmos w=5u l=0.13u ng=1    ; ends the pulse into the core driver
+xp_restore1 a node vdd vdd sg13_lv_pmos w=6u l=0.4u ng=1    ; trip near 0.4 V, strong enough to reset a fully between ramps
+xp_restore2 b a vdd vdd sg13_lv_pmos w=16u l=0.4u ng=4      ; pulse-ending edge on a slow input, L 0.4 um against L mismatch
+xn_restore2 b a vss vss sg13_lv_nmos w=6u l=0.13u ng=2      ; reset edge, as strong as the PMOS
+xn_restore3 out b vss vss sg13_lv_nmos w=8u l=0.13u ng=2    ; ends the pulse into the core driver
 xp_restore3 out b vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4   ; as strong as the NMOS
 
 * REPLICA
 * Copies of the restorers, driven from the input stage. Each stage's rising edge
-* stands in for the restorer's falling one. The first is weaker to stand in for
-* the first restorer's slow response to the ramp.
-xp_replica1 r1 x vdd vdd sg13_lv_pmos w=6u l=0.25u ng=2
+* stands in for the restorer's falling one. The first stands in for the first
+* restorer's slow response to the ramp, so its width sets the pulse length
+* against the second stage's gate load.
+xp_replica1 r1 x vdd vdd sg13_lv_pmos w=7.5u l=0.25u ng=2
 xn_replica1 r1 x vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xn_replica2 r2 r1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xp_replica2 r2 r1 vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2
+xn_replica2 r2 r1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xp_replica2 r2 r1 vdd vdd sg13_lv_pmos w=16u l=0.4u ng=4
 xp_replica3 ref r2 vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
-xn_replica3 ref r2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xn_replica3 ref r2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * WIRE LOADS
 cw_node node vss 5f                                       ; 50 um across the trim bank

@@ -15,7 +15,7 @@ xcore rf_p rf_n hold_p hold_n ref0 ref180 dl0 dl180 vdd 0 mixer_core
 
 .control
 save v(xcore.ga0) v(xcore.gb0) v(xcore.ga180) v(xcore.gb180) v(xdl0.x) v(xdl0.a) v(xdl180.x) v(xdl180.a) v(vdd)
-let tstop = 30 / flo
+let tstop = 72 / flo
 tran 1p $&tstop 0 5p
 linearize v(xcore.ga0) v(xcore.gb0) v(xcore.ga180) v(xcore.gb180) v(xdl0.x) v(xdl0.a) v(xdl180.x) v(xdl180.a) v(vdd)
 let gate_a0 = v(xcore.ga0)

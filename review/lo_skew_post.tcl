@@ -3,9 +3,10 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set period [expr {1.0 / 810e6}]
 
-# The starving bias settles over the first 20 LO periods or so.
+# Measure from period 60 on. The trim bottom-plate leakers settle with a time
+# constant near 15 ns, and an earlier window holds their start-up offset.
 set data [measure::read_columns [file join $folder lo_skew.dat]]
-set data [measure::after $data [expr {20.0 * $period}]]
+set data [measure::after $data [expr {60.0 * $period}]]
 set times [measure::column $data time]
 set level [expr {[lindex [measure::column $data supply] 0] / 2.0}]
 
