@@ -66,7 +66,7 @@ starving-shift:
 
 # Pulse-end shift for 2 nm more L on each device of the phase-0 path
 l-shift:
-	$(SIGNOFF) sim $(REVIEW) l_shift --corner tt --out build/design/l_shift
+	$(SIGNOFF) sim $(REVIEW) l_shift --corner tt --schematic --out build/design/l_shift
 
 clean:
 	rm -rf build
