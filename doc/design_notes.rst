@@ -136,3 +136,69 @@ while the core was drawn.
   DC path while the hold-side switches are off, and a ``.nodeset`` did not
   help. benches/core_gain.sp ties each hold node to vcm through 10 Gohm,
   which moved the gain only in the fourth digit.
+
+Pulse-end skew and rejection
+----------------------------
+
+The skew is the spread over 20 fixed-seed samples of the phase-180 pulse end
+less the phase-0 pulse end less half a period (``make review-r3``, tt). The
+kit draws one L error of 2 nm for each device instance, whatever its area or
+fingers, so a PMOS on a slow input edge turns it into time through its
+threshold roll-off. ``make l-shift`` moves each device's L by 2 nm alone and
+prints the shift of the pulse end.
+
+- **Attempt 1, first cut of the replica line.** 3.65 ps standard deviation
+  with a mean of 2.7 ps (schematic core).
+- **Attempt 2, sharper edges.** Larger restorers, replica and LO buffer
+  first stage gave 2.42 ps, and 2.64 ps once the trim leakers were in.
+- **Attempt 3, end of the first round.** 2.29 ps with a mean of 1.44 ps.
+  ``make l-shift`` gave 1.39 ps rss for each phase, nearly all from six
+  devices: xp_restore2 0.81 ps, the core's xp_b0_1 0.71 ps, xp_restore3
+  0.43 ps, the LO buffer's xp_p2 0.43 ps, the core's xp_b0_2 0.35 ps and
+  xn_restore1 0.30 ps. h2_rejection missed with 29.81 dB in its worst sample
+  (median 39.99 dB, schematic core).
+- **Start-up offset in the skew run.** The mean of 1.44 ps was also there
+  without mismatch. It came from the trim leakers, which settle with a time
+  constant near 15 ns, while the run measured periods 20 to 30. The run now
+  lasts 72 periods and measures from period 60, where the nominal skew is
+  0.001 ps.
+- **Attempt 4, committed.** xp_restore2 and its replica went to 16u/0.4u at
+  the same drive, with stronger NMOS in the second and third restorers and a
+  6 um first-restorer PMOS. Skew 1.66 ps rms with a mean of -0.13 ps, of
+  which the starved stage gives 0.95 ps (``make review-r3``, extracted core).
+  h2_rejection now has 31.67 dB in its worst sample and 39.20 dB median
+  (``signoff sim signoff/mixer.toml h2_rejection --corner tt --samples 20``,
+  extracted core). The 1.2 ps budget is still missed and is listed in
+  signoff/pending.
+- **Longer L everywhere cost power and gain.** L 0.4 to 0.5 um with wider
+  PMOS on the core's first stage and the LO buffer's second stage as well
+  gave 1.16 ps rss in ``make l-shift``, but 6.35 mW at tt and -5.07 dB at
+  ss_cold in ``function``. Only the restorer pair kept the longer L.
+- **First restorer left node a floating.** With the second restorer's gate
+  four times larger, the weak first-restorer PMOS no longer pulled node a
+  back up between ramps, and in one variant the phase-180 pulse never ended.
+  The first-restorer PMOS went from 5 to 6 um.
+- **Pulse shrank with longer L.** A longer-L PMOS loads the replica's stages
+  more than the pulse-end path, so code 0 fell to 32 ps in one variant. The
+  replica's first PMOS went from 6 to 7.5 um, which brought code 0 at tt back
+  to 150 ps.
+
+Power
+-----
+
+The specification's row is 6 mW at tt, and the plan's budget 3.5 mW.
+
+- **Attempt 1, first cut of the replica line.** 4.71 mW
+  (``signoff sim signoff/mixer.toml power --corner tt``, schematic core).
+- **Attempt 2, one restorer and one replica stage fewer.** About 0.65 mW
+  less in a block deck, but code 0 at ss_cold fell to 17 ps, so it was
+  dropped.
+- **Attempt 3, the committed LO path.** 5.44 mW at the end of the first
+  round and 5.63 mW with the longer second restorer, on the extracted core.
+  The starving devices carry about 0.4 mA a line whenever the reset holds the
+  node, which is the largest part. The 3.5 mW budget is listed in
+  signoff/pending.
+- **Restorer matching.** First restorers of 18 um2, for trip points within
+  1 mV, lengthened code 0 from 128 to 223 ps in a block deck, which would
+  need about 1.7 times the starving current and its power. They stay at
+  6 + 2.4 um2, about 1.8 mV rms between the lines by area.

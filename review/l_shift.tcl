@@ -1,21 +1,13 @@
-source [file join [file dirname [info script]] .. tcl measure.tcl]
+source [file join [file dirname [info script]] .. tcl chain.tcl]
 
 # Each device on the phase-0 LO path gets 2 nm more L (one sigma of the kit's
 # L mismatch), one at a time, and the shift of the phase-0 pulse end and start
 # against the untouched phase-180 pulse end is printed for each.
 
-proc environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "l_shift: $name is not set; run this bench through signoff"
-    }
-    return $env($name)
-}
-
 set root [file normalize [file join [file dirname [info script]] ..]]
-set folder [environment SIGNOFF_DIR]
-set header [environment SIGNOFF_HEADER]
-set netlist_path [environment SIGNOFF_NETLIST]
+set folder [chain::environment SIGNOFF_DIR]
+set header [chain::environment SIGNOFF_HEADER]
+set netlist_path [chain::environment SIGNOFF_NETLIST]
 set channel [open $netlist_path r]
 set netlist [read $channel]
 close $channel
@@ -101,13 +93,7 @@ proc run {name extra lo_cell line_cell core_cell} {
     puts $deck ".end"
     close $deck
 
-    set here [pwd]
-    cd $run
-    set failed [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "l_shift: ngspice failed in $run: $message"
-    }
+    chain::simulate $run
 
     set data [measure::read_columns [file join $run shift.dat]]
     set data [measure::after $data [expr {3.0 * $period}]]

@@ -48,6 +48,13 @@ proc chain::run {name plan code pav_dbm {control benches/chain_tran.inc}} {
     puts $deck ".end"
     close $deck
 
+    simulate $run
+    return [measure::read_columns [file join $run chain.dat]]
+}
+
+# Runs deck.sp of the folder run in ngspice, failing where ngspice fails or
+# its log reports an error.
+proc chain::simulate {run} {
     set here [pwd]
     cd $run
     set failed [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
@@ -61,7 +68,6 @@ proc chain::run {name plan code pav_dbm {control benches/chain_tran.inc}} {
     if {[regexp -nocase -line {^.*(error|aborted|too small).*$} $text line]} {
         error "chain: ngspice reported '$line' in $run"
     }
-    return [measure::read_columns [file join $run chain.dat]]
 }
 
 # Runs the chain once and returns its gain in dB and the RF pin amplitude in V.

@@ -238,6 +238,33 @@ test search-garbled {a run that gives no gain fails} -body {
     measure::trim_search {apply {code {return nan}}} 15 4
 } -returnCodes error -match glob -result {*no gain*}
 
+# SIMULATION
+
+proc deck_folder {name text} {
+    set folder [makeDirectory $name]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $text
+    close $channel
+    return $folder
+}
+
+test simulate-good {a deck that runs leaves its log} -setup {
+    set folder [deck_folder deck_good "Divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.end"]
+} -body {
+    chain::simulate $folder
+    file exists [file join $folder run.log]
+} -cleanup {
+    removeDirectory deck_good
+} -result 1
+
+test simulate-garbled {a deck that ngspice cannot read fails} -setup {
+    set folder [deck_folder deck_garbled "Garbled\nr1 a b\nxno such subcircuit\n.tran 1n 10n\n.end"]
+} -body {
+    chain::simulate $folder
+} -cleanup {
+    removeDirectory deck_garbled
+} -returnCodes error -match glob -result {chain: *}
+
 # TYPICAL CODE
 
 test typical-code {the committed code is read} -body {
