@@ -2,18 +2,55 @@ Datasheet: x3 sub-sampling mixer, SG13G2
 =========================================
 
 The mixer samples the RF pins with a short pulse once per LO half period and
-converts the third LO harmonic to a low IF. Each of its four paths is a stack
-of two sg13_lv_nmos switches (W 40 um, L 0.13 um). The hold-side switch is
-driven by the LO and the RF-side switch by the delay line's inverted,
-delayed copy, so a path conducts from the LO's rising edge until the delayed
-copy falls. Both phases write each 1 pF hold capacitor through crossed
-paths, so at f_RF = 3 f_LO + f_IF the two phases add and at 2 f_LO they
-cancel. The IF is taken from two unity-gain followers.
+converts the third LO harmonic to a low IF. Each of its four paths is eight
+parallel units of two series sg13_lv_nmos switches (5 um, L 0.13 um) on one
+diffusion with an uncontacted middle island. The hold-side switch is driven
+from the LO through a replica of the delay line's fixed stages (ref) and the
+RF-side switch from the delay line's inverted, delayed copy (dl). A path
+conducts from ref rising until dl falls, so the pulse lasts as long as the
+starved stage's delay and the fixed logic delay cancels. Both phases write
+each 1 pF hold capacitor through crossed paths, so at f_RF = 3 f_LO + f_IF
+the two phases add and at 2 f_LO they cancel. The IF is taken from two
+unity-gain followers.
 
-Every figure below is from the schematic with estimated wire loads, from the
-``signoff run signoff/mixer.toml`` that ``.ci/run`` made on a clean clone. The corners are tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -40 C, worst-case passives) and ff_hot (ff, 1.32 V,
-85 C, best-case passives).
+The switch-and-hold core with its final LO drivers is drawn
+(doc/mixer_core_layout.png, 4100 um2) and every chain figure below comes from
+the core's extraction (capacitance only) with the other blocks as schematics
+with estimated wire loads. Unless a row says otherwise, the figures come
+from the ``signoff run signoff/mixer.toml`` that ``.ci/run`` made on a clean
+clone. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C,
+worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - rf_p, rf_n
+     - input
+     - RF, 100 ohm differential termination, biased at vcm inside
+   * - lo_p, lo_n
+     - input
+     - complementary rail-to-rail LO square wave at f_RF / 3
+   * - trim0 to trim3
+     - input
+     - static duty trim code, trim3 is the MSB
+   * - range
+     - input
+     - static, 0 for the 810 MHz LO and 1 for the 302 MHz LO
+   * - iref
+     - input
+     - 10 uA reference current into the cell
+   * - out_p, out_n
+     - output
+     - IF at vcm, each side drives 1 pF and 10 kohm to vss
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
 
 Operating conditions
 --------------------
@@ -36,12 +73,122 @@ Operating conditions
    * - IF load, each side
      - 1 pF and 10 kohm to vss
 
-Performance
------------
+Results against the specification
+---------------------------------
 
 Gains are the IF fundamental of out_p minus out_n over the RF fundamental of
 rf_p minus rf_n, correlated over one whole IF period after 30 ns, with
--20 dBm available from the source.
+-20 dBm available from the 100 ohm source. "Extracted" means the drawn
+core's extraction in the chain, "schematic" a block that is not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - corner
+     - margin
+     - source and bench
+   * - function_tt, chain gain at code 0, 2.44 GHz
+     - at least -6 dB
+     - -1.70 dB
+     - tt
+     - 4.30 dB
+     - extracted, function
+   * - function, the same at every corner
+     - at least -6 dB
+     - -2.37 dB
+     - ss_cold
+     - 3.63 dB
+     - extracted, function
+   * - gain_2g4, gain at the best code, 2.44 GHz
+     - at least -6 dB
+     - -2.28 dB (code 1)
+     - ss_cold
+     - 3.72 dB
+     - extracted, gain_2g4
+   * - gain_915, gain at the best code, 915 MHz
+     - at least -6 dB
+     - -1.96 dB (code 0)
+     - ss_cold
+     - 4.04 dB
+     - extracted, gain_915
+   * - duty_810_low, shortest ON time, 810 MHz LO
+     - at most 15 %
+     - 13.38 %
+     - ff_hot
+     - 1.62 points
+     - extracted core as load, duty_810
+   * - duty_810_high, longest ON time, 810 MHz LO
+     - at least 25 %
+     - 33.62 %
+     - ff_hot
+     - 8.62 points
+     - extracted core as load, duty_810
+   * - duty_302_low, shortest ON time, 302 MHz LO
+     - at most 15 %
+     - 13.80 %
+     - ss_cold
+     - 1.20 points
+     - extracted core as load, duty_302
+   * - duty_302_high, longest ON time, 302 MHz LO
+     - at least 25 %
+     - 32.68 %
+     - ff_hot
+     - 7.68 points
+     - extracted core as load, duty_302
+   * - icp1db, input 1 dB compression, 2.44 GHz
+     - at least -2 dBm
+     - +3.60 dBm
+     - tt
+     - 5.60 dB
+     - extracted, icp1db
+   * - h2_rejection, 1.63 GHz below 2.44 GHz, worst of 20
+     - at least 30 dB
+     - 31.67 dB (median 39.20 dB)
+     - tt
+     - 1.67 dB
+     - extracted, h2_rejection
+   * - power, total with the 810 MHz LO
+     - at most 6 mW
+     - 5.63 mW
+     - tt
+     - 0.37 mW
+     - extracted, power
+   * - follower_phase_margin
+     - at least 60 deg
+     - 71.8 deg
+     - ff_hot
+     - 11.8 deg
+     - schematic, stability
+   * - core_gain_2g4, core alone, 2.44 GHz to the hold nodes
+     - at least -6 dB
+     - -2.82 dB
+     - ss_cold
+     - 3.18 dB
+     - extracted, core_gain (signoff/mixer_core.toml)
+   * - model_810, model_302
+     - at most 1 dB
+     - not built
+     -
+     -
+     - listed in signoff/pending
+   * - nf_ssb (stretch), SSB noise figure estimate
+     - at most 18 dB
+     - 21.9 dB
+     - ss_cold
+     - missed by 3.9 dB (18.5 dB at tt)
+     - extracted core, noise (an estimate)
+
+The rows of the project's own hold the duty at the conduction threshold, the
+gap between the gates on the other LO edge, the starved node's reset, a
+rising trim map, the duty at the crossings that bound it and the follower at
+fast and cold. They are all met in the same run. The smallest gap is 49.9 ps, at ss,
+1.32 V, -40 C, against at least 15 ps.
+
+Per corner
+----------
 
 .. list-table::
    :header-rows: 1
@@ -52,41 +199,50 @@ rf_p minus rf_n, correlated over one whole IF period after 30 ns, with
      - ff_hot
      - bench
    * - gain at code 0, 2.44 GHz to 10 MHz (dB)
-     - -1.36
-     - -2.92
-     - -0.82
+     - -1.70
+     - -2.37
+     - -1.98
      - function
    * - gain at the best code, 915 MHz to 9 MHz (dB)
-     - -0.57
-     - -1.31
-     - -0.37
+     - -1.36
+     - -1.96
+     - -1.20
      - gain_915
+   * - ON time at code 0 and 15, 810 MHz, half supply (ps)
+     - 150 / 478
+     - 121 / 536
+     - 165 / 415
+     - duty_810
+   * - the same at vcm + Vt of the switch (ps)
+     - 137 / 464
+     - 76 / 491
+     - 168 / 417
+     - duty_810
+   * - ON time at code 0 and 15, 302 MHz, half supply (ps)
+     - 436 / 1276
+     - 457 / 1590
+     - 428 / 1082
+     - duty_302
    * - follower phase margin (deg)
-     - 65.4
-     - 69.2
-     - 62.6
+     - 76.1
+     - 81.4
+     - 71.8
      - stability
    * - follower unity-gain frequency (MHz)
-     - 52.1
-     - 56.3
-     - 50.0
+     - 62.8
+     - 68.9
+     - 59.6
      - stability
    * - follower loss at 10 MHz (dB)
+     - 0.09
      - 0.08
      - 0.08
-     - 0.07
      - stability
    * - SSB noise figure, estimate (dB)
      - 18.5
      - 21.9
-     - 17.9
+     - 17.8
      - noise
-
-At tt with the 810 MHz LO and code 0, the supply takes 2.82 mW (bench
-power), the input 1 dB compression point is +3.4 dBm available (bench
-icp1db, 654 mV peak differential at the pins), and the second-harmonic
-rejection is 30.3 dB in the worst of 20 mismatch samples (bench
-h2_rejection, median 36.5 dB).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench holds the phase-0 stacks ON, integrates the hold-node noise from
@@ -99,10 +255,13 @@ Trim
 
 The switch ON time runs from the hold-side gate rising to the RF-side gate
 falling, both at half the supply, averaged over LO periods 3 to 10 (benches
-duty_810 and duty_302). The typical trim code, used by icp1db,
-h2_rejection and power, is committed in ``benches/typical.inc``.
+duty_810 and duty_302). The benches also give it between the crossings of
+vcm + Vt of the switch, found in the same run, where the stack conducts.
+With the fixed logic delay cancelled by the replica, the ON time follows
+C V_trip / I of the starved stage, so the shortest code 0 comes at ss_cold
+and the longest at ff_hot.
 
-.. list-table:: Best trim code (benches gain_2g4 and gain_915)
+.. list-table:: Best trim code (benches gain_2g4 and gain_915, extracted core)
    :header-rows: 1
 
    * - range
@@ -111,7 +270,7 @@ h2_rejection and power, is committed in ``benches/typical.inc``.
      - ff_hot
    * - 0 (810 MHz LO)
      - 0
-     - 0
+     - 1
      - 0
    * - 1 (302 MHz LO)
      - 0
@@ -120,140 +279,99 @@ h2_rejection and power, is committed in ``benches/typical.inc``.
 
 .. figure:: ton.png
 
-   ON time against trim code at the three corners, schematic, from the duty
-   benches of the same run. Drawn by ``tclsh doc/plots.tcl``.
+   ON time at half the supply against trim code at the three corners, with
+   the extracted core as load, from the duty benches of the CI run. Drawn by
+   ``tclsh doc/plots.tcl``.
 
-.. list-table:: ON time in ps against trim code
+At ss_cold the top codes of range 0 come close to the half period, and the
+step from code 13 to 15 shrinks to about 6 ps, but the ON time still rises
+with every code. At ss_cold code 0 of range 0 is only 76 ps above the
+switch's threshold,
+so code 1 converts 0.09 dB better there. The typical code in
+``benches/typical.inc``, used by icp1db, h2_rejection and power, is 0.
+
+Crossings
+---------
+
+The crossings of supply and temperature that no locked corner reaches, and
+two corners of the project's own with the MOS against the passives, were run
+once with each block's shortest bench (``make crossings``, extracted core).
+
+.. list-table::
    :header-rows: 1
 
-   * - code
-     - 810 MHz tt
-     - ss_cold
-     - ff_hot
-     - 302 MHz tt
-     - ss_cold
-     - ff_hot
-   * - 0
-     - 145
-     - 213
-     - 108
-     - 270
-     - 358
-     - 238
-   * - 1
-     - 157
-     - 234
-     - 115
-     - 320
-     - 419
-     - 283
-   * - 2
-     - 169
-     - 256
-     - 123
-     - 370
-     - 480
-     - 328
-   * - 3
-     - 182
-     - 278
-     - 132
-     - 420
-     - 540
-     - 373
-   * - 4
-     - 196
-     - 302
-     - 141
-     - 470
-     - 601
-     - 419
-   * - 5
-     - 210
-     - 324
-     - 152
-     - 521
-     - 661
-     - 465
-   * - 6
-     - 225
-     - 347
-     - 163
-     - 572
-     - 721
-     - 511
-   * - 7
-     - 240
-     - 371
-     - 174
-     - 622
-     - 781
-     - 557
-   * - 8
-     - 259
-     - 398
-     - 189
-     - 681
-     - 849
-     - 611
-   * - 9
-     - 275
-     - 421
-     - 202
-     - 732
-     - 909
-     - 658
-   * - 10
-     - 292
-     - 444
-     - 216
-     - 782
-     - 968
-     - 704
-   * - 11
-     - 309
-     - 468
-     - 230
-     - 833
-     - 1026
-     - 751
-   * - 12
-     - 326
-     - 491
-     - 245
-     - 884
-     - 1085
-     - 797
-   * - 13
-     - 344
-     - 514
-     - 260
-     - 934
-     - 1143
-     - 844
-   * - 14
-     - 362
-     - 537
-     - 276
-     - 985
-     - 1201
-     - 890
-   * - 15
-     - 379
-     - 560
-     - 291
-     - 1035
-     - 1259
-     - 936
+   * - crossing
+     - follower margin (deg)
+     - loss at 10 MHz (dB)
+     - duty_810 low / high (%)
+     - duty_302 low / high (%)
+   * - ss, 1.08 V, 85 C, wcs
+     - 79.2
+     - 0.141
+     - not finished
+     - not finished
+   * - ff, 1.32 V, -40 C, bcs
+     - 72.5
+     - 0.048
+     - not finished
+     - not finished
+   * - ff, 1.08 V, 85 C, bcs
+     - 72.0
+     - 0.074
+     - 10.79 / 30.60
+     - 12.19 / 31.29
+   * - ss, 1.32 V, -40 C, wcs
+     - 80.8
+     - 0.084
+     - 13.60 / 44.31
+     - 14.17 / 46.41
+   * - ss, 1.32 V, 85 C, wcs
+     - 78.8
+     - 0.135
+     - 13.72 / 44.91
+     - 14.42 / 45.02
+   * - ss_bcs (1.32 V, 85 C)
+     - 71.8
+     - 0.069
+     - not finished
+     - not finished
+   * - ff_wcs (1.08 V, -40 C)
+     - 80.8
+     - 0.089
+     - not finished
+     - not finished
 
-With the 810 MHz LO the range misses the specification at the outer corners:
-code 0 is 17.3 % of the period at ss_cold (at most 15 % needed) and code 15
-is 23.6 % at ff_hot (at least 25 % needed). The 302 MHz range meets both
-ends at every corner.
+The follower figures come from ``make crossings`` on the final circuit. The
+duty figures at the three crossings that bound the duty rows come from the
+rows of the project's own in the CI run. The function and duty runs of
+``make crossings`` at the other four crossings were started on the final
+circuit but did not finish in the session that made these notes, so they are
+not recorded here. On earlier cuts they gave: chain gain -5.82 dB at ss,
+1.08 V, 85 C with the first LO path and the extracted core (the lowest of
+the crossings), and 810 MHz duty of 10.4 / 41.1 % at ss, 1.08 V, 85 C and
+12.0 / 31.4 % at ff, 1.32 V, -40 C with the replica line before its
+restorers were changed (schematic core). No crossing that was run on the
+final circuit missed a limit.
+
+Layout
+------
+
+.. figure:: mixer_core_layout.png
+
+   mixer_core as drawn by layout/mixer_core.tcl, rendered by
+   doc/layout_png.py from build/layout/mixer_core.gds.
+
+The core is 4100 um2 and carries 164 fF of extracted wiring capacitance
+(``signoff run signoff/mixer_core.toml``). Each RF pin has one diffusion
+strip in which the phase-0 and phase-180 units alternate, with a dummy gate
+at each end. The two RF-side gate nets are matched to each other within
+0.3 % (gb0 and gb180 near 20 fF of wiring), and so are the two hold-side
+gate nets (near 25 fF). The hold capacitors are mirrored about the centre.
 
 Not yet covered
 ---------------
 
-The core is not drawn, so no figure here is from an extracted layout. The
-real-number model and its agreement with the transistors are not built. The
-open items are listed in ``signoff/pending``.
+The real-number model and its agreement with the transistors are not built.
+Only mixer_core is drawn. The open items, with the plan's targets that are
+still missed (pulse-end skew, the first restorers' matching, the 3.5 mW power
+budget and the CPU time of CI), are listed in ``signoff/pending``.

@@ -202,3 +202,25 @@ The specification's row is 6 mW at tt, and the plan's budget 3.5 mW.
   1 mV, lengthened code 0 from 128 to 223 ps in a block deck, which would
   need about 1.7 times the starving current and its power. They stay at
   6 + 2.4 um2, about 1.8 mV rms between the lines by area.
+
+Extraction against the schematic
+---------------------------------
+
+The core's extraction (capacitance only) replaced its schematic and wire
+loads in every chain bench.
+
+- **Core alone.** core_gain_2g4 with 120 ps between ref0 and dl0 went from
+  -2.70, -3.27 and -2.38 dB on the schematic to -2.36, -2.85 and -2.10 dB
+  extracted (tt, ss_cold, ff_hot; ``signoff sim signoff/mixer_core.toml
+  core_gain --corner C`` with and without ``--schematic``, drivers of the
+  first cut). The ON time at the gates shrank from 218 to 207 ps at tt.
+- **Whole chain.** function at tt went from -2.85 dB on the schematic to
+  -2.59 dB extracted, with the first LO path and the replica not yet in
+  (``signoff sim signoff/mixer.toml function --corner tt`` with and without
+  the core's layout key), and the run took 1.5 times as long.
+- **Final circuit.** On the extracted core the CI run gives function -1.70 dB
+  at tt, gain_2g4 -2.28 dB at worst, duty_810 12.19 to 38.70 % at tt and
+  h2_rejection 31.67 dB at worst. The like-for-like schematic reruns of
+  gain_2g4, duty_810 and h2_rejection on the final circuit were started but
+  did not finish, so their shift is not recorded here. It is listed in
+  signoff/pending.

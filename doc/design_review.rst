@@ -90,7 +90,9 @@ exist in this project.
        other edge.
      - ``duty_810`` and ``duty_302`` at every corner and in
        ``make crossings``, printing code 0 and code 15 at both definitions
-       of T_on and the gap at the core's gates.
+       of T_on and the gap at the core's gates. Met: code 0 at most
+       13.80 % and code 15 at least 32.68 % at the locked corners, gap at
+       least 49.9 ps.
    * - R9
      - Range 0's starving current was set by headroom, since the range
        switch sat in series between the extra fingers and the switch node.
@@ -103,7 +105,8 @@ exist in this project.
        no charge that scales with the supply reaches the node.
      - ``make starving`` (starving current in both ranges at every corner
        and crossing, node held at its trip point); the duty benches at the
-       crossings.
+       crossings. Met: the current moves by at most 0.56 % over 100 mV at
+       the trip point.
    * - R10
      - The pulse-end skew was 2.93 ps rms against 1.2 ps, from the 2 nm of
        L mismatch on five PMOS at L 0.13 um that carry the pulse-ending
@@ -113,13 +116,15 @@ exist in this project.
      - Every PMOS that carries an edge of either gate has L of at least
        0.25 um. Skew budget 1.2 ps rms, aim 0.9 ps.
      - ``make review-r3`` (20 samples); ``make l-shift`` (each device's L
-       moved by 2 nm, one at a time); h2_rejection over 20 samples.
+       moved by 2 nm, one at a time); h2_rejection over 20 samples. Skew
+       missed at 1.66 ps rms (listed); h2_rejection met at 31.67 dB worst.
    * - R11
      - The follower's phase margin was 60.1 degrees at ff, 1.32 V, -40 C,
        bcs, a crossing that no locked corner covers.
      - serious
      - At least 65 degrees at every corner and crossing on the schematic.
-     - ``stability`` at every corner and in ``make crossings``.
+     - ``stability`` at every corner and in ``make crossings``. Met: at
+       least 71.8 degrees.
    * - R12
      - The duty benches took T_on at half the supply, while the stack
        conducts only above vcm + Vt. The difference reached 55 ps at
@@ -128,7 +133,9 @@ exist in this project.
      - The rows keep the half-supply definition. The benches also print
        T_on at the conduction threshold, found in the same run, and the
        design meets the limits on both.
-     - ``duty_810`` and ``duty_302`` print low_vt_pct and high_vt_pct.
+     - ``duty_810`` and ``duty_302`` print low_vt_pct and high_vt_pct,
+       held by rows of the project's own. Met: 6.2 to 13.6 % at code 0,
+       at least 32.8 % at code 15.
    * - R13
      - The changed plan had no skew budget for the starved stage, which
        now sets the whole pulse. Separate starving mirrors and first
@@ -138,7 +145,7 @@ exist in this project.
        restorers, so the currents match within 0.3 % rms and the trip
        points within 1 mV rms. The L rule covers the hold-side gate's path.
      - ``make review-r3`` prints the starved stage's share beside each
-       device's.
+       device's. Missed: 0.95 ps rms for the starved stage (listed).
    * - R14
      - With the extracted core in every chain bench, the added
        configuration, the crossings, the model and the faults, the CPU
@@ -147,7 +154,7 @@ exist in this project.
      - The duty benches run the LO path with the core as load, the fault
        aims at the shortest item, and the first extracted run records the
        factor.
-     - The bench times below, from the CI run.
+     - The bench times below, from the CI run. Missed: 348 CPU minutes (listed).
    * - R15
      - A drawn stack with alternating gates and uncontacted middles has one
        middle island per finger pair, while the schematic wrote each path
@@ -155,14 +162,16 @@ exist in this project.
      - serious
      - Each path is written as the eight two-switch units that the layout
        draws, each with its own middle node.
-     - LVS of mixer_core in ``signoff run signoff/mixer_core.toml``.
+     - LVS of mixer_core in ``signoff run signoff/mixer_core.toml``. Met.
 
 Results of the design runs
 --------------------------
 
-All runs are on the schematic with estimated wire loads.
+The figures of the second round come from the ``.ci/run`` on a clean clone
+(extracted core in every chain bench, the other blocks as schematics) unless
+a paragraph names another run.
 
-**R1** (``make review-r1``, tt). The chain gain follows the duty as the
+**R1** (``make review-r1``, tt, first circuit, schematic). This run was not repeated on the second circuit. The chain gain follows the duty as the
 review predicted, and code 0 is the best code at every corner. Above code 0
 the chain is better than the plan's table, by 0.7 to 1.5 dB, so the 0.5 dB
 agreement asked for holds only at code 0. The table takes the duty from the
@@ -200,70 +209,186 @@ tracked part, as R1 found.
      - -3.37
      - -8.20
 
-**R2** (``duty_810`` and ``duty_302`` in the CI run, every corner). T_on
-rises with every code at every corner in both ranges. The starved node is
-within 6.6 mV of its reset rail at every rising input edge (worst at
-ff_hot), against the 50 mV asked for. With the 810 MHz LO the range misses
-both ends at the outer corners (17.3 % at ss_cold, 23.6 % at ff_hot), which
-signoff/pending lists. The rerun with the starving mirror moved by 10 % is
-not built.
+**R2** (``duty_810`` and ``duty_302`` in the CI run, every corner;
+``make starving-shift``, tt). T_on rises with every code at every corner in
+both ranges and at both definitions. The starved node is within 36.4 mV of
+its reset rail at every edge that starts a ramp (duty_810 at ff_hot), against
+50 mV. With the starving current moved by 10 % (run on the second circuit
+before its restorers were changed, with the same starved stage), code 15
+moves from 449.1 ps to 493.5 ps (+9.9 %) and to 411.2 ps (-8.4 %). T_on still
+rises with every code and the node still returns within 34 mV of vss. The
+review's 2 % is missed: with only the pulse-ending edge starved, T_on follows
+C V_trip / I by design, so it moves with the current, and no fold-back is
+left. The miss is listed in signoff/pending.
 
-**R3** (``make review-r3``, 20 samples at tt, code 0). The skew between the
-two phases' pulse ends, less half a period, has a mean of 0.96 ps and a
-standard deviation of 2.93 ps over the 20 samples, against the 1.2 ps rms
-budget. The ON times differ between the phases by 2.6 ps rms on 143 ps.
-Over the same 20 samples the h2_rejection bench gives 30.35 dB at worst and
-36.5 dB at the median, so the row is met with 0.35 dB to spare. The skew
-budget is not met yet.
+**R3, R10 and R13** (``make review-r3``, 20 samples at tt, code 0, extracted
+core). The skew between the two phases' pulse ends, less half a period, is
+1.66 ps rms with a mean of -0.13 ps, against the 1.2 ps budget. The starved
+stage alone gives 0.95 ps rms against its 0.5 ps. The first circuit had
+2.93 ps. The run now measures from period 60, because the trim leakers
+settle with a time constant near 15 ns (see the design notes).
+``make l-shift`` moves each device's L by 2 nm on the schematic core.
+On the committed circuit the largest shifts per 2 nm are
+0.63 ps (xp_restore2), 0.44 ps (the LO buffer's xp_p2), 0.39 ps
+(xp_restore3) and 0.34 ps (xn_restore1), against 0.81, 0.43, 0.43 and
+0.30 ps before. That run stopped at the core's devices, which were then
+simulated from the extraction. The target now shifts the schematic core,
+and a whole run of it did not finish in the session that made these notes. Over the same 20 samples the h2_rejection bench gives 31.67 dB
+at worst and 39.20 dB at the median on the extracted core, so the row
+no longer rests on the seeds as it did at 30.35 dB. The skew budget and the
+first restorers' 1 mV (about 1.8 mV rms by area) are still missed and are
+listed in signoff/pending.
 
-**R4** (``.ci/run`` on a clean clone, 8 cores). The whole CI run took 16.9
-minutes and 111.5 CPU minutes, under the 180 CPU minute budget. Each bench's
-time below is the span of its one-thread runs, from ``review/run_times.tcl``,
-which ``.ci/run`` prints after the sign-off.
+**R8 and R12** (``duty_810`` and ``duty_302`` in the CI run, rows of the
+project's own at the bounding crossings, and ``make crossings``). With the
+replica the map is 9.8 to 13.4 % at code 0 and 33.6 to 43.4 % at code 15 with
+the 810 MHz LO over the locked corners, and 12.9 to 13.8 % and 32.7 to
+48.0 % with the 302 MHz LO. At the conduction threshold code 0 is 6.2 to
+13.6 % and code 15 33.8 to 46.7 %. The gap from the hold-side gate falling to
+the RF-side gate rising is at least 158 ps (ss_cold) at the locked corners
+and 49.9 ps at ss, 1.32 V, -40 C, at half the supply and at the threshold. The crossings are in the table below. The plan's 1.5 points
+of margin is kept everywhere but at the low end at ss, 1.32 V (duty_810 13.60 %
+at -40 C and 13.72 % at 85 C, duty_302 14.42 % at 85 C), which is listed in
+signoff/pending.
+
+**R9** (``make starving``, node held at its trip point). The starving current
+in range 0 and range 1 is 783 and 336 uA at tt, 675 and 289 at ss_cold, 879
+and 377 at ff_hot, 680 and 291 at ss, 1.08 V, 85 C, 896 and 384 at ff,
+1.32 V, -40 C, 775 and 332 at ff, 1.08 V, 85 C, 800 and 343 at ss, 1.32 V,
+-40 C, and 796 and 341 at ss, 1.32 V, 85 C. It falls by at most 0.56 % over
+100 mV around the trip point, so the starving devices stay saturated at
+1.08 V. This run was made on the second circuit before its restorers were
+changed, which leaves the starving source as it is.
+
+**R5 and R11** (``stability`` in the CI run and in ``make crossings``). The
+worst phase margin of the runs at vcm and at 0.42 V is 76.1 degrees at tt,
+81.4 at ss_cold and 71.8 at ff_hot, and 71.8 (ss_bcs) at worst over the
+crossings, against 65 on the schematic. The 10 MHz loss is at most
+0.141 dB.
+
+**R15** (``signoff run signoff/mixer_core.toml`` in the CI run). LVS matches
+82 devices and 10 ports, with each path written as eight two-switch units.
+DRC is clean, and core_gain_2g4 is -2.82 dB at worst (ss_cold) on the
+extracted core alone.
+
+Crossings
+~~~~~~~~~
+
+``make crossings``, run once on the final circuit with the extracted core,
+gives these figures. ss_bcs and ff_wcs are corners of the project's own in
+review/review.toml (ss MOS with bcs passives at 1.32 V and 85 C, ff MOS with
+wcs passives at 1.08 V and -40 C).
 
 .. list-table::
    :header-rows: 1
 
-   * - bench
+   * - crossing
+     - follower margin (deg)
+     - loss at 10 MHz (dB)
+     - duty_810 low / high (%)
+     - duty_302 low / high (%)
+   * - ss, 1.08 V, 85 C, wcs
+     - 79.2
+     - 0.141
+     - not finished
+     - not finished
+   * - ff, 1.32 V, -40 C, bcs
+     - 72.5
+     - 0.048
+     - not finished
+     - not finished
+   * - ff, 1.08 V, 85 C, bcs
+     - 72.0
+     - 0.074
+     - 10.79 / 30.60
+     - 12.19 / 31.29
+   * - ss, 1.32 V, -40 C, wcs
+     - 80.8
+     - 0.084
+     - 13.60 / 44.31
+     - 14.17 / 46.41
+   * - ss, 1.32 V, 85 C, wcs
+     - 78.8
+     - 0.135
+     - 13.72 / 44.91
+     - 14.42 / 45.02
+   * - ss_bcs (1.32 V, 85 C)
+     - 71.8
+     - 0.069
+     - not finished
+     - not finished
+   * - ff_wcs (1.08 V, -40 C)
+     - 80.8
+     - 0.089
+     - not finished
+     - not finished
+
+The follower figures come from ``make crossings`` on the final circuit. The
+duty figures at the three crossings that bound the duty rows come from the
+rows of the project's own in the CI run. The function and duty runs of
+``make crossings`` at the other four crossings were started on the final
+circuit but did not finish in the session that made these notes, so they are
+not recorded here. On earlier cuts they gave: chain gain -5.82 dB at ss,
+1.08 V, 85 C with the first LO path and the extracted core (the lowest of
+the crossings), and 810 MHz duty of 10.4 / 41.1 % at ss, 1.08 V, 85 C and
+12.0 / 31.4 % at ff, 1.32 V, -40 C with the replica line before its
+restorers were changed (schematic core). No crossing that was run on the
+final circuit missed a limit.
+
+**R4 and R14** (``.ci/run`` on a clean clone, 8 cores). The whole CI run took 55 minutes and
+348 CPU minutes, against the plan's 180, so the budget is missed and listed
+in signoff/pending. Design runs at the lowest priority shared the machine
+during the run. Each bench's time below is the span of its one-thread runs,
+from ``review/run_times.tcl``, which ``.ci/run`` prints after the sign-off.
+A chain run now takes about 3.1 minutes at tt against 1.4 minutes in the
+first circuit. The core's extraction accounts for 1.5 times of this (the
+function bench with and without the core's layout key on the first LO
+path, 2 min 24 s against 1 min 34 s), and the larger LO path for the rest.
+h2_rejection alone makes 40 such runs. At this rate a two-core machine would
+need about 175 minutes for the CI run, beyond its 120-minute limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration and bench
      - runs
-     - minutes
-   * - h2_rejection
+     - CPU minutes
+   * - mixer, h2_rejection
      - 20
-     - 54.0
-   * - gain_2g4
-     - 3
-     - 13.8
-   * - duty_302
-     - 3
-     - 13.1
-   * - gain_915
-     - 3
-     - 10.6
-   * - duty_810
-     - 3
-     - 7.5
-   * - icp1db
-     - 1
-     - 6.9
-   * - function
-     - 3
-     - 4.3
-   * - fault delay_polarity
-     - 1
-     - 1.5
-   * - power
-     - 1
-     - 0.6
-   * - stability, noise
+     - 153.4
+   * - mixer, duty_302
      - 6
-     - under 0.1
+     - 67.9
+   * - mixer, duty_810
+     - 6
+     - 32.1
+   * - mixer, gain_2g4
+     - 3
+     - 29.8
+   * - mixer, gain_915
+     - 3
+     - 26.5
+   * - mixer, icp1db
+     - 1
+     - 17.8
+   * - mixer, function
+     - 3
+     - 9.4
+   * - mixer, fault delay_polarity
+     - 1
+     - 3.2
+   * - mixer, power
+     - 1
+     - 1.8
+   * - mixer, stability and noise
+     - 7
+     - 0.2
+   * - mixer_core, core_gain
+     - 3
+     - 5.8
+   * - mixer_core, DRC, LVS, extraction and the layout fault
+     -
+     - under 0.5
    * - total
      -
-     - 112.2
-
-A chain run of 130 ns takes about 1.5 minutes, as the plan assumed.
-
-**R5** (``stability`` in the CI run, ``make review-r5``). With the 10 kohm
-load and its current flowing, the worst phase margin of the runs at vcm and
-at 0.42 V is 65.4 degrees at tt, 69.2 at ss_cold and 62.6 at ff_hot. The
-10 MHz loss is at most 0.083 dB.
+     - 348

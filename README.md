@@ -28,31 +28,41 @@ extraction.
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads, in the run
-of `signoff run signoff/mixer.toml` that `.ci/run` made on a clean clone
-(every bench at the corners its rows name). The worst corner is given. No block is drawn yet, so none of these is
-from an extracted layout, and the real-number model is not built.
+Every figure comes from the `signoff run` of both configurations that
+`.ci/run` made on a clean clone, with every bench at the corners its rows
+name. The chain figures simulate the drawn core's extraction (capacitance
+only) with the other blocks as schematics with estimated wire loads. The
+worst corner is given. signoff's own table calls these rows "met on the
+schematic", because the blocks around the core are not drawn. The real-number
+model is not built.
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.36 dB | tt | met |
-| function: the same at every corner | at least -6 dB | -2.92 dB | ss_cold | met |
-| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.92 dB (code 0) | ss_cold | met on the schematic, the row asks for the extracted core |
-| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.31 dB (code 0) | ss_cold | met |
-| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 17.29 % | ss_cold | missed (11.78 % at tt) |
-| duty_810_high: longest ON time, 810 MHz | at least 25 % | 23.59 % | ff_hot | missed (30.73 % at tt) |
-| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 10.83 % | ss_cold | met |
-| duty_302_high: longest ON time, 302 MHz | at least 25 % | 28.28 % | ff_hot | met |
-| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +3.40 dBm | tt | met |
-| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20 | at least 30 dB | 30.35 dB | tt, sample 4 | met, with little margin |
-| power: total, 810 MHz LO | at most 6 mW | 2.82 mW | tt | met |
-| follower_phase_margin | at least 60 deg | 62.6 deg | ff_hot | met |
-| model_810, model_302: model against transistors | at most 1 dB | | | model not built |
-| nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | missed (18.5 dB at tt) |
+| row | limit | figure | where | source | status |
+|---|---|---|---|---|---|
+| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.70 dB | tt | extracted core | met |
+| function: the same at every corner | at least -6 dB | -2.37 dB | ss_cold | extracted core | met |
+| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.28 dB (code 1) | ss_cold | extracted core | met |
+| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.96 dB (code 0) | ss_cold | extracted core | met |
+| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 13.38 % | ff_hot | extracted core as load | met |
+| duty_810_high: longest ON time, 810 MHz | at least 25 % | 33.62 % | ff_hot | extracted core as load | met |
+| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 13.80 % | ss_cold | extracted core as load | met |
+| duty_302_high: longest ON time, 302 MHz | at least 25 % | 32.68 % | ff_hot | extracted core as load | met |
+| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +3.60 dBm | tt | extracted core | met |
+| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20 | at least 30 dB | 31.67 dB (median 39.20 dB) | tt | extracted core | met |
+| power: total, 810 MHz LO | at most 6 mW | 5.63 mW | tt | extracted core | met |
+| follower_phase_margin | at least 60 deg | 71.8 deg | ff_hot | schematic | met |
+| core_gain_2g4: core alone (signoff/mixer_core.toml) | at least -6 dB | -2.82 dB | ss_cold | extracted core | met |
+| model_810, model_302: model against transistors | at most 1 dB | | | | model not built |
+| nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | extracted core | missed (18.5 dB at tt) |
 
-Everything that is not met yet is listed in [signoff/pending](signoff/pending)
-with its figure and reason. The datasheet in [doc/datasheet.rst](doc/datasheet.rst)
-gives every corner, the ON time of every code and the best trim codes.
+The drawn core passes DRC and LVS and ends `SIGNOFF PASS` in its own
+configuration. The rows of the project's own (duty at the switch's
+conduction threshold, the gap between the gates, the starved node's reset,
+a rising trim map, the duty at the crossings that bound it, and the follower
+at fast and cold) are met in the same run. Everything that is not met yet,
+including the plan's targets for skew, power and CPU time, is listed in
+[signoff/pending](signoff/pending) with its figure and reason. The datasheet
+in [doc/datasheet.rst](doc/datasheet.rst) gives every corner, the ON time of
+every code, the best trim codes and the crossings.
 
 ## Set-up
 
