@@ -191,11 +191,11 @@ proc measure::value_at {times values t} {
     }
 }
 
-# ON time of a switch stack: from each rise of gate A to the first fall of
-# gate B after it, both at level. Starts of A with no later fall of B are dropped.
-proc measure::on_times {times gate_a gate_b level} {
-    set starts [crossings $times $gate_a $level rise]
-    set ends [crossings $times $gate_b $level fall]
+# Time from each edge_a crossing of gate A to the first edge_b crossing of
+# gate B after it, both at level. Edges of A with no later edge of B are dropped.
+proc measure::intervals {times gate_a edge_a gate_b edge_b level} {
+    set starts [crossings $times $gate_a $level $edge_a]
+    set ends [crossings $times $gate_b $level $edge_b]
     set result {}
     set index 0
     foreach start $starts {
@@ -205,28 +205,25 @@ proc measure::on_times {times gate_a gate_b level} {
         if {$index >= [llength $ends]} break
         lappend result [expr {[lindex $ends $index] - $start}]
     }
+    return [list $result [llength $starts] [llength $ends]]
+}
+
+# ON time of a switch stack: from each rise of gate A to the first fall of
+# gate B after it.
+proc measure::on_times {times gate_a gate_b level} {
+    lassign [intervals $times $gate_a rise $gate_b fall $level] result starts ends
     if {[llength $result] == 0} {
-        error "measure: no ON time found (gate A rises [llength $starts] times, gate B falls [llength $ends] times)"
+        error "measure: no ON time found (gate A rises $starts times, gate B falls $ends times)"
     }
     return $result
 }
 
 # Gap on the other LO edge: from each fall of gate A to the first rise of gate B
-# after it, both at level. Falls of A with no later rise of B are dropped.
+# after it.
 proc measure::gaps {times gate_a gate_b level} {
-    set falls [crossings $times $gate_a $level fall]
-    set rises [crossings $times $gate_b $level rise]
-    set result {}
-    set index 0
-    foreach fall $falls {
-        while {$index < [llength $rises] && [lindex $rises $index] <= $fall} {
-            incr index
-        }
-        if {$index >= [llength $rises]} break
-        lappend result [expr {[lindex $rises $index] - $fall}]
-    }
+    lassign [intervals $times $gate_a fall $gate_b rise $level] result falls rises
     if {[llength $result] == 0} {
-        error "measure: no gap found (gate A falls [llength $falls] times, gate B rises [llength $rises] times)"
+        error "measure: no gap found (gate A falls $falls times, gate B rises $rises times)"
     }
     return $result
 }
