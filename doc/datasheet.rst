@@ -303,55 +303,63 @@ once with each block's shortest bench (``make crossings``, extracted core).
    * - crossing
      - follower margin (deg)
      - loss at 10 MHz (dB)
+     - chain gain, code 0 (dB)
      - duty_810 low / high (%)
      - duty_302 low / high (%)
    * - ss, 1.08 V, 85 C, wcs
      - 79.2
      - 0.141
-     - not finished
-     - not finished
+     - -2.74
+     - 7.93 / 43.83
+     - not run
    * - ff, 1.32 V, -40 C, bcs
      - 72.5
      - 0.048
-     - not finished
-     - not finished
+     - -1.58
+     - 12.53 / 33.62
+     - not run
    * - ff, 1.08 V, 85 C, bcs
      - 72.0
      - 0.074
+     - not run
      - 10.79 / 30.60
      - 12.19 / 31.29
    * - ss, 1.32 V, -40 C, wcs
      - 80.8
      - 0.084
+     - not run
      - 13.60 / 44.31
      - 14.17 / 46.41
    * - ss, 1.32 V, 85 C, wcs
      - 78.8
      - 0.135
+     - not run
      - 13.72 / 44.91
      - 14.42 / 45.02
    * - ss_bcs (1.32 V, 85 C)
      - 71.8
      - 0.069
-     - not finished
-     - not finished
+     - -1.96
+     - not run
+     - not run
    * - ff_wcs (1.08 V, -40 C)
      - 80.8
      - 0.089
-     - not finished
-     - not finished
+     - -1.68
+     - not run
+     - not run
 
-The follower figures come from ``make crossings`` on the final circuit. The
-duty figures at the three crossings that bound the duty rows come from the
-rows of the project's own in the CI run. The function and duty runs of
-``make crossings`` at the other four crossings were started on the final
-circuit but did not finish in the session that made these notes, so they are
-not recorded here. On earlier cuts they gave: chain gain -5.82 dB at ss,
-1.08 V, 85 C with the first LO path and the extracted core (the lowest of
-the crossings), and 810 MHz duty of 10.4 / 41.1 % at ss, 1.08 V, 85 C and
-12.0 / 31.4 % at ff, 1.32 V, -40 C with the replica line before its
-restorers were changed (schematic core). No crossing that was run on the
-final circuit missed a limit.
+All figures are from the final circuit with the extracted core. The duty
+figures at the three crossings that bound the duty rows come from the rows
+of the project's own in the CI run, the others from
+``signoff sim signoff/mixer.toml function duty_810 --corner C --at ...`` and
+``signoff sim review/review.toml function --corner ss_bcs`` (or ff_wcs). The
+cells marked "not run" were started in ``make crossings`` but did not
+finish in the session that made these notes. At ss, 1.08 V, 85 C code 0 is
+only 4.7 % of the period above the switch's threshold, the shortest of all
+runs. No crossing that was run missed a limit. The chain's lowest gain,
+-2.74 dB at ss, 1.08 V, 85 C, leaves 3.26 dB to the limit, so it is not kept
+as a row of its own.
 
 Layout
 ------
