@@ -8,10 +8,6 @@ if {$f_lo eq ""} {
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set period [expr {1.0 / $f_lo}]
 
-proc mean {values} {
-    expr {[tcl::mathop::+ {*}$values] / [llength $values]}
-}
-
 proc smallest {values} {
     lindex [measure::extreme min $values] 1
 }
@@ -47,10 +43,10 @@ for {set code 0} {$code < 16} {incr code} {
 
     set ons [measure::on_times $times $gate_a $gate_b $level]
     set ons_vt [measure::on_times $times $gate_a $gate_b $threshold]
-    lappend on_times [mean $ons]
-    lappend on_times_vt [mean $ons_vt]
-    puts [format "code_%d_ton_ps = %.2f" $code [expr {1e12 * [mean $ons]}]]
-    puts [format "code_%d_ton_vt_ps = %.2f" $code [expr {1e12 * [mean $ons_vt]}]]
+    lappend on_times [measure::mean $ons]
+    lappend on_times_vt [measure::mean $ons_vt]
+    puts [format "code_%d_ton_ps = %.2f" $code [expr {1e12 * [measure::mean $ons]}]]
+    puts [format "code_%d_ton_vt_ps = %.2f" $code [expr {1e12 * [measure::mean $ons_vt]}]]
 
     # Other LO edge: the hold-side gate must fall before the RF-side gate rises.
     lappend gaps [smallest [measure::gaps $times $gate_a $gate_b $level]]

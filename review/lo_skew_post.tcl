@@ -13,10 +13,6 @@ set level [expr {[lindex [measure::column $data supply] 0] / 2.0}]
 set ends_0 [measure::crossings $times [measure::column $data gate_b0] $level fall]
 set ends_180 [measure::crossings $times [measure::column $data gate_b180] $level fall]
 
-proc mean {values} {
-    expr {[tcl::mathop::+ {*}$values] / [llength $values]}
-}
-
 set skews {}
 foreach end $ends_0 {
     foreach other $ends_180 {
@@ -51,10 +47,10 @@ proc stage_delays {times input output level} {
     }
     return $delays
 }
-set starved_0 [mean [stage_delays $times [measure::column $data input_0] [measure::column $data restorer_0] $level]]
-set starved_180 [mean [stage_delays $times [measure::column $data input_180] [measure::column $data restorer_180] $level]]
+set starved_0 [measure::mean [stage_delays $times [measure::column $data input_0] [measure::column $data restorer_0] $level]]
+set starved_180 [measure::mean [stage_delays $times [measure::column $data input_180] [measure::column $data restorer_180] $level]]
 
-puts [format "skew_ps = %.3f" [expr {1e12 * [mean $skews]}]]
+puts [format "skew_ps = %.3f" [expr {1e12 * [measure::mean $skews]}]]
 puts [format "starved_skew_ps = %.3f" [expr {1e12 * ($starved_180 - $starved_0)}]]
-puts [format "ton_0_ps = %.3f" [expr {1e12 * [mean $on_0]}]]
-puts [format "ton_180_ps = %.3f" [expr {1e12 * [mean $on_180]}]]
+puts [format "ton_0_ps = %.3f" [expr {1e12 * [measure::mean $on_0]}]]
+puts [format "ton_180_ps = %.3f" [expr {1e12 * [measure::mean $on_180]}]]

@@ -3,10 +3,6 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set period [expr {1.0 / 810e6}]
 
-proc mean {values} {
-    expr {[tcl::mathop::+ {*}$values] / [llength $values]}
-}
-
 # ON times at half the supply, and the starved node's worst distance from vss
 # at the edges that start a ramp, for one starving current.
 proc sweep {folder moved period} {
@@ -17,7 +13,7 @@ proc sweep {folder moved period} {
         set level [expr {[lindex [measure::column $data supply] 0] / 2.0}]
         set data [measure::after $data [expr {2.0 * $period}]]
         set times [measure::column $data time]
-        lappend on_times [mean [measure::on_times $times [measure::column $data gate_a] \
+        lappend on_times [measure::mean [measure::on_times $times [measure::column $data gate_a] \
             [measure::column $data gate_b] $level]]
         set starved [measure::column $data starved]
         foreach edge [measure::crossings $times [measure::column $data clock] $level rise] {

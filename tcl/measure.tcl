@@ -1,6 +1,6 @@
 namespace eval measure {
     namespace export read_columns column after correlate gain_db crossings value_at \
-        on_times gaps level_at extreme compression_point trim_search
+        on_times gaps level_at mean extreme compression_point trim_search
 }
 
 # TABLE INPUT
@@ -256,6 +256,14 @@ proc measure::level_at {sweep response target} {
 }
 
 # PICKS
+
+# Mean of a list of numbers, failing on an empty list.
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values to average"
+    }
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
 
 # The smallest (which = min) or largest (which = max) of values, as a list of
 # index and value. The first of equal values wins.

@@ -238,6 +238,14 @@ test search-garbled {a run that gives no gain fails} -body {
     measure::trim_search {apply {code {return nan}}} 15 4
 } -returnCodes error -match glob -result {*no gain*}
 
+test mean-known {mean of unequal values} -body {
+    measure::mean {1 2 6}
+} -result 3.0
+
+test mean-empty {an empty list fails} -body {
+    measure::mean {}
+} -returnCodes error -match glob -result {*no values*}
+
 # SIMULATION
 
 proc deck_folder {name text} {
