@@ -7,7 +7,7 @@ REVIEW := review/review.toml
 CORNER ?= tt
 
 .PHONY: check test signoff demo duty stability review-r1 review-r3 review-r5 layout layout-png clean
-.PHONY: starving starving-shift l-shift
+.PHONY: starving starving-shift l-shift restorer-trip
 
 check: test signoff
 
@@ -60,6 +60,10 @@ starving:
 	$(SIGNOFF) sim $(REVIEW) starving --corner ss_cold --at vdd=1.32 --out build/design/starving_ss_1v32
 	$(SIGNOFF) sim $(REVIEW) starving --corner ss_cold --at vdd=1.32 --at temp=85 --out build/design/starving_ss_1v32_85c
 
+# Trip points of the two lines' first restorers over 20 samples
+restorer-trip:
+	$(SIGNOFF) sim $(REVIEW) restorer_trip --corner tt --samples 20 --out build/design/restorer_trip
+
 # Code 15 with the starving current moved by 10 % both ways
 starving-shift:
 	$(SIGNOFF) sim $(REVIEW) starving_shift --corner tt --out build/design/starving_shift
@@ -73,9 +77,10 @@ clean:
 
 # CROSSINGS
 # One signoff run for each crossing with the blocks' shortest benches, outside CI.
-# CROSSING_JOBS caps the cores of each run.
+# CROSSING_JOBS caps the cores of each run, and CROSSINGS names the crossings to run.
 
 CROSSING_JOBS ?= 4
+CROSSINGS ?= all
 
 .PHONY: crossings
 
@@ -83,5 +88,5 @@ CROSSING_JOBS ?= 4
 crossings: layout
 
 crossings:
-	tclsh review/crossings.tcl run $(CROSSING_JOBS) $(SIGNOFF)
+	tclsh review/crossings.tcl run $(CROSSING_JOBS) "$(CROSSINGS)" $(SIGNOFF)
 	tclsh review/crossings.tcl table

@@ -16,7 +16,7 @@ xp_roff vbx range_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; extra fingers off
 * The starving devices sit on the node with their sources on vdd and never switch,
 * so nothing but the node moves on them. The reset device holds the node against
 * their current between ramps.
-xp_slow node vbs vdd vdd sg13_lv_pmos w=36u l=1.2u ng=9   ; 9 fingers of the bias diode, range 1
+xp_slow node vbs vdd vdd sg13_lv_pmos w=40u l=1.2u ng=10  ; 10 fingers of the bias diode, range 1
 xp_fast node vbx vdd vdd sg13_lv_pmos w=48u l=1.2u ng=12  ; 12 fingers more with range low
 
 * STARVED NODE

@@ -4,15 +4,17 @@ namespace eval crossings {}
 
 # CROSSINGS
 # Name, configuration, corner and the settings given with --at. The last two are corners of the
-# project's own in review/review.toml, with the MOS against the passives.
+# project's own in review/review.toml, with the MOS against the passives. Every crossing names
+# both its supply and its temperature, because signoff sim adds the at-points of the project's
+# own rows to any setting left out.
 set crossings::cases {
-    {ss_1v08_85c  signoff/mixer.toml ss_cold {temp=85}}
-    {ff_1v32_m40c signoff/mixer.toml ff_hot  {temp=-40}}
-    {ff_1v08_85c  signoff/mixer.toml ff_hot  {vdd=1.08}}
-    {ss_1v32_m40c signoff/mixer.toml ss_cold {vdd=1.32}}
+    {ss_1v08_85c  signoff/mixer.toml ss_cold {vdd=1.08 temp=85}}
+    {ff_1v32_m40c signoff/mixer.toml ff_hot  {vdd=1.32 temp=-40}}
+    {ff_1v08_85c  signoff/mixer.toml ff_hot  {vdd=1.08 temp=85}}
+    {ss_1v32_m40c signoff/mixer.toml ss_cold {vdd=1.32 temp=-40}}
     {ss_1v32_85c  signoff/mixer.toml ss_cold {vdd=1.32 temp=85}}
-    {ss_bcs       review/review.toml ss_bcs  {}}
-    {ff_wcs       review/review.toml ff_wcs  {}}
+    {ss_bcs       review/review.toml ss_bcs  {vdd=1.32 temp=85}}
+    {ff_wcs       review/review.toml ff_wcs  {vdd=1.08 temp=-40}}
 }
 
 # FIGURES
@@ -175,10 +177,26 @@ proc crossings::command {case folder jobs signoff} {
     lappend command --out [file join $folder $name] -j $jobs
 }
 
-proc crossings::run {folder jobs signoff} {
+# The cases named, or all of them for "all". An unknown name is an error.
+proc crossings::chosen {names} {
+    if {$names eq "all"} {
+        return $crossings::cases
+    }
+    set chosen {}
+    foreach name $names {
+        set case [lsearch -inline -index 0 $crossings::cases $name]
+        if {$case eq ""} {
+            error "no crossing $name"
+        }
+        lappend chosen $case
+    }
+    return $chosen
+}
+
+proc crossings::run {folder jobs names signoff} {
     file mkdir $folder
     set failed {}
-    foreach case $crossings::cases {
+    foreach case [chosen $names] {
         set name [lindex $case 0]
         set command [command $case $folder $jobs $signoff]
         puts "$name: [join $command]"
@@ -199,15 +217,15 @@ proc crossings::main {arguments} {
     set folder build/crossings
     switch -- [lindex $arguments 0] {
         run {
-            set jobs [lindex $arguments 1]
-            set signoff [lrange $arguments 2 end]
-            if {![string is integer -strict $jobs] || $jobs < 1 || $signoff eq ""} {
-                puts stderr "usage: crossings.tcl run JOBS SIGNOFF"
+            lassign $arguments -> jobs names
+            set signoff [lrange $arguments 3 end]
+            if {![string is integer -strict $jobs] || $jobs < 1 || $names eq "" || $signoff eq ""} {
+                puts stderr "usage: crossings.tcl run JOBS NAMES SIGNOFF"
                 return 2
             }
             # A missed row also ends signoff sim with status 1, so every crossing is run and the
             # table fails on any figure that was not printed.
-            foreach {name status} [run $folder $jobs $signoff] {
+            foreach {name status} [run $folder $jobs $names $signoff] {
                 puts "$name: signoff sim ended with status $status, see [file join $folder $name.log]"
             }
             return 0
@@ -225,7 +243,7 @@ proc crossings::main {arguments} {
             return [expr {[llength $problems] > 0}]
         }
         default {
-            puts stderr "usage: crossings.tcl run JOBS SIGNOFF | table"
+            puts stderr "usage: crossings.tcl run JOBS NAMES SIGNOFF | table"
             return 2
         }
     }

@@ -55,9 +55,32 @@ test command-two-settings {each setting of a crossing gets its own --at} -body {
     crossings::command {ss_1v32_85c signoff/mixer.toml ss_cold {vdd=1.32 temp=85}} build/crossings 4 signoff
 } -result {signoff sim signoff/mixer.toml stability duty_810 duty_302 function --corner ss_cold --at vdd=1.32 --at temp=85 --out build/crossings/ss_1v32_85c -j 4}
 
-test command-own-corner {a corner of the project's own runs without --at} -body {
-    crossings::command {ss_bcs review/review.toml ss_bcs {}} out 2 signoff
-} -result {signoff sim review/review.toml stability duty_810 duty_302 function --corner ss_bcs --out out/ss_bcs -j 2}
+test command-own-corner {a corner of the project's own runs in its own configuration} -body {
+    crossings::command {ss_bcs review/review.toml ss_bcs {vdd=1.32 temp=85}} out 2 signoff
+} -result {signoff sim review/review.toml stability duty_810 duty_302 function --corner ss_bcs --at vdd=1.32 --at temp=85 --out out/ss_bcs -j 2}
+
+test cases-both-settings {every crossing names its supply and its temperature} -body {
+    set lacking {}
+    foreach case $crossings::cases {
+        set names [lmap setting [lindex $case 3] {lindex [split $setting =] 0}]
+        if {[lsort $names] ne {temp vdd}} {
+            lappend lacking [lindex $case 0]
+        }
+    }
+    set lacking
+} -result {}
+
+test chosen-all {all gives every crossing in order} -body {
+    lmap case [crossings::chosen all] {lindex $case 0}
+} -result {ss_1v08_85c ff_1v32_m40c ff_1v08_85c ss_1v32_m40c ss_1v32_85c ss_bcs ff_wcs}
+
+test chosen-some {named crossings come in the order given} -body {
+    lmap case [crossings::chosen {ff_wcs ss_1v08_85c}] {lindex $case 0}
+} -result {ff_wcs ss_1v08_85c}
+
+test chosen-unknown {an unknown crossing is an error} -body {
+    crossings::chosen {ss_bcs nocrossing}
+} -returnCodes error -result {no crossing nocrossing}
 
 # ROWS
 
