@@ -306,60 +306,67 @@ once with each block's shortest bench (``make crossings``, extracted core).
      - chain gain, code 0 (dB)
      - duty_810 low / high (%)
      - duty_302 low / high (%)
+     - gap, 810 / 302 MHz (ps)
    * - ss, 1.08 V, 85 C, wcs
      - 79.2
      - 0.141
-     - -2.74
-     - 7.93 / 43.83
-     - not run
+     - -3.32
+     - 6.73 / 41.09
+     - 12.50 / 40.49
+     - 263.4 / 368.6
    * - ff, 1.32 V, -40 C, bcs
      - 72.5
      - 0.048
-     - -1.58
-     - 12.53 / 33.62
-     - not run
+     - -1.45
+     - 11.96 / 31.88
+     - 10.98 / 29.39
+     - 190.1 / 186.5
    * - ff, 1.08 V, 85 C, bcs
      - 72.0
      - 0.074
-     - not run
-     - 10.79 / 30.60
-     - 12.19 / 31.29
+     - -1.42
+     - 10.25 / 28.93
+     - 11.01 / 28.21
+     - 331.5 / 307.8
    * - ss, 1.32 V, -40 C, wcs
      - 80.8
      - 0.084
-     - not run
-     - 13.60 / 44.31
-     - 14.17 / 46.41
+     - -1.85
+     - 12.91 / 43.50
+     - 12.63 / 41.87
+     - 87.4 / 208.3
    * - ss, 1.32 V, 85 C, wcs
      - 78.8
      - 0.135
-     - not run
-     - 13.72 / 44.91
-     - 14.42 / 45.02
+     - -2.00
+     - 13.09 / 43.92
+     - 12.95 / 40.59
+     - 29.3 / 250.5
    * - ss_bcs (1.32 V, 85 C)
      - 71.8
      - 0.069
-     - -1.96
-     - not run
-     - not run
+     - -1.81
+     - 12.92 / 37.20
+     - 12.75 / 34.88
+     - 225.9 / 270.6
    * - ff_wcs (1.08 V, -40 C)
      - 80.8
      - 0.089
-     - -1.68
-     - not run
-     - not run
+     - -1.63
+     - 10.04 / 35.72
+     - 10.81 / 34.38
+     - 254.2 / 258.3
 
-All figures are from the final circuit with the extracted core. The duty
-figures at the three crossings that bound the duty rows come from the rows
-of the project's own in the CI run, the others from
-``signoff sim signoff/mixer.toml function duty_810 --corner C --at ...`` and
-``signoff sim review/review.toml function --corner ss_bcs`` (or ff_wcs). The
-cells marked "not run" were started in ``make crossings`` but did not
-finish in the session that made these notes. At ss, 1.08 V, 85 C code 0 is
-only 4.7 % of the period above the switch's threshold, the shortest of all
-runs. No crossing that was run missed a limit. The chain's lowest gain,
--2.74 dB at ss, 1.08 V, 85 C, leaves 3.26 dB to the limit, so it is not kept
-as a row of its own.
+All figures are from the final circuit with the extracted core, from
+``make crossings`` (``signoff sim`` of stability, duty_810, duty_302 and
+function at each crossing with both its supply and temperature given). No
+crossing missed a limit. Code 0 is shortest at ss, 1.08 V, 85 C, where it is
+only 3.5 % of the 810 MHz period above the switch's threshold, and the chain
+at code 0 gives its lowest gain there, -3.32 dB. That leaves 2.68 dB to the
+limit, so it is not kept as a row of its own. The narrowest gap from the
+hold-side gate falling to the RF-side gate rising is 29.3 ps at ss, 1.32 V,
+85 C, against 15 ps. The low end keeps the plan's 1.5 points at every
+crossing (13.09 % at worst) and so does the high end (28.21 %).
 
 Layout
 ------

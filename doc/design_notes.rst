@@ -110,6 +110,15 @@ devices on the node) met these while it was designed, in
   (``signoff sim signoff/mixer.toml function --corner tt``: -2.84 dB against
   -1.44 dB). The first-stage PMOS went from 12 to 24 um and the final PMOS
   from 48 to 32 um, after which the two edges took 115.9 and 113.9 ps.
+- **Low end short of the plan's margin at ss, 1.32 V.** With nine starving
+  fingers for range 1 and twenty-one with range low, code 0 took 13.60 and
+  13.72 % of the 810 MHz period at ss, 1.32 V, -40 and 85 C, and 14.17 and
+  14.42 % of the 302 MHz period. That is inside the 15 % row, but not by the
+  plan's 1.5 points. One more finger a line (ten and twenty-two) gives 12.92,
+  13.09, 12.63 and 12.95 %, while the longest ON time at ff, 1.08 V falls to
+  28.93 % (810 MHz) and 28.21 % (302 MHz), against 25 % (``signoff sim
+  signoff/mixer.toml duty_810 duty_302 --corner ss_cold``, then ``--corner
+  ff_hot``, extracted core).
 
 Drawn core (mixer_core)
 -----------------------
@@ -170,6 +179,13 @@ prints the shift of the pulse end.
   (``signoff sim signoff/mixer.toml h2_rejection --corner tt --samples 20``,
   extracted core). The 1.2 ps budget is still missed and is listed in
   signoff/pending.
+- **One more starving finger.** With the finger added for the duty margin
+  (Delay line, above) the same run gives 1.98 ps rms with a mean of
+  -0.24 ps, and 1.08 ps for the starved stage. Single samples moved by up
+  to 1 ps both ways, more than a 5 % change of the range-0 current explains.
+  h2_rejection gives 31.58 dB at worst and 38.28 dB median over the same
+  20 samples (``signoff sim signoff/mixer.toml h2_rejection --corner tt``,
+  extracted core).
 - **Longer L everywhere cost power and gain.** L 0.4 to 0.5 um with wider
   PMOS on the core's first stage and the LO buffer's second stage as well
   gave 1.16 ps rss in ``make l-shift``, but 6.35 mW at tt and -5.07 dB at
@@ -198,10 +214,50 @@ The specification's row is 6 mW at tt, and the plan's budget 3.5 mW.
   The starving devices carry about 0.4 mA a line whenever the reset holds the
   node, which is the largest part. The 3.5 mW budget is listed in
   signoff/pending.
-- **Restorer matching.** First restorers of 18 um2, for trip points within
-  1 mV, lengthened code 0 from 128 to 223 ps in a block deck, which would
-  need about 1.7 times the starving current and its power. They stay at
-  6 + 2.4 um2, about 1.8 mV rms between the lines by area.
+Restorer matching
+-----------------
+
+The plan asks for the two lines' first restorers to trip within 1 mV rms of
+each other. ``make restorer-trip`` holds both starved nodes at one voltage,
+sweeps it, and prints the difference of the two restorers' half-supply
+crossings over 20 fixed-seed samples at tt. The committed restorers (6 um2
+NMOS, 2.4 um2 PMOS) give 1.57 mV rms. The attempts below changed a trial
+copy of the delay line. Their ON times and power come from ``signoff sim
+signoff/mixer.toml duty_810 power --corner tt`` (extracted core), their trip
+points from ``make restorer-trip``.
+
+- **Attempt 1, 18 um2 restorers.** Code 0 grew from 128 to 223 ps in a
+  block deck, beyond the 185 ps that 15 % of the 810 MHz period allows.
+- **Attempt 2, 2.5 times the area and 1.7 times the starving current.**
+  15 um2 NMOS and 6 um2 PMOS gave 1.10 mV rms. With seventeen and
+  twenty-two starving fingers code 0 fell to 64 ps, and the mixer drew
+  7.00 mW against the specification's 6 mW.
+- **Attempt 3, the same restorers with 1.3 times the starving current.**
+  Code 0 took 111 ps and code 15 310 ps (25.1 % of the period, so nothing is
+  left for the corners at the high end), and the mixer drew 6.40 mW.
+
+The restorer's gate is the largest fixed load on the starved node, so each
+halving of its mismatch costs about four times the gate and the starving
+current to match. The 1 mV target stays in signoff/pending with 1.57 mV. The
+skew run carries its effect on the pulse end.
+
+CPU time
+--------
+
+One chain run (``signoff sim signoff/mixer.toml function --corner tt``,
+extracted core) takes 220 s, and h2_rejection alone makes 40 of them over
+its 20 samples. Each attempt below was one such run.
+
+- **Attempt 1, KLU.** ``.option klu`` in the LO decks took 208 s, with the
+  same gain to four digits.
+- **Attempt 2, reltol 1e-3.** 169 s, and the gain moved by 0.004 dB. It was
+  not kept, because the kit's models needed ``reltol=1e-4`` with gear to get
+  past "timestep too small" (see Simulation), and this was run at tt alone.
+- **Attempt 3, 10 ps maximum step.** 243 s, and the gain moved by 0.007 dB.
+  The LO edges, not the limit, set the step.
+
+The number of chain runs follows from the rows and their samples, so the
+plan's 180 CPU minutes stay in signoff/pending.
 
 Extraction against the schematic
 ---------------------------------

@@ -105,7 +105,7 @@ exist in this project.
        no charge that scales with the supply reaches the node.
      - ``make starving`` (starving current in both ranges at every corner
        and crossing, node held at its trip point); the duty benches at the
-       crossings. Met: the current moves by at most 0.56 % over 100 mV at
+       crossings. Met: the current moves by at most 0.59 % over 100 mV at
        the trip point.
    * - R10
      - The pulse-end skew was 2.93 ps rms against 1.2 ps, from the 2 nm of
@@ -213,10 +213,9 @@ tracked part, as R1 found.
 ``make starving-shift``, tt). T_on rises with every code at every corner in
 both ranges and at both definitions. The starved node is within 36.4 mV of
 its reset rail at every edge that starts a ramp (duty_810 at ff_hot), against
-50 mV. With the starving current moved by 10 % (run on the second circuit
-before its restorers were changed, with the same starved stage), code 15
-moves from 449.1 ps to 493.5 ps (+9.9 %) and to 411.2 ps (-8.4 %). T_on still
-rises with every code and the node still returns within 34 mV of vss. The
+50 mV. With the starving current moved by 10 %, code 15 moves from
+452.8 ps to 497.1 ps (+9.8 %) and to 413.5 ps (-8.7 %). T_on still rises with
+every code and the node still returns within 37.1 mV of vss. The
 review's 2 % is missed: with only the pulse-ending edge starved, T_on follows
 C V_trip / I by design, so it moves with the current, and no fold-back is
 left. The miss is listed in signoff/pending.
@@ -227,17 +226,19 @@ core). The skew between the two phases' pulse ends, less half a period, is
 stage alone gives 0.95 ps rms against its 0.5 ps. The first circuit had
 2.93 ps. The run now measures from period 60, because the trim leakers
 settle with a time constant near 15 ns (see the design notes).
-``make l-shift`` moves each device's L by 2 nm on the schematic core.
-On the committed circuit the largest shifts per 2 nm are
-0.63 ps (xp_restore2), 0.44 ps (the LO buffer's xp_p2), 0.39 ps
-(xp_restore3) and 0.34 ps (xn_restore1), against 0.81, 0.43, 0.43 and
-0.30 ps before. That run stopped at the core's devices, which were then
-simulated from the extraction. The target now shifts the schematic core,
-and a whole run of it did not finish in the session that made these notes. Over the same 20 samples the h2_rejection bench gives 31.67 dB
+``make l-shift`` moves each device's L by 2 nm on the schematic core, one
+at a time. On the final circuit the largest shifts of the phase-0 pulse end
+are 0.67 ps (the core's xp_b0_1), 0.63 ps (xp_restore2), 0.43 ps (the LO
+buffer's xp_p2), 0.39 ps (xp_restore3), 0.35 ps (the core's xp_b0_2) and
+0.33 ps (xn_restore1). Their root sum of squares over every device is
+1.25 ps for one phase, so L mismatch alone would give 1.77 ps between the
+phases, about what the 20-sample run shows with all mismatch in. Over the same 20 samples the h2_rejection bench gives 31.67 dB
 at worst and 39.20 dB at the median on the extracted core, so the row
 no longer rests on the seeds as it did at 30.35 dB. The skew budget and the
-first restorers' 1 mV (about 1.8 mV rms by area) are still missed and are
-listed in signoff/pending.
+first restorers' 1 mV are still missed. ``make restorer-trip`` gives 1.57 mV
+rms between the two lines' first restorers over 20 samples at tt, and three
+attempts at less are in the design notes. Both are listed in
+signoff/pending.
 
 **R8 and R12** (``duty_810`` and ``duty_302`` in the CI run, rows of the
 project's own at the bounding crossings, and ``make crossings``). With the
@@ -252,13 +253,12 @@ at -40 C and 13.72 % at 85 C, duty_302 14.42 % at 85 C), which is listed in
 signoff/pending.
 
 **R9** (``make starving``, node held at its trip point). The starving current
-in range 0 and range 1 is 783 and 336 uA at tt, 675 and 289 at ss_cold, 879
-and 377 at ff_hot, 680 and 291 at ss, 1.08 V, 85 C, 896 and 384 at ff,
-1.32 V, -40 C, 775 and 332 at ff, 1.08 V, 85 C, 800 and 343 at ss, 1.32 V,
--40 C, and 796 and 341 at ss, 1.32 V, 85 C. It falls by at most 0.56 % over
+in range 0 and range 1 is 820 and 373 uA at tt, 707 and 321 at ss_cold, 921
+and 418 at ff_hot, 712 and 324 at ss, 1.08 V, 85 C, 939 and 427 at ff,
+1.32 V, -40 C, 811 and 369 at ff, 1.08 V, 85 C, 838 and 381 at ss, 1.32 V,
+-40 C, and 833 and 379 at ss, 1.32 V, 85 C. It falls by at most 0.59 % over
 100 mV around the trip point, so the starving devices stay saturated at
-1.08 V. This run was made on the second circuit before its restorers were
-changed, which leaves the starving source as it is.
+1.08 V.
 
 **R5 and R11** (``stability`` in the CI run and in ``make crossings``). The
 worst phase margin of the runs at vcm and at 0.42 V is 76.1 degrees at tt,
@@ -288,60 +288,67 @@ wcs passives at 1.08 V and -40 C).
      - chain gain, code 0 (dB)
      - duty_810 low / high (%)
      - duty_302 low / high (%)
+     - gap, 810 / 302 MHz (ps)
    * - ss, 1.08 V, 85 C, wcs
      - 79.2
      - 0.141
-     - -2.74
-     - 7.93 / 43.83
-     - not run
+     - -3.32
+     - 6.73 / 41.09
+     - 12.50 / 40.49
+     - 263.4 / 368.6
    * - ff, 1.32 V, -40 C, bcs
      - 72.5
      - 0.048
-     - -1.58
-     - 12.53 / 33.62
-     - not run
+     - -1.45
+     - 11.96 / 31.88
+     - 10.98 / 29.39
+     - 190.1 / 186.5
    * - ff, 1.08 V, 85 C, bcs
      - 72.0
      - 0.074
-     - not run
-     - 10.79 / 30.60
-     - 12.19 / 31.29
+     - -1.42
+     - 10.25 / 28.93
+     - 11.01 / 28.21
+     - 331.5 / 307.8
    * - ss, 1.32 V, -40 C, wcs
      - 80.8
      - 0.084
-     - not run
-     - 13.60 / 44.31
-     - 14.17 / 46.41
+     - -1.85
+     - 12.91 / 43.50
+     - 12.63 / 41.87
+     - 87.4 / 208.3
    * - ss, 1.32 V, 85 C, wcs
      - 78.8
      - 0.135
-     - not run
-     - 13.72 / 44.91
-     - 14.42 / 45.02
+     - -2.00
+     - 13.09 / 43.92
+     - 12.95 / 40.59
+     - 29.3 / 250.5
    * - ss_bcs (1.32 V, 85 C)
      - 71.8
      - 0.069
-     - -1.96
-     - not run
-     - not run
+     - -1.81
+     - 12.92 / 37.20
+     - 12.75 / 34.88
+     - 225.9 / 270.6
    * - ff_wcs (1.08 V, -40 C)
      - 80.8
      - 0.089
-     - -1.68
-     - not run
-     - not run
+     - -1.63
+     - 10.04 / 35.72
+     - 10.81 / 34.38
+     - 254.2 / 258.3
 
-All figures are from the final circuit with the extracted core. The duty
-figures at the three crossings that bound the duty rows come from the rows
-of the project's own in the CI run, the others from
-``signoff sim signoff/mixer.toml function duty_810 --corner C --at ...`` and
-``signoff sim review/review.toml function --corner ss_bcs`` (or ff_wcs). The
-cells marked "not run" were started in ``make crossings`` but did not
-finish in the session that made these notes. At ss, 1.08 V, 85 C code 0 is
-only 4.7 % of the period above the switch's threshold, the shortest of all
-runs. No crossing that was run missed a limit. The chain's lowest gain,
--2.74 dB at ss, 1.08 V, 85 C, leaves 3.26 dB to the limit, so it is not kept
-as a row of its own.
+All figures are from the final circuit with the extracted core, from
+``make crossings`` (``signoff sim`` of stability, duty_810, duty_302 and
+function at each crossing with both its supply and temperature given). No
+crossing missed a limit. Code 0 is shortest at ss, 1.08 V, 85 C, where it is
+only 3.5 % of the 810 MHz period above the switch's threshold, and the chain
+at code 0 gives its lowest gain there, -3.32 dB. That leaves 2.68 dB to the
+limit, so it is not kept as a row of its own. The narrowest gap from the
+hold-side gate falling to the RF-side gate rising is 29.3 ps at ss, 1.32 V,
+85 C, against 15 ps. The low end keeps the plan's 1.5 points at every
+crossing (13.09 % at worst) and so does the high end (28.21 %).
 
 **R4 and R14** (``.ci/run`` on a clean clone, 8 cores). The whole CI run took 55 minutes and
 348 CPU minutes, against the plan's 180, so the budget is missed and listed
