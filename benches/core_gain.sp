@@ -1,7 +1,7 @@
 Switch-and-hold core alone, 2.44 GHz RF to 10 MHz across the hold nodes
 
 .param flo = 810e6 frf = 2.44e9 pav_dbm = -20
-.param ton = 150p                  ; code 0 at tt in duty_810 (12.3 % of the period), ref0 rising to dl0 falling
+.param ton = 143p                  ; code 0 at tt in duty_810 (11.6 % of the period), ref0 rising to dl0 falling
 .param vcm = 0.28
 .param tsettle = 30n tstop = 130n
 .param tlo = {1 / flo}

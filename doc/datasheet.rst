@@ -92,69 +92,69 @@ core's extraction in the chain, "schematic" a block that is not drawn.
      - source and bench
    * - function_tt, chain gain at code 0, 2.44 GHz
      - at least -6 dB
-     - -1.70 dB
+     - -1.58 dB
      - tt
-     - 4.30 dB
+     - 4.42 dB
      - extracted, function
    * - function, the same at every corner
      - at least -6 dB
-     - -2.37 dB
+     - -2.54 dB
      - ss_cold
-     - 3.63 dB
+     - 3.46 dB
      - extracted, function
    * - gain_2g4, gain at the best code, 2.44 GHz
      - at least -6 dB
-     - -2.28 dB (code 1)
+     - -2.23 dB (code 1)
      - ss_cold
-     - 3.72 dB
+     - 3.77 dB
      - extracted, gain_2g4
    * - gain_915, gain at the best code, 915 MHz
      - at least -6 dB
-     - -1.96 dB (code 0)
+     - -1.62 dB (code 0)
      - ss_cold
-     - 4.04 dB
+     - 4.38 dB
      - extracted, gain_915
    * - duty_810_low, shortest ON time, 810 MHz LO
      - at most 15 %
-     - 13.38 %
+     - 12.82 %
      - ff_hot
-     - 1.62 points
+     - 2.18 points
      - extracted core as load, duty_810
    * - duty_810_high, longest ON time, 810 MHz LO
      - at least 25 %
-     - 33.62 %
+     - 31.92 %
      - ff_hot
-     - 8.62 points
+     - 6.92 points
      - extracted core as load, duty_810
    * - duty_302_low, shortest ON time, 302 MHz LO
      - at most 15 %
-     - 13.80 %
+     - 12.22 %
      - ss_cold
-     - 1.20 points
+     - 2.78 points
      - extracted core as load, duty_302
    * - duty_302_high, longest ON time, 302 MHz LO
      - at least 25 %
-     - 32.68 %
+     - 29.50 %
      - ff_hot
-     - 7.68 points
+     - 4.50 points
      - extracted core as load, duty_302
    * - icp1db, input 1 dB compression, 2.44 GHz
      - at least -2 dBm
-     - +3.60 dBm
+     - +3.51 dBm
      - tt
-     - 5.60 dB
+     - 5.51 dB
      - extracted, icp1db
    * - h2_rejection, 1.63 GHz below 2.44 GHz, worst of 20
      - at least 30 dB
-     - 31.67 dB (median 39.20 dB)
+     - 31.58 dB (median 38.28 dB)
      - tt
-     - 1.67 dB
+     - 1.58 dB
      - extracted, h2_rejection
    * - power, total with the 810 MHz LO
      - at most 6 mW
-     - 5.63 mW
+     - 5.69 mW
      - tt
-     - 0.37 mW
+     - 0.31 mW
      - extracted, power
    * - follower_phase_margin
      - at least 60 deg
@@ -164,9 +164,9 @@ core's extraction in the chain, "schematic" a block that is not drawn.
      - schematic, stability
    * - core_gain_2g4, core alone, 2.44 GHz to the hold nodes
      - at least -6 dB
-     - -2.82 dB
+     - -2.12 dB
      - ss_cold
-     - 3.18 dB
+     - 3.88 dB
      - extracted, core_gain (signoff/mixer_core.toml)
    * - model_810, model_302
      - at most 1 dB
@@ -184,8 +184,9 @@ core's extraction in the chain, "schematic" a block that is not drawn.
 The rows of the project's own hold the duty at the conduction threshold, the
 gap between the gates on the other LO edge, the starved node's reset, a
 rising trim map, the duty at the crossings that bound it and the follower at
-fast and cold. They are all met in the same run. The smallest gap is 49.9 ps, at ss,
-1.32 V, -40 C, against at least 15 ps.
+fast and cold. They are all met in the same run. The smallest gap in that
+run is 194 ps (ss_cold), and 29.3 ps over the crossings (ss, 1.32 V, 85 C),
+against at least 15 ps.
 
 Per corner
 ----------
@@ -199,29 +200,29 @@ Per corner
      - ff_hot
      - bench
    * - gain at code 0, 2.44 GHz to 10 MHz (dB)
-     - -1.70
-     - -2.37
-     - -1.98
+     - -1.58
+     - -2.54
+     - -1.84
      - function
    * - gain at the best code, 915 MHz to 9 MHz (dB)
-     - -1.36
-     - -1.96
-     - -1.20
+     - -1.18
+     - -1.62
+     - -0.98
      - gain_915
    * - ON time at code 0 and 15, 810 MHz, half supply (ps)
-     - 150 / 478
-     - 121 / 536
-     - 165 / 415
+     - 143 / 453
+     - 112 / 521
+     - 158 / 394
      - duty_810
    * - the same at vcm + Vt of the switch (ps)
-     - 137 / 464
-     - 76 / 491
-     - 168 / 417
+     - 130 / 439
+     - 67 / 477
+     - 161 / 396
      - duty_810
    * - ON time at code 0 and 15, 302 MHz, half supply (ps)
-     - 436 / 1276
-     - 457 / 1590
-     - 428 / 1082
+     - 391 / 1149
+     - 405 / 1439
+     - 387 / 977
      - duty_302
    * - follower phase margin (deg)
      - 76.1
@@ -284,10 +285,9 @@ and the longest at ff_hot.
    ``tclsh doc/plots.tcl``.
 
 At ss_cold the top codes of range 0 come close to the half period, and the
-step from code 13 to 15 shrinks to about 6 ps, but the ON time still rises
-with every code. At ss_cold code 0 of range 0 is only 76 ps above the
-switch's threshold,
-so code 1 converts 0.09 dB better there. The typical code in
+step from code 14 to 15 shrinks to 2.9 ps, but the ON time still rises
+with every code. At ss_cold code 0 of range 0 is only 67 ps above the
+switch's threshold, so code 1 converts 0.31 dB better there. The typical code in
 ``benches/typical.inc``, used by icp1db, h2_rejection and power, is 0.
 
 Crossings

@@ -210,10 +210,13 @@ The specification's row is 6 mW at tt, and the plan's budget 3.5 mW.
   less in a block deck, but code 0 at ss_cold fell to 17 ps, so it was
   dropped.
 - **Attempt 3, the committed LO path.** 5.44 mW at the end of the first
-  round and 5.63 mW with the longer second restorer, on the extracted core.
-  The starving devices carry about 0.4 mA a line whenever the reset holds the
-  node, which is the largest part. The 3.5 mW budget is listed in
+  round, 5.63 mW with the longer second restorer and 5.69 mW with the
+  starving finger added for the duty margin, on the extracted core. The
+  starving devices carry about 0.8 mA a line in range 0 whenever the reset
+  holds the node (``make starving``, 820 uA at tt with the node at its trip
+  point), which is the largest part. The 3.5 mW budget is listed in
   signoff/pending.
+
 Restorer matching
 -----------------
 
@@ -274,9 +277,15 @@ loads in every chain bench.
   -2.59 dB extracted, with the first LO path and the replica not yet in
   (``signoff sim signoff/mixer.toml function --corner tt`` with and without
   the core's layout key), and the run took 1.5 times as long.
-- **Final circuit.** On the extracted core the CI run gives function -1.70 dB
-  at tt, gain_2g4 -2.28 dB at worst, duty_810 12.19 to 38.70 % at tt and
-  h2_rejection 31.67 dB at worst. The like-for-like schematic reruns of
-  gain_2g4, duty_810 and h2_rejection on the final circuit were started but
-  did not finish, so their shift is not recorded here. It is listed in
-  signoff/pending.
+- **Final circuit.** At tt the schematic core against the extracted one
+  gives -1.64 against -1.58 dB for function and gain_2g4 (code 0 is best in
+  both), 11.60 / 36.70 % against 11.59 / 36.68 % for duty_810 at code 0 and
+  15, and 29.19 against 31.58 dB for h2_rejection at worst of 20, with
+  medians of 37.71 and 38.28 dB. The schematic figures come from
+  ``signoff sim signoff/mixer.toml function gain_2g4 duty_810 --corner tt
+  --at vdd=1.2 --at temp=27 --schematic`` and ``signoff sim
+  signoff/mixer.toml h2_rejection --corner tt --schematic``, the extracted
+  ones from the CI run. The extraction moves the gain by less than 0.1 dB
+  and the duty by a hundredth of a point. The rejection's
+  worst sample moves most, by 2.4 dB, so on the schematic core the row
+  would miss in one of its 20 samples.

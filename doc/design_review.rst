@@ -91,8 +91,8 @@ exist in this project.
      - ``duty_810`` and ``duty_302`` at every corner and in
        ``make crossings``, printing code 0 and code 15 at both definitions
        of T_on and the gap at the core's gates. Met: code 0 at most
-       13.80 % and code 15 at least 32.68 % at the locked corners, gap at
-       least 49.9 ps.
+       12.82 % and code 15 at least 29.50 % at the locked corners, gap at
+       least 194 ps there and 29.3 ps over the crossings.
    * - R9
      - Range 0's starving current was set by headroom, since the range
        switch sat in series between the extra fingers and the switch node.
@@ -117,7 +117,7 @@ exist in this project.
        0.25 um. Skew budget 1.2 ps rms, aim 0.9 ps.
      - ``make review-r3`` (20 samples); ``make l-shift`` (each device's L
        moved by 2 nm, one at a time); h2_rejection over 20 samples. Skew
-       missed at 1.66 ps rms (listed); h2_rejection met at 31.67 dB worst.
+       missed at 1.98 ps rms (listed); h2_rejection met at 31.58 dB worst.
    * - R11
      - The follower's phase margin was 60.1 degrees at ff, 1.32 V, -40 C,
        bcs, a crossing that no locked corner covers.
@@ -134,8 +134,8 @@ exist in this project.
        T_on at the conduction threshold, found in the same run, and the
        design meets the limits on both.
      - ``duty_810`` and ``duty_302`` print low_vt_pct and high_vt_pct,
-       held by rows of the project's own. Met: 6.2 to 13.6 % at code 0,
-       at least 32.8 % at code 15.
+       held by rows of the project's own. Met: 5.4 to 13.0 % at code 0,
+       at least 29.6 % at code 15.
    * - R13
      - The changed plan had no skew budget for the starved stage, which
        now sets the whole pulse. Separate starving mirrors and first
@@ -145,7 +145,8 @@ exist in this project.
        restorers, so the currents match within 0.3 % rms and the trip
        points within 1 mV rms. The L rule covers the hold-side gate's path.
      - ``make review-r3`` prints the starved stage's share beside each
-       device's. Missed: 0.95 ps rms for the starved stage (listed).
+       device's; ``make restorer-trip``. Missed: 1.08 ps rms for the
+       starved stage and 1.57 mV rms between the restorers (both listed).
    * - R14
      - With the extracted core in every chain bench, the added
        configuration, the crossings, the model and the faults, the CPU
@@ -154,7 +155,7 @@ exist in this project.
      - The duty benches run the LO path with the core as load, the fault
        aims at the shortest item, and the first extracted run records the
        factor.
-     - The bench times below, from the CI run. Missed: 348 CPU minutes (listed).
+     - The bench times below, from the CI run. Missed: 345 CPU minutes (listed).
    * - R15
      - A drawn stack with alternating gates and uncontacted middles has one
        middle island per finger pair, while the schematic wrote each path
@@ -211,7 +212,7 @@ tracked part, as R1 found.
 
 **R2** (``duty_810`` and ``duty_302`` in the CI run, every corner;
 ``make starving-shift``, tt). T_on rises with every code at every corner in
-both ranges and at both definitions. The starved node is within 36.4 mV of
+both ranges and at both definitions. The starved node is within 38.3 mV of
 its reset rail at every edge that starts a ramp (duty_810 at ff_hot), against
 50 mV. With the starving current moved by 10 %, code 15 moves from
 452.8 ps to 497.1 ps (+9.8 %) and to 413.5 ps (-8.7 %). T_on still rises with
@@ -222,8 +223,8 @@ left. The miss is listed in signoff/pending.
 
 **R3, R10 and R13** (``make review-r3``, 20 samples at tt, code 0, extracted
 core). The skew between the two phases' pulse ends, less half a period, is
-1.66 ps rms with a mean of -0.13 ps, against the 1.2 ps budget. The starved
-stage alone gives 0.95 ps rms against its 0.5 ps. The first circuit had
+1.98 ps rms with a mean of -0.24 ps, against the 1.2 ps budget. The starved
+stage alone gives 1.08 ps rms against its 0.5 ps. The first circuit had
 2.93 ps. The run now measures from period 60, because the trim leakers
 settle with a time constant near 15 ns (see the design notes).
 ``make l-shift`` moves each device's L by 2 nm on the schematic core, one
@@ -232,9 +233,13 @@ are 0.67 ps (the core's xp_b0_1), 0.63 ps (xp_restore2), 0.43 ps (the LO
 buffer's xp_p2), 0.39 ps (xp_restore3), 0.35 ps (the core's xp_b0_2) and
 0.33 ps (xn_restore1). Their root sum of squares over every device is
 1.25 ps for one phase, so L mismatch alone would give 1.77 ps between the
-phases, about what the 20-sample run shows with all mismatch in. Over the same 20 samples the h2_rejection bench gives 31.67 dB
-at worst and 39.20 dB at the median on the extracted core, so the row
-no longer rests on the seeds as it did at 30.35 dB. The skew budget and the
+phases, about what the 20-sample run shows with all mismatch in. Over the
+same 20 samples the h2_rejection bench gives 31.58 dB at worst and 38.28 dB
+at the median on the extracted core, against 30.35 dB at worst on the first
+circuit. On the schematic core the same samples give 29.19 dB at worst and
+37.71 dB at the median. The row is judged on the extracted core, where it
+keeps 1.58 dB, but it would miss on the schematic in one sample, so its pass
+still depends on the samples drawn. The skew budget and the
 first restorers' 1 mV are still missed. ``make restorer-trip`` gives 1.57 mV
 rms between the two lines' first restorers over 20 samples at tt, and three
 attempts at less are in the design notes. Both are listed in
@@ -242,15 +247,17 @@ signoff/pending.
 
 **R8 and R12** (``duty_810`` and ``duty_302`` in the CI run, rows of the
 project's own at the bounding crossings, and ``make crossings``). With the
-replica the map is 9.8 to 13.4 % at code 0 and 33.6 to 43.4 % at code 15 with
-the 810 MHz LO over the locked corners, and 12.9 to 13.8 % and 32.7 to
-48.0 % with the 302 MHz LO. At the conduction threshold code 0 is 6.2 to
-13.6 % and code 15 33.8 to 46.7 %. The gap from the hold-side gate falling to
-the RF-side gate rising is at least 158 ps (ss_cold) at the locked corners
-and 49.9 ps at ss, 1.32 V, -40 C, at half the supply and at the threshold. The crossings are in the table below. The plan's 1.5 points
-of margin is kept everywhere but at the low end at ss, 1.32 V (duty_810 13.60 %
-at -40 C and 13.72 % at 85 C, duty_302 14.42 % at 85 C), which is listed in
-signoff/pending.
+replica the map is 9.1 to 12.8 % at code 0 and 31.9 to 42.2 % at code 15 with
+the 810 MHz LO over the locked corners, and 11.7 to 12.2 % and 29.5 to
+43.5 % with the 302 MHz LO. At the conduction threshold code 0 is 5.4 to
+13.0 % and code 15 29.6 to 42.1 %. The gap from the hold-side gate falling to
+the RF-side gate rising is at least 194 ps at half the supply and 223 ps at
+the threshold over the locked corners, and 29.3 ps at half the supply at ss,
+1.32 V, 85 C.
+The crossings are in the table below. One more starving finger a line (see
+the design notes) gave the plan's 1.5 points of margin at both ends at every
+locked corner and crossing: code 0 is at most 13.09 % (810 MHz, ss, 1.32 V,
+85 C) and code 15 at least 28.21 % (302 MHz, ff, 1.08 V, 85 C).
 
 **R9** (``make starving``, node held at its trip point). The starving current
 in range 0 and range 1 is 820 and 373 uA at tt, 707 and 321 at ss_cold, 921
@@ -268,7 +275,7 @@ crossings, against 65 on the schematic. The 10 MHz loss is at most
 
 **R15** (``signoff run signoff/mixer_core.toml`` in the CI run). LVS matches
 82 devices and 10 ports, with each path written as eight two-switch units.
-DRC is clean, and core_gain_2g4 is -2.82 dB at worst (ss_cold) on the
+DRC is clean, and core_gain_2g4 is -2.12 dB at worst (ss_cold) on the
 extracted core alone.
 
 Crossings
@@ -350,17 +357,18 @@ hold-side gate falling to the RF-side gate rising is 29.3 ps at ss, 1.32 V,
 85 C, against 15 ps. The low end keeps the plan's 1.5 points at every
 crossing (13.09 % at worst) and so does the high end (28.21 %).
 
-**R4 and R14** (``.ci/run`` on a clean clone, 8 cores). The whole CI run took 55 minutes and
-348 CPU minutes, against the plan's 180, so the budget is missed and listed
-in signoff/pending. Design runs at the lowest priority shared the machine
-during the run. Each bench's time below is the span of its one-thread runs,
+**R4 and R14** (``.ci/run`` on a clean clone at commit 352f028, 8 cores,
+nothing else running). The whole CI run took 52 minutes and 345 CPU minutes,
+against the plan's 180, so the budget is missed and listed in
+signoff/pending. Each bench's time below is the span of its one-thread runs,
 from ``review/run_times.tcl``, which ``.ci/run`` prints after the sign-off.
-A chain run now takes about 3.1 minutes at tt against 1.4 minutes in the
+A chain run now takes about 3.6 minutes at tt against 1.4 minutes in the
 first circuit. The core's extraction accounts for 1.5 times of this (the
 function bench with and without the core's layout key on the first LO
 path, 2 min 24 s against 1 min 34 s), and the larger LO path for the rest.
 h2_rejection alone makes 40 such runs. At this rate a two-core machine would
-need about 175 minutes for the CI run, beyond its 120-minute limit.
+need about 173 minutes for the CI run, beyond its 120-minute limit. Three
+attempts at a faster chain run are in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -370,40 +378,40 @@ need about 175 minutes for the CI run, beyond its 120-minute limit.
      - CPU minutes
    * - mixer, h2_rejection
      - 20
-     - 153.4
+     - 142.1
    * - mixer, duty_302
      - 6
-     - 67.9
-   * - mixer, duty_810
-     - 6
-     - 32.1
+     - 65.8
    * - mixer, gain_2g4
      - 3
-     - 29.8
+     - 36.0
+   * - mixer, duty_810
+     - 6
+     - 32.9
    * - mixer, gain_915
      - 3
-     - 26.5
+     - 28.4
    * - mixer, icp1db
      - 1
-     - 17.8
+     - 19.3
    * - mixer, function
      - 3
-     - 9.4
+     - 11.4
    * - mixer, fault delay_polarity
      - 1
-     - 3.2
+     - 2.6
    * - mixer, power
      - 1
-     - 1.8
+     - 1.7
    * - mixer, stability and noise
      - 7
-     - 0.2
+     - 0.1
    * - mixer_core, core_gain
      - 3
-     - 5.8
+     - 4.7
    * - mixer_core, DRC, LVS, extraction and the layout fault
      -
      - under 0.5
    * - total
      -
-     - 348
+     - 345

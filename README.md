@@ -38,19 +38,19 @@ model is not built.
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.70 dB | tt | extracted core | met |
-| function: the same at every corner | at least -6 dB | -2.37 dB | ss_cold | extracted core | met |
-| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.28 dB (code 1) | ss_cold | extracted core | met |
-| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.96 dB (code 0) | ss_cold | extracted core | met |
-| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 13.38 % | ff_hot | extracted core as load | met |
-| duty_810_high: longest ON time, 810 MHz | at least 25 % | 33.62 % | ff_hot | extracted core as load | met |
-| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 13.80 % | ss_cold | extracted core as load | met |
-| duty_302_high: longest ON time, 302 MHz | at least 25 % | 32.68 % | ff_hot | extracted core as load | met |
-| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +3.60 dBm | tt | extracted core | met |
-| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20 | at least 30 dB | 31.67 dB (median 39.20 dB) | tt | extracted core | met |
-| power: total, 810 MHz LO | at most 6 mW | 5.63 mW | tt | extracted core | met |
+| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.58 dB | tt | extracted core | met |
+| function: the same at every corner | at least -6 dB | -2.54 dB | ss_cold | extracted core | met |
+| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.23 dB (code 1) | ss_cold | extracted core | met |
+| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.62 dB (code 0) | ss_cold | extracted core | met |
+| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 12.82 % | ff_hot | extracted core as load | met |
+| duty_810_high: longest ON time, 810 MHz | at least 25 % | 31.92 % | ff_hot | extracted core as load | met |
+| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 12.22 % | ss_cold | extracted core as load | met |
+| duty_302_high: longest ON time, 302 MHz | at least 25 % | 29.50 % | ff_hot | extracted core as load | met |
+| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +3.51 dBm | tt | extracted core | met |
+| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20 | at least 30 dB | 31.58 dB (median 38.28 dB) | tt | extracted core | met |
+| power: total, 810 MHz LO | at most 6 mW | 5.69 mW | tt | extracted core | met |
 | follower_phase_margin | at least 60 deg | 71.8 deg | ff_hot | schematic | met |
-| core_gain_2g4: core alone (signoff/mixer_core.toml) | at least -6 dB | -2.82 dB | ss_cold | extracted core | met |
+| core_gain_2g4: core alone (signoff/mixer_core.toml) | at least -6 dB | -2.12 dB | ss_cold | extracted core | met |
 | model_810, model_302: model against transistors | at most 1 dB | | | | model not built |
 | nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | extracted core | missed (18.5 dB at tt) |
 
@@ -92,7 +92,8 @@ row of the specification, with the core's extraction in every chain bench).
 writes build/layout/mixer_core.gds and `make layout-png` redraws
 doc/mixer_core_layout.png from it. The design runs of the review are
 `make review-r1`, `make duty`, `make review-r3`, `make review-r5`,
-`make starving`, `make starving-shift`, `make l-shift` and `make crossings`.
+`make starving`, `make starving-shift`, `make l-shift`, `make restorer-trip`
+and `make crossings` (`CROSSINGS="ss_bcs ff_wcs"` runs some of them).
 Their results are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Pins
