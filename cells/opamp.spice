@@ -15,7 +15,7 @@ xn_out out first vss vss sg13_lv_nmos w=40u l=0.4u ng=8          ; near weak inv
 
 * COMPENSATION
 * The zero is placed on the output pole at the 90 uA that the load leaves, so Rz = (1 + CL/Cc) / gm2.
-xr_z first zero vss rppd w=1u l=21u b=0                          ; 5.5 kohm, slightly above 4.9 kohm (gm2 1.56 mS at 87 uA) for lead
+xr_z first zero vss rppd w=1u l=21u b=0                          ; 5.5 kohm, slightly above 4.9 kohm (gm2 1.56 mS at 87 uA) for a phase lead
 xc_c zero out cap_cmim w=10u l=10u                               ; 0.15 pF, unity-gain frequency 45 to 85 MHz over corners and crossings
 
 * WIRE LOADS
