@@ -7,7 +7,7 @@ REVIEW := review/review.toml
 CORNER ?= tt
 
 .PHONY: check test signoff demo duty stability review-r1 review-r3 review-r5 layout layout-png clean
-.PHONY: starving starving-shift l-shift restorer-trip
+.PHONY: starving starving-shift l-shift restorer-trip model-params model-sweeps
 
 check: test signoff
 
@@ -71,6 +71,14 @@ starving-shift:
 # Pulse-end shift for 2 nm more L on each device of the phase-0 path
 l-shift:
 	$(SIGNOFF) sim $(REVIEW) l_shift --corner tt --schematic --out build/design/l_shift
+
+# Model parameters for all 16 codes at one corner, and the model's long sweeps
+# (compression, IF response, harmonics, gain against code) with them
+model-params: layout
+	$(SIGNOFF) sim $(REVIEW) model_params --corner $(CORNER) --out build/design/model_$(CORNER)
+
+model-sweeps:
+	tclsh review/model_sweeps.tcl build/design/model_$(CORNER) $(CORNER)
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 .include cells/ssmix.spice
 .include benches/lo_drive.inc
+.include benches/trim_static.inc
 
 * RF FROM 50 OHM PER SIDE THROUGH DC BLOCKS
 * Source EMF per side for the power available from the 100 ohm differential source.

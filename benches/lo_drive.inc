@@ -13,10 +13,3 @@ vlo_p lo_p_src 0 pulse(0 {vdd} 0 50p 50p {tlo / 2 - 50p} {tlo})
 vlo_n lo_n_src 0 pulse({vdd} 0 0 50p 50p {tlo / 2 - 50p} {tlo})
 rlo_p lo_p_src lo_p 50
 rlo_n lo_n_src lo_n 50
-
-* STATIC TRIM AND RANGE
-vtrim0 trim0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
-vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vrange range 0 {vdd * rng}

@@ -17,17 +17,17 @@ xp_roff vbx range_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; extra fingers off
 * so nothing but the node moves on them. The reset device holds the node against
 * their current between ramps.
 xp_slow node vbs vdd vdd sg13_lv_pmos w=40u l=1.2u ng=10  ; 10 fingers of the bias diode, range 1
-xp_fast node vbx vdd vdd sg13_lv_pmos w=48u l=1.2u ng=12  ; 12 fingers more with range low
+xp_fast node vbx vdd vdd sg13_lv_pmos w=56u l=1.2u ng=14  ; 14 fingers more with range low
 
 * STARVED NODE
 xn_reset node x vss vss sg13_lv_nmos w=20u l=0.13u ng=5   ; holds the node near vss against the starving current
 
 * TRIM BANK
 * Bottom-plate switches keep their gate drive at the full supply over the whole ramp.
-xc_trim0 node bottom0 cap_cmim w=5.6u l=5.6u              ; 47 fF unit
-xc_trim1 node bottom1 cap_cmim w=5.6u l=5.6u m=2              ; binary weights from unit copies
-xc_trim2 node bottom2 cap_cmim w=5.6u l=5.6u m=4
-xc_trim3 node bottom3 cap_cmim w=5.6u l=5.6u m=8
+xc_trim0 node bottom0 cap_cmim w=5.3u l=5.3u              ; 43 fF unit
+xc_trim1 node bottom1 cap_cmim w=5.3u l=5.3u m=2              ; binary weights from unit copies
+xc_trim2 node bottom2 cap_cmim w=5.3u l=5.3u m=4
+xc_trim3 node bottom3 cap_cmim w=5.3u l=5.3u m=8
 xn_trim0 bottom0 trim0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   ; width follows the bit weight
 xn_trim1 bottom1 trim1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xn_trim2 bottom2 trim2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2

@@ -120,6 +120,50 @@ devices on the node) met these while it was designed, in
   signoff/mixer.toml duty_810 duty_302 --corner ss_cold``, then ``--corner
   ff_hot``, extracted core).
 
+- **ON time read before the bias had settled.** The duty benches ran each
+  code from its operating point for ten LO periods and averaged periods 3 to
+  10. The node edges pump the shared starving gates (vbs) through the
+  starving devices' gate charge, and vbs rose from 0.256 to 0.322 V at tt
+  with a time constant near 10 ns. Code 0 of range 0 grew from 130 ps in
+  period 3 to 164 ps after 30 periods, and code 15 from 395 to 515 ps, while
+  the chain benches measure after 30 ns, where the bias has settled. Settled,
+  code 0 took 181.7 ps (14.72 %) at ff_hot and 191.6 ps (15.52 %) at ss,
+  1.32 V, 85 C, where the benches had shown 12.82 and 13.09 %, and code 15
+  formed no pulse at ss_cold, because its ramp did not reach the trip point
+  within the half period. A 5 pF capacitor on vbs only slowed the drift. The
+  duty benches now run every code in one transient: code 0 holds for 36 LO
+  periods at 810 MHz (12 at 302 MHz), the code then counts up every four
+  periods, and each code's figures are the mean of its last two pulses
+  (tcl/duty.tcl). One run of 100 periods replaces sixteen of ten. At 302 MHz
+  the figures moved by less than 0.3 points, since ten periods there already
+  span 33 ns. The earlier choice of slow trim leakers rested on the same
+  unsettled runs.
+- **Weaker replica first stage.** To open the window later, xp_replica1 went
+  from 7.5 to 5 um. Code 0 at ss, 1.32 V, 85 C fell to 85.7 ps (6.9 %), and
+  at ff, 1.08 V the top codes formed no pulse, because the replica no longer
+  tracked the restorer over the corners. It was not kept.
+- **Two more range-0 fingers and a smaller trim unit.** With fourteen
+  range-0 fingers (twenty-four with range low) code 0 took 167.3 ps
+  (13.55 %) at ss, 1.32 V, 85 C, and code 15 29.96 % at ff, 1.08 V, but code
+  15 still formed no pulse at ss_cold. The trim unit went from 5.6 to 5.3 um
+  (47 to 43 fF). Then code 15 took 508 ps (41.1 %) at ss_cold, code 0 at ss,
+  1.32 V, 85 C 13.41 % (810 MHz) and 13.22 % (302 MHz), and code 15 at ff,
+  1.08 V 26.48 % of the 302 MHz period (``signoff sim signoff/mixer.toml
+  duty_810 --corner ss_cold`` and ``duty_302 --corner ss_cold,ff_hot``,
+  extracted core). Power at tt rose from 5.69 to 5.81 mW (``signoff sim
+  signoff/mixer.toml power --corner tt``).
+- **vcm pumped in the duty deck.** The duty deck left the RF pins on the
+  termination alone. The core's gate edges then pumped vcm, held by the
+  28 kohm bias resistor and 2 pF, from 0.28 V to about 0.46 V in the first
+  LO periods, and it fell back towards 0.35 V with a time constant near
+  56 ns (tt, 810 MHz). In the chain the source's 50 ohm through the DC
+  blocks takes those kicks, and vcm stays near 0.30 V (0.3016 to 0.3008 V
+  from 30 to 130 ns at ss_cold, code 1). At ss_cold the switches have only
+  0.18 V of overdrive, so this mattered: the core alone gave -2.39, -3.37
+  and -5.70 dB at 0.30, 0.344 and 0.40 V of vcm. The duty deck now has the
+  RF port at rest, and the switch threshold is found at the vcm that the run
+  leaves.
+
 Drawn core (mixer_core)
 -----------------------
 
@@ -243,6 +287,87 @@ The restorer's gate is the largest fixed load on the starved node, so each
 halving of its mismatch costs about four times the gate and the starving
 current to match. The 1 mV target stays in signoff/pending with 1.57 mV. The
 skew run carries its effect on the pulse end.
+
+Real-number model
+-----------------
+
+Each try below ran ``signoff sim signoff/mixer.toml model`` at one corner
+with the extracted core and compared the model's gain at its best code with
+one transistor chain at that code.
+
+- **Rectangular window, fitted on a short core run.** The first model opened
+  a window of the threshold ON time plus a fitted edge correction, with the
+  core run at an IF of f_LO / 20 to keep it short. At tt the model was within
+  0.29 dB (810 MHz) and 0.04 dB (302 MHz) of the transistors, but at ss_cold
+  the core's -5.89 dB at code 0 lay outside what any window could give
+  (-1.41 to -3.91 dB).
+- **Gate edges and a conductance scale at f_LO / 20.** Linear gate edges
+  between the threshold and the full supply, with the switch conductance
+  scaled to fit the core run, gave 0.40 dB at tt and 0.08 dB at ff_hot, but
+  1.66 dB at ss_cold (-0.85 dB against -2.51 dB at code 1). At f_LO / 20 the
+  hold nodes' own bandwidth sets much of the core's loss, and the scale fitted
+  there overstated the gain at 10 MHz.
+- **Core runs at the chain's frequency plan.** With the core at 2.44 GHz and
+  10 MHz, no conductance scale from 0.25 to 4 brought the model below
+  -1.02 dB at tt, against the core's -1.60 dB. The missing loss hardly
+  depends on the hold bandwidth, so the fitted quantity went back to the
+  window's length.
+- **Conduction profile from the switch's DC curve.** Each window now carries
+  the stack's conductance over time, from the gate waveforms and the unit
+  switch's current against gate voltage, and the edge correction lengthens
+  it. At tt the model was within 0.33 dB and at ff_hot within 0.05 dB. At
+  ss_cold the core lost 3.57 dB at code 0, more than the longest window gave
+  (1.48 dB), because its gates rise only 0.18 V above the threshold there.
+  Where the window cannot reach the core's gain, the switch conductance is
+  scaled down instead. The fitted model then converted best at the last code
+  run at ss_cold, where its correction no longer holds, so the best code is
+  now the one the model picks before the correction, where the core runs.
+
+Starving-current sensitivity
+----------------------------
+
+The review asks that code 15 in range 0 move by less than 2 % when the
+starving current moves by 10 % both ways. The line as it stood then (twelve
+range-0 fingers, 47 fF trim unit) gave +9.78 and -8.69 % (``make
+starving-shift``, tt), because T_on follows C V_trip / I of the one starved
+edge. Each attempt below changed a copy of that delay line, run at tt on the
+schematic in a short deck of codes 0 and 15 at the three currents over 10 LO
+periods, averaged from period 2 as the review's run does (``signoff sim``
+with a copy of review/starving_shift.sp). The copies and decks are not kept.
+On the line as it stood the short deck gave 143.2 and 453.0 ps, +9.75 and
+-8.70 % at code 15. These 10-period means are not settled (see the delay
+line's notes), and in the last period alone code 15 moved by +9.38 and
+-8.72 %.
+
+- **Attempt 1, ramp current mostly from a resistor.** A 1.07 kohm rppd (2 um
+  by 8 um) fed the node from vdd through a 20/0.13 um PMOS that is on with
+  range low. Range 0 kept two starving fingers, and a second pass gate turned
+  the ten range-1 fingers off with range low. The mirror then gave 67 of the
+  756 uA into the node at 0.4 V. Code 15 moved by +0.76 and -0.75 % (493.7
+  ps) and code 0 by +1.06 and -1.05 % (142.5 ps), and the deck drew 0.14 mA
+  less. At ss_cold the resistor's current fell as the node rose towards the
+  higher trip point, so the code-15 ramp reached only 0.54 V inside the half
+  period and no pulse formed. At ff_wcs code 15 took 589.3 ps against 440.9
+  ps. A 0.94 kohm resistor still formed no code-15 pulse at ss_cold.
+- **Attempt 2, trip point from the starving mirror.** The first restorer's
+  PMOS became four starving fingers (16/1.2 um on vbs, 152 uA) against a
+  24/0.5 um NMOS, with a 4/0.13 um PMOS on the line's input to reset node a
+  between ramps. The static trip point moved by only -1.97 and +1.84 % (0.385
+  V), because the NMOS works near threshold. Code 15 moved by +8.61 and
+  -8.65 % (435.6 ps), and the deck drew 0.25 to 0.42 mA more.
+- **Attempt 3, trip point on an I R reference.** The first restorer's NMOS
+  source went onto a node fed by two starving fingers (76 uA) into a 1.07
+  kohm rppd, held by 0.94 pF. The restorer then tripped near 0.8 V, so thirty
+  range-0 fingers were needed to bring code 0 back to 136.3 ps. Code 15 took
+  355.3 ps and moved by +7.20 and -5.90 %, and the deck drew 1.0 to 1.5 mA
+  more.
+
+Only attempt 1 met the 2 % at tt, and it traded the mirror's spread for the
+resistor's sheet spread and the trip point's spread at cold, which its
+slowing ramp makes larger. In attempts 2 and 3 the restorer's own Vgs of
+about 0.4 V stays in the trip point and does not follow the current. A trip
+point that is exactly I R needs a comparator against a resistor reference in
+each line, which was not tried. The target stays in signoff/pending.
 
 CPU time
 --------

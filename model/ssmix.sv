@@ -11,6 +11,13 @@ module ssmix;
   real values [COUNT];
   bit given [COUNT];
 
+  // An optional table of the conduction over the window, POINTS values from its
+  // start to its end, each a share of the full stack conductance
+  localparam int POINTS = 16;
+  real shape [POINTS];
+  bit shape_given [POINTS];
+  int shape_count;
+
   real f_lo, f_rf, pav_dbm, vcm, r_source, r_term, c_hold, tau_h;
   real t_window, v_overdrive, follower_gain, follower_pole;
   real t_stop, t_step, t_out, t_save;
@@ -77,7 +84,7 @@ module ssmix;
 
   task automatic read_parameters(input string path);
     int file, number, split, k;
-    string line, name, text;
+    string line, name, text, text_index;
     real value;
 
     file = $fopen(path, "r");
@@ -97,6 +104,19 @@ module ssmix;
       text = "";
       if (split + 1 < line.len()) text = trimmed(line.substr(split + 1, line.len() - 1));
 
+      if (name.len() == 10 && name.substr(0, 7) == "profile_" && is_digit(name[8]) && is_digit(name[9])) begin
+        text_index = name.substr(8, 9);
+        k = text_index.atoi();
+        if (k >= POINTS) fail($sformatf("%s line %0d names an unknown parameter %s", path, number, name));
+        if (shape_given[k]) fail($sformatf("%s line %0d repeats %s", path, number, name));
+        value = text.atoreal();
+        if (!is_number(text) || value < 0.0 || value > 1.0)
+          fail($sformatf("%s line %0d: %s = %s is not a number from 0 to 1", path, number, name, text));
+        shape[k] = value;
+        shape_given[k] = 1;
+        shape_count++;
+        continue;
+      end
       k = index_of(name);
       if (k < 0) fail($sformatf("%s line %0d names an unknown parameter %s", path, number, name));
       if (given[k]) fail($sformatf("%s line %0d repeats %s", path, number, name));
@@ -110,6 +130,8 @@ module ssmix;
 
     for (k = 0; k < COUNT; k++)
       if (!given[k]) fail($sformatf("%s does not give %s", path, names[k]));
+    if (shape_count != 0 && shape_count != POINTS)
+      fail($sformatf("%s gives %0d of the %0d profile points", path, shape_count, POINTS));
 
     f_lo = values[0];
     f_rf = values[1];
@@ -156,10 +178,25 @@ module ssmix;
     return vcm + sign * amplitude * $sin(2.0 * pi * f_rf * t);
   endfunction
 
+  // Share of the full stack conductance at time offset inside a window, linear
+  // between the table's points, or 1 without a table
+  function automatic real tabulated(input real offset);
+    real x;
+    int i;
+    if (shape_count == 0) return 1.0;
+    x = offset / t_window * (POINTS - 1);
+    if (x <= 0.0) return shape[0];
+    if (x >= POINTS - 1) return shape[POINTS - 1];
+    i = $rtoi(x);
+    return shape[i] + (x - i) * (shape[i + 1] - shape[i]);
+  endfunction
+
+  real share_now;                    // profile at the time being stepped
+
   function automatic real conductance(input real v_low);
     real share;
     share = 1.0 - (v_low - vcm) / v_overdrive;
-    return share > 0.0 ? g_switch * share : 0.0;
+    return share > 0.0 ? g_switch * share * share_now : 0.0;
   endfunction
 
   function automatic real divider(input real u, input real v, input real g);
@@ -253,6 +290,7 @@ module ssmix;
       // Phase 0 on even half periods, crossed paths on odd ones
       hold_p_next = hold_p;
       hold_n_next = hold_n;
+      share_now = tabulated(0.5 * (t + t_next) - half * half_period);
       if (window_open && half % 2 == 0) begin
         hold_p_next = charge(hold_p, th_p, th_p_next, h);
         hold_n_next = charge(hold_n, th_n, th_n_next, h);
@@ -282,6 +320,7 @@ module ssmix;
       if (t == next_row) begin
         pin_p = th_p;
         pin_n = th_n;
+        share_now = tabulated(t - half * half_period);
         if (window_open && half % 2 == 0) begin
           pin_p = pin(th_p, hold_p);
           pin_n = pin(th_n, hold_n);

@@ -72,6 +72,7 @@ proc run {name extra lo_cell line_cell core_cell} {
     puts $deck ".include [file join $root benches typical.inc]"
     puts $deck ".param flo = $flo code = {typical_code} rng = 0"
     puts $deck ".include [file join $root benches lo_drive.inc]"
+    puts $deck ".include [file join $root benches trim_static.inc]"
     puts $deck "xbias iref vbs vbo vcm vdd 0 bias"
     puts $deck "xrf rf_p rf_n vcm 0 rf_input"
     puts $deck "xlo lo_p lo_n ck0 ck180 vdd 0 $lo_cell"

@@ -4,6 +4,7 @@ Skew between the two phases' pulse ends over the LO path alone, typical trim cod
 .param flo = 810e6 code = {typical_code} rng = 0
 .csparam flo = {flo}
 .include benches/lo_drive.inc
+.include benches/trim_static.inc
 
 * LO PATH WITH THE CORE AS ITS LOAD
 xbias iref vbs vbo vcm vdd 0 bias

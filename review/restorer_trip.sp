@@ -2,6 +2,7 @@ Trip points of the two lines' first restorers against each other
 
 .param rng = 0 code = 0 flo = 810e6
 .include benches/lo_drive.inc
+.include benches/trim_static.inc
 .csparam supply_v = {vdd}
 
 * TWO LINES, NODES HELD TOGETHER

@@ -2,6 +2,7 @@ Starving current of one delay line in both ranges with the node held at its trip
 
 .param rng = 0 code = 0 flo = 810e6
 .include benches/lo_drive.inc
+.include benches/trim_static.inc
 .csparam supply_v = {vdd}
 
 * ONE LINE PER RANGE

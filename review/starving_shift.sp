@@ -3,6 +3,7 @@ Switch ON time over the trim codes with the starving current moved by 10 % both 
 .param flo = 810e6 rng = 0 code = 0 shift = 0
 .csparam flo = {flo}
 .include benches/lo_drive.inc
+.include benches/trim_static.inc
 
 * LO PATH WITH THE CORE AS ITS LOAD
 xbias iref vbs vbo vcm vdd 0 bias

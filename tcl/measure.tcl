@@ -178,25 +178,25 @@ proc measure::value_at {times values t} {
     if {$t < [lindex $times 0] || $t > [lindex $times end]} {
         error "measure: time $t lies outside the samples"
     }
-    set previous_t {}
-    foreach time $times v $values {
-        if {$time >= $t} {
-            if {$previous_t eq {} || $time == $previous_t} {
-                return $v
-            }
-            return [expr {$previous_v + ($v - $previous_v) * ($t - $previous_t) / ($time - $previous_t)}]
-        }
-        set previous_t $time
-        set previous_v $v
+    set index [lsearch -sorted -real -bisect $times $t]
+    set time [lindex $times $index]
+    if {$time == $t || $index == [llength $times] - 1} {
+        return [lindex $values $index]
     }
+    set next [lindex $times [expr {$index + 1}]]
+    set v [lindex $values $index]
+    set next_v [lindex $values [expr {$index + 1}]]
+    return [expr {$v + ($next_v - $v) * ($t - $time) / ($next - $time)}]
 }
 
 # Time from each edge_a crossing of gate A to the first edge_b crossing of
 # gate B after it, both at level. Edges of A with no later edge of B are dropped.
+# Returns the intervals, the counts of both edges and the start of each interval.
 proc measure::intervals {times gate_a edge_a gate_b edge_b level} {
     set starts [crossings $times $gate_a $level $edge_a]
     set ends [crossings $times $gate_b $level $edge_b]
     set result {}
+    set kept {}
     set index 0
     foreach start $starts {
         while {$index < [llength $ends] && [lindex $ends $index] <= $start} {
@@ -204,8 +204,9 @@ proc measure::intervals {times gate_a edge_a gate_b edge_b level} {
         }
         if {$index >= [llength $ends]} break
         lappend result [expr {[lindex $ends $index] - $start}]
+        lappend kept $start
     }
-    return [list $result [llength $starts] [llength $ends]]
+    return [list $result [llength $starts] [llength $ends] $kept]
 }
 
 # ON time of a switch stack: from each rise of gate A to the first fall of
@@ -224,6 +225,41 @@ proc measure::gaps {times gate_a gate_b level} {
     lassign [intervals $times $gate_a fall $gate_b rise $level] result falls rises
     if {[llength $result] == 0} {
         error "measure: no gap found (gate A falls $falls times, gate B rises $rises times)"
+    }
+    return $result
+}
+
+# TRIM CODES
+
+# The code that the bit waveforms (least significant first) hold at time t, each
+# bit set where it lies above level.
+proc measure::code_at {times bits t level} {
+    if {[llength $bits] == 0} {
+        error "measure: no bits to read a code from"
+    }
+    set code 0
+    set weight 1
+    foreach bit $bits {
+        if {[value_at $times $bit $t] > $level} {
+            incr code $weight
+        }
+        set weight [expr {2 * $weight}]
+    }
+    return $code
+}
+
+# The last keep values of each code, with the code read from the bits at each
+# value's time. Returns a dict of code to values in time order.
+proc measure::by_code {times bits level at values keep} {
+    if {[llength $at] != [llength $values]} {
+        error "measure: [llength $at] times against [llength $values] values"
+    }
+    set result [dict create]
+    foreach t $at value $values {
+        dict lappend result [code_at $times $bits $t $level] $value
+    }
+    dict for {code list} $result {
+        dict set result $code [lrange $list end-[expr {$keep - 1}] end]
     }
     return $result
 }

@@ -126,6 +126,10 @@ test value-outside {a time outside the samples fails} -body {
     measure::value_at {0 1 2} {0.0 1.0 3.0} 2.5
 } -returnCodes error -match glob -result {*outside*}
 
+test value-at-sample {a time on a sample gives that sample, the last one too} -body {
+    list [measure::value_at {0 1 2} {0.0 1.0 3.0} 1] [measure::value_at {0 1 2} {0.0 1.0 3.0} 2]
+} -result {1.0 3.0}
+
 # Gate A rises at 1.0 and 3.0, gate B falls at 1.2 and 3.2, both with 0.1 edges.
 set gate_times {0 0.95 1.05 1.15 1.25 2.0 2.95 3.05 3.15 3.25 4.0}
 set gate_a {0 0 1 1 1 0 0 1 1 1 0}
@@ -155,6 +159,44 @@ test gaps {gap runs from gate A falling to the next rise of gate B} -body {
 test gaps-none {a gate B that never rises fails} -body {
     measure::gaps $gap_times $gap_a [lrepeat 10 0] 0.5
 } -returnCodes error -match glob -result {*no gap*}
+
+test intervals-starts {each interval comes with the time of its start} -body {
+    lassign [measure::intervals $gate_times $gate_a rise $gate_b fall 0.5] lengths - - starts
+    lmap t $starts {format %.3f $t}
+} -result {1.000 3.000}
+
+# TRIM CODES
+
+# Bit 0 is set from 1 to 3 and bit 1 from 2 on: codes 0, 1, 3 and 2 in turn.
+set code_times {0 0.99 1.01 1.99 2.01 2.99 3.01 4}
+set code_bits {
+    {0 0 1 1 1 1 0 0}
+    {0 0 0 0 1 1 1 1}
+}
+
+test code-at {the code that the bits hold at a time, least significant bit first} -body {
+    lmap t {0.5 1.5 2.5 3.5} {measure::code_at $code_times $code_bits $t 0.5}
+} -result {0 1 3 2}
+
+test code-at-swapped {swapped bits read another code} -body {
+    lmap t {0.5 1.5 2.5 3.5} {measure::code_at $code_times [lreverse $code_bits] $t 0.5}
+} -result {0 2 3 1}
+
+test code-at-none {no bits fail} -body {
+    measure::code_at $code_times {} 0.5 0.5
+} -returnCodes error -match glob -result {*no bits*}
+
+test by-code-last {the last values of each code, in time order} -body {
+    measure::by_code $code_times $code_bits 0.5 {0.2 0.4 0.6 1.2 1.4 2.5 3.2 3.4 3.6} {1 2 3 4 5 6 7 8 9} 2
+} -result {0 {2 3} 1 {4 5} 3 6 2 {8 9}}
+
+test by-code-count {values and their times must pair up} -body {
+    measure::by_code $code_times $code_bits 0.5 {0.2 0.4} {1} 2
+} -returnCodes error -match glob -result {*times against*}
+
+test by-code-garbled {a bit waveform that is no number fails} -body {
+    measure::by_code $code_times {{0 0 x 1 1 1 0 0}} 0.5 {1.5} {1} 2
+} -returnCodes error -match glob -result {*non-numeric*}
 
 # THRESHOLD
 

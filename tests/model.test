@@ -52,6 +52,51 @@ test model-pole {a follower pole at f_if costs 3.01 dB} -body {
     list [expr {abs($loss - 10.0 * log10(2.0)) < 0.1}] [format %.3f $loss]
 } -match glob -result {1 *}
 
+# CONDUCTION TABLE
+
+proc with_table {params values} {
+    set index 0
+    foreach value $values {
+        dict set params [format profile_%02d $index] $value
+        incr index
+    }
+    return $params
+}
+
+test model-table-flat {a table of full conduction changes nothing} -body {
+    set flat [model::gain $model_folder table_none $plan $f_if]
+    set full [model::gain $model_folder table_full [with_table $plan [lrepeat 16 1.0]] $f_if]
+    expr {abs($flat - $full) < 1e-6}
+} -result 1
+
+# With a hold time constant far above the window and an RF period far above
+# it, each window moves the hold node in proportion to the integral of the
+# table. A gate rising linearly across the window into a switch in series with
+# one fully on conducts 2 (1 - ln 2) of the window, so the window matches a
+# plain one shorter by (2 ln 2 - 1) of it.
+test model-table-ramp {a table of a rising gate matches the plain window of its conduction} -body {
+    set slow_lo 100e6
+    set slow_if [expr {$slow_lo / 20.0}]
+    set base [dict merge $plan [list f_lo $slow_lo f_rf [expr {3.0 * $slow_lo + $slow_if}] \
+        c_hold 1e-12 tau_h 2e-9 follower_pole 20e9 follower_gain 1 v_overdrive 1e6 \
+        t_save 100e-9 t_stop [expr {100e-9 + 1.0 / $slow_if}]]]
+    set ramp [lmap k [lsearch -all [lrepeat 16 x] x] {expr {2.0 * ($k / 15.0) / (1.0 + $k / 15.0)}}]
+    set tabled [model::gain $model_folder table_ramp [with_table [dict merge $base {t_window 100e-12}] $ramp] $slow_if hold]
+    set plain [model::gain $model_folder table_plain [dict merge $base \
+        [list t_window [expr {100e-12 * (2.0 - 2.0 * log(2.0))}]]] $slow_if hold]
+    set full [model::gain $model_folder table_whole [dict merge $base {t_window 100e-12}] $slow_if hold]
+    list [expr {abs($tabled - $plain) < 0.05}] [expr {$full - $tabled > 0.5}] \
+        [format "%.3f %.3f %.3f" $tabled $plain $full]
+} -match glob -result {1 1 *}
+
+test model-table-partial {a table with points left out fails} -body {
+    model::gain $model_folder table_partial [with_table $plan {1 1 1}] $f_if
+} -returnCodes error -match glob -result {*of the 16 profile points*}
+
+test model-table-range {a table value above 1 fails} -body {
+    model::gain $model_folder table_range [with_table $plan [lrepeat 16 1.5]] $f_if
+} -returnCodes error -match glob -result {*from 0 to 1*}
+
 # The closed form holds for an IF far below the LO. At f_lo / 20 it is
 # 0.14 dB off, so this run uses f_lo / 100.
 test model-window {a window of 20 % against an ideal track-and-hold} -body {

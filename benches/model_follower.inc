@@ -1,0 +1,22 @@
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+xbias iref vbs vbo vcm vdd 0 bias
+
+* FOLLOWER WITH THE IF LOAD
+* Its input sits at vcm, where the hold nodes rest.
+vin inp vcm dc 0 ac 1
+xamp inp out out vbo vdd 0 opamp
+cload out 0 1p
+rload out 0 10k
+
+.control
+op
+ac dec 50 100k 10g
+let response = mag(v(out) / v(inp))
+let gain = response[0]
+let target = gain / sqrt(2)
+meas ac pole_hz when response = $&target fall = 1
+echo "follower_gain = $&gain"
+echo "follower_pole_hz = $&pole_hz"
+.endc

@@ -1,0 +1,89 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl duty.tcl]
+
+# SYNTHETIC RUN
+# LO period 1 and supply 1. Gate A rises at each whole time and falls half a
+# period later. Gate B falls after the ON time and rises 0.1 after gate A falls.
+# Every edge is a ramp of 0.02. Code 0 holds until 3.9 and code 1 after it; the
+# first two ON times of each code are longer, as if still settling.
+
+proc ramp {t at rising} {
+    set x [expr {($t - $at + 0.01) / 0.02}]
+    set x [expr {max(0.0, min(1.0, $x))}]
+    expr {$rising ? $x : 1.0 - $x}
+}
+
+proc on_time {k} {
+    lindex {0.25 0.25 0.2 0.2 0.35 0.35 0.3 0.3} $k
+}
+
+proc write_run {folder {columns {time gate_a gate_b starved clock supply common trim0 trim1 trim2 trim3}}} {
+    file mkdir $folder
+    set channel [open [file join $folder duty_threshold.dat] w]
+    puts $channel "v-sweep switch_current vcm_level"
+    foreach gate {0.0 0.5 0.6 0.8 1.0} current {0 1e-6 2e-6 5.7e-6 9e-6} {
+        puts $channel "$gate $current 0.3"
+    }
+    close $channel
+
+    set channel [open [file join $folder duty.dat] w]
+    puts $channel [join $columns]
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {$i * 0.001}]
+        set k [expr {min(7, int(floor($t + 0.25)))}]
+        set start [expr {floor($t + 0.25)}]
+        set gate_a [expr {[ramp $t $start 1] * [ramp $t [expr {$start + 0.5}] 0]}]
+        set fall [expr {$start + [on_time $k]}]
+        set rise [expr {$start + 0.6}]
+        set gate_b [expr {$t < $rise - 0.1 ? [ramp $t $fall 0] : [ramp $t $rise 1]}]
+        set clock $gate_a
+        set starved [expr {0.02 + 0.88 * [ramp $t [expr {$start + 0.25}] 1]}]
+        set trim0 [ramp $t 3.9 1]
+        set row [list $t $gate_a $gate_b $starved $clock 1.0 0.31 $trim0 0.0 0.0 0.0]
+        puts $channel [join [lrange $row 0 [expr {[llength $columns] - 1}]]]
+    }
+    close $channel
+}
+
+set folder [makeDirectory duty_run]
+write_run $folder
+
+test duty-on-times {ON times of the last two intervals of each code} -body {
+    set result [duty::read $folder 1.0 2]
+    lmap t [dict get $result ton] {format %.3f $t}
+} -result {0.200 0.300}
+
+test duty-threshold {ON times at the threshold, with both ramps crossed later} -body {
+    set result [duty::read $folder 1.0 2]
+    list [format %.3f [dict get $result threshold]] [lmap t [dict get $result ton_vt] {format %.3f $t}]
+} -result {0.700 {0.192 0.292}}
+
+test duty-gaps {gap from gate A falling to gate B rising} -body {
+    set result [duty::read $folder 1.0 2]
+    lmap t [dict get $result gap] {format %.3f $t}
+} -result {0.100 0.100}
+
+test duty-starved {starved node at the ramp and reset edges, and vcm at the end} -body {
+    set result [duty::read $folder 1.0 2]
+    list [format %.3f [dict get $result reset]] [format %.3f [dict get $result peak]] [dict get $result vcm]
+} -result {0.020 0.900 0.31}
+
+test duty-missing-code {a code that the run never reached fails} -body {
+    duty::read $folder 1.0 3
+} -returnCodes error -match glob -result {*no ton interval of code 2*}
+
+test duty-missing-column {a run without its trim bits fails} -setup {
+    set short [makeDirectory duty_short]
+    write_run $short {time gate_a gate_b starved clock supply common}
+} -body {
+    duty::read $short 1.0 2
+} -returnCodes error -match glob -result {*trim0*}
+
+test duty-missing-file {a missing run fails} -body {
+    duty::read [file join $folder nothing] 1.0 2
+} -returnCodes error -match glob -result {*no readable table*}
+
+cleanupTests

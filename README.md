@@ -76,6 +76,8 @@ The project needs these tools on the PATH:
 - Magic, netgen and KLayout, for the drawn core (`make layout` and the
   core's sign-off).
 - tclsh 8.6 with tcltest, GNU make and patch.
+- Icarus Verilog (`iverilog -g2012` and `vvp`) for the real-number model.
+- gnuplot, only to redraw the datasheet's plots (`doc/plots.tcl`).
 
 Two commands cover normal use:
 
@@ -95,6 +97,11 @@ doc/mixer_core_layout.png from it. The design runs of the review are
 `make starving`, `make starving-shift`, `make l-shift`, `make restorer-trip`
 and `make crossings` (`CROSSINGS="ss_bcs ff_wcs"` runs some of them).
 Their results are in [doc/design_review.rst](doc/design_review.rst).
+`make model-params CORNER=tt` runs the block decks that set the real-number
+model's parameters for all 16 codes at one corner, and `make model-sweeps
+CORNER=tt` runs the model's long sweeps with them (compression, IF response,
+harmonic response and gain against code), whose results are in the
+datasheet.
 
 ## Pins
 
@@ -114,9 +121,10 @@ Their results are in [doc/design_review.rst](doc/design_review.rst).
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top cell ssmix |
 | benches/ | ngspice decks and Tcl command benches, one a row |
-| tcl/ | measurement code (correlation gain, crossings, ON time, picks, compression, trim search) |
+| tcl/ | measurement code (correlation gain, crossings, ON time, picks, compression, trim search) and the model's runner |
+| model/ | the real-number SystemVerilog model of the mixer |
 | layout/ | the Magic script that draws mixer_core from the kit's device generators |
 | signoff/ | the locked limits, the two sign-off configurations and the pending list |
 | review/ | design runs for the review's findings, the crossings and the corners of the project's own |
-| tests/ | tcltest tests of the measurement code, test inputs and planted faults |
+| tests/ | tcltest tests of the measurement code and the model, test inputs and planted faults |
 | doc/ | datasheet, design review, design notes and the plots with their scripts |
