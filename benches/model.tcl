@@ -195,6 +195,34 @@ proc edge_correction {folder label params fif core} {
     return [list 0.0 [expr {exp(0.5 * ($low + $high))}]]
 }
 
+# Core run at a code's ON time and the correction fitted to it. The core's
+# drivers shape the pulse from its inputs a little differently from the delay
+# line, so the core runs once more where its threshold ON time misses the
+# code's by more than 3 ps. Returns the core run, the correction, the
+# conductance scale and the model's parameters with them.
+proc fit {folder label range lo_path chain_params code core} {
+    global core_settle
+    set plan [chain::plan [dict get $range band]]
+    set ton [lindex [dict get $lo_path ton] $code]
+    if {$core eq {} || abs([dict get $core ton_vt] - [lindex [dict get $lo_path ton_vt] $code]) > 3e-12} {
+        if {$core eq {} || $code != [dict get $core code]} {
+            set core [core_run $label $range $lo_path $ton]
+            dict set core code $code
+        }
+        set miss [expr {[lindex [dict get $lo_path ton_vt] $code] - [dict get $core ton_vt]}]
+        if {abs($miss) > 3e-12} {
+            set core [core_run $label $range $lo_path [expr {$ton + $miss}]]
+            dict set core code $code
+        }
+    }
+    set params [dict merge $chain_params [dict create c_hold [dict get $core c_hold] tau_h [dict get $core tau_h]]]
+    set core_params [dict merge $params [dict create t_save $core_settle \
+        t_stop [expr {$core_settle + 1.0 / [dict get $plan fif]}]]]
+    lassign [edge_correction $folder $label $core_params [dict get $plan fif] $core] dt scale
+    dict set params tau_h [expr {[dict get $core tau_h] / $scale}]
+    return [list $core $dt $scale $params]
+}
+
 # Model gain at each code with the LO path's windows, lengthened by dt, and
 # conduction profiles.
 proc code_gains {folder label params lo_path codes f_if dt} {
@@ -225,35 +253,34 @@ foreach label {810 302} {
         t_step 2e-12 t_out 5e-12 t_save $model_settle \
         t_stop [expr {$model_settle + 1.0 / [dict get $plan fif]}]]
 
-    # The core runs where the model with no edge correction puts the best code,
-    # with the hold bandwidth and capacitance taken in the same run.
+    # The model with no correction picks the first code to fit at, with the
+    # hold bandwidth and capacitance from a core run at code 0.
     set core [core_run $label $range $lo_path [lindex [dict get $lo_path ton] 0]]
+    dict set core code 0
     set params [dict merge $chain_params [dict create c_hold [dict get $core c_hold] tau_h [dict get $core tau_h]]]
     lassign [measure::extreme max [code_gains $folder $label $params $lo_path $codes [dict get $plan fif] 0.0]] first
     if {$first == $codes - 1} {
         error "model: the best code $first is the last code run"
     }
-    if {$first != 0} {
-        set core [core_run $label $range $lo_path [lindex [dict get $lo_path ton] $first]]
-    }
-
-    # The core's drivers shape the pulse from its inputs a little differently
-    # from the delay line, so the core runs once more where its threshold ON
-    # time misses the code's by more than 3 ps.
-    set miss [expr {[lindex [dict get $lo_path ton_vt] $first] - [dict get $core ton_vt]}]
-    if {abs($miss) > 3e-12} {
-        set core [core_run $label $range $lo_path [expr {[lindex [dict get $lo_path ton] $first] + $miss}]]
-    }
-    set params [dict merge $chain_params [dict create c_hold [dict get $core c_hold] tau_h [dict get $core tau_h]]]
-    set core_params [dict merge $params [dict create t_save $core_settle \
-        t_stop [expr {$core_settle + 1.0 / [dict get $plan fif]}]]]
-    lassign [edge_correction $folder $label $core_params [dict get $plan fif] $core] dt scale
-    dict set params tau_h [expr {[dict get $core tau_h] / $scale}]
-    set gains [code_gains $folder $label $params $lo_path $codes [dict get $plan fif] $dt]
-
-    # The best code is the one the model puts first before the correction,
-    # where the core ran, since the correction is fitted at that code alone.
+    # The correction is fitted at one code only, so where the corrected model
+    # puts the best code elsewhere, the core runs again at that code.
+    set fitted {}
     set best $first
+    while {$best ni $fitted} {
+        lassign [fit $folder $label $range $lo_path $chain_params $best $core] core dt scale params
+        lappend fitted $best
+        set gains [code_gains $folder $label $params $lo_path $codes [dict get $plan fif] $dt]
+        set last $best
+        lassign [measure::extreme max $gains] best
+        if {[llength $fitted] == 2} break
+    }
+    if {$best != $last} {
+        puts "note: the model puts code $best first after its correction at code $last"
+        set best $last
+    }
+    if {$best == $codes - 1} {
+        error "model: the best code $best is the last code run"
+    }
     set model_gain [lindex $gains $best]
 
     # PRINT
