@@ -18,8 +18,8 @@ The switch-and-hold core with its final LO drivers is drawn
 the core's extraction (capacitance only) with the other blocks as schematics
 with estimated wire loads. Unless a row says otherwise, the figures come
 from the ``signoff run signoff/mixer.toml`` that ``.ci/run`` made on a clean
-clone. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C,
-worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives).
+clone at commit b91e94e, which ended SIGNOFF PASS. The corners are tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives).
 
 Pins
 ----
@@ -92,69 +92,69 @@ core's extraction in the chain, "schematic" a block that is not drawn.
      - source and bench
    * - function_tt, chain gain at code 0, 2.44 GHz
      - at least -6 dB
-     - -1.58 dB
+     - -1.36 dB
      - tt
-     - 4.42 dB
+     - 4.64 dB
      - extracted, function
    * - function, the same at every corner
      - at least -6 dB
-     - -2.54 dB
+     - -3.53 dB
      - ss_cold
-     - 3.46 dB
+     - 2.47 dB
      - extracted, function
    * - gain_2g4, gain at the best code, 2.44 GHz
      - at least -6 dB
-     - -2.23 dB (code 1)
+     - -2.24 dB (code 2)
      - ss_cold
-     - 3.77 dB
+     - 3.76 dB
      - extracted, gain_2g4
    * - gain_915, gain at the best code, 915 MHz
      - at least -6 dB
-     - -1.62 dB (code 0)
+     - -1.64 dB (code 0)
      - ss_cold
-     - 4.38 dB
+     - 4.36 dB
      - extracted, gain_915
    * - duty_810_low, shortest ON time, 810 MHz LO
      - at most 15 %
-     - 12.82 %
+     - 12.84 %
      - ff_hot
-     - 2.18 points
+     - 2.16 points
      - extracted core as load, duty_810
    * - duty_810_high, longest ON time, 810 MHz LO
      - at least 25 %
-     - 31.92 %
+     - 30.70 %
      - ff_hot
-     - 6.92 points
+     - 5.70 points
      - extracted core as load, duty_810
    * - duty_302_low, shortest ON time, 302 MHz LO
      - at most 15 %
-     - 12.22 %
+     - 12.49 %
      - ss_cold
-     - 2.78 points
+     - 2.51 points
      - extracted core as load, duty_302
    * - duty_302_high, longest ON time, 302 MHz LO
      - at least 25 %
-     - 29.50 %
+     - 27.66 %
      - ff_hot
-     - 4.50 points
+     - 2.66 points
      - extracted core as load, duty_302
    * - icp1db, input 1 dB compression, 2.44 GHz
      - at least -2 dBm
-     - +3.51 dBm
+     - +3.19 dBm
      - tt
-     - 5.51 dB
+     - 5.19 dB
      - extracted, icp1db
    * - h2_rejection, 1.63 GHz below 2.44 GHz, worst of 20
      - at least 30 dB
-     - 31.58 dB (median 38.28 dB)
+     - 30.98 dB (median 37.89 dB)
      - tt
-     - 1.58 dB
+     - 0.98 dB
      - extracted, h2_rejection
    * - power, total with the 810 MHz LO
      - at most 6 mW
-     - 5.69 mW
+     - 5.81 mW
      - tt
-     - 0.31 mW
+     - 0.19 mW
      - extracted, power
    * - follower_phase_margin
      - at least 60 deg
@@ -168,12 +168,18 @@ core's extraction in the chain, "schematic" a block that is not drawn.
      - ss_cold
      - 3.88 dB
      - extracted, core_gain (signoff/mixer_core.toml)
-   * - model_810, model_302
+   * - model_810, model against transistors at the best code, 810 MHz LO
      - at most 1 dB
-     - not built
-     -
-     -
-     - listed in signoff/pending
+     - 0.10 dB
+     - ff_hot
+     - 0.90 dB
+     - model against extracted, model
+   * - model_302, the same, 302 MHz LO
+     - at most 1 dB
+     - 0.08 dB
+     - ss_cold
+     - 0.92 dB
+     - model against extracted, model
    * - nf_ssb (stretch), SSB noise figure estimate
      - at most 18 dB
      - 21.9 dB
@@ -185,8 +191,8 @@ The rows of the project's own hold the duty at the conduction threshold, the
 gap between the gates on the other LO edge, the starved node's reset, a
 rising trim map, the duty at the crossings that bound it and the follower at
 fast and cold. They are all met in the same run. The smallest gap in that
-run is 194 ps (ss_cold), and 29.3 ps over the crossings (ss, 1.32 V, 85 C),
-against at least 15 ps.
+run is 228 ps (302 MHz, ff_hot), and 159.7 ps over the crossings (810 MHz,
+ss, 1.32 V, -40 C), against at least 15 ps.
 
 Per corner
 ----------
@@ -200,30 +206,40 @@ Per corner
      - ff_hot
      - bench
    * - gain at code 0, 2.44 GHz to 10 MHz (dB)
-     - -1.58
-     - -2.54
-     - -1.84
+     - -1.36
+     - -3.53
+     - -1.51
      - function
+   * - gain at the best code, 2.44 GHz (dB)
+     - -1.36 (0)
+     - -2.24 (2)
+     - -1.51 (0)
+     - gain_2g4
    * - gain at the best code, 915 MHz to 9 MHz (dB)
-     - -1.18
-     - -1.62
-     - -0.98
+     - -1.18 (0)
+     - -1.64 (0)
+     - -0.99 (0)
      - gain_915
    * - ON time at code 0 and 15, 810 MHz, half supply (ps)
-     - 143 / 453
-     - 112 / 521
-     - 158 / 394
+     - 145 / 431
+     - 117 / 508
+     - 159 / 379
      - duty_810
-   * - the same at vcm + Vt of the switch (ps)
-     - 130 / 439
-     - 67 / 477
-     - 161 / 396
+   * - the same at the conduction threshold (ps)
+     - 129 / 416
+     - 69 / 461
+     - 159 / 380
      - duty_810
    * - ON time at code 0 and 15, 302 MHz, half supply (ps)
-     - 391 / 1149
-     - 405 / 1439
-     - 387 / 977
+     - 397 / 1071
+     - 414 / 1332
+     - 391 / 916
      - duty_302
+   * - model against transistors, 810 / 302 MHz (dB)
+     - 0.05 / 0.06
+     - 0.02 / 0.08
+     - 0.10 / 0.07
+     - model
    * - follower phase margin (deg)
      - 76.1
      - 81.4
@@ -251,29 +267,50 @@ the bench holds the phase-0 stacks ON, integrates the hold-node noise from
 sampling rate) and divides it by the source's own noise at the RF frequency
 at the same nodes.
 
+.. figure:: h2.png
+
+   Rejection of the 1.63 GHz input (2 f_LO + IF) against the wanted 2.44 GHz
+   input over the 20 fixed-seed mismatch samples of the CI run's h2_rejection
+   bench, tt, code 0, extracted core. Drawn by ``tclsh doc/plots.tcl``.
+
+The worst sample (9) keeps 0.98 dB above the 30 dB row and the median is
+37.89 dB. The spread comes from the pulse-end skew between the two phases
+(see doc/design_review.rst, R3).
+
 Trim
 ----
 
 The switch ON time runs from the hold-side gate rising to the RF-side gate
-falling, both at half the supply, averaged over LO periods 3 to 10 (benches
-duty_810 and duty_302). The benches also give it between the crossings of
-vcm + Vt of the switch, found in the same run, where the stack conducts.
-With the fixed logic delay cancelled by the replica, the ON time follows
-C V_trip / I of the starved stage, so the shortest code 0 comes at ss_cold
-and the longest at ff_hot.
+falling, both at half the supply (benches duty_810 and duty_302). Each bench
+runs every code in one transient with the RF port at rest: code 0 holds for
+36 LO periods at 810 MHz (12 at 302 MHz) while the starving bias settles,
+the code then counts up every four periods, and each code's figure is the
+mean of its last two pulses. The benches also give the ON time between the
+crossings of the switch's conduction threshold, found at the vcm that the run
+leaves, where the stack conducts. With the fixed logic delay cancelled by the
+replica, the ON time follows C V_trip / I of the starved stage, so the
+shortest code 0 comes at ss_cold and the longest at ff_hot.
 
-.. list-table:: Best trim code (benches gain_2g4 and gain_915, extracted core)
+.. list-table:: Best trim code, from the trim searches (gain_2g4 and gain_915, extracted core) and from the model bench
    :header-rows: 1
 
    * - range
      - tt
      - ss_cold
      - ff_hot
-   * - 0 (810 MHz LO)
+   * - 0 (810 MHz LO), trim search
      - 0
-     - 1
+     - 2
      - 0
-   * - 1 (302 MHz LO)
+   * - 0 (810 MHz LO), model
+     - 0
+     - 2
+     - 0
+   * - 1 (302 MHz LO), trim search
+     - 0
+     - 0
+     - 0
+   * - 1 (302 MHz LO), model
      - 0
      - 0
      - 0
@@ -284,11 +321,239 @@ and the longest at ff_hot.
    the extracted core as load, from the duty benches of the CI run. Drawn by
    ``tclsh doc/plots.tcl``.
 
-At ss_cold the top codes of range 0 come close to the half period, and the
-step from code 14 to 15 shrinks to 2.9 ps, but the ON time still rises
-with every code. At ss_cold code 0 of range 0 is only 67 ps above the
-switch's threshold, so code 1 converts 0.31 dB better there. The typical code in
-``benches/typical.inc``, used by icp1db, h2_rejection and power, is 0.
+At ss_cold code 0 of range 0 conducts for only 68.8 ps above the switch's
+threshold, so codes 2 and 3 convert 1.3 and 1.2 dB better there. The typical
+code in ``benches/typical.inc``, used by icp1db, h2_rejection and power, is 0.
+
+Real-number model
+-----------------
+
+model/ssmix.sv is a real-number SystemVerilog model of the mixer from the RF
+pins to the IF outputs, for Icarus (``iverilog -g2012``). It forms each pin's
+voltage from the 50 ohm source and the 50 ohm termination, opens a window at
+each LO edge, and inside it lets each hold node follow its pin through the
+switch path (dv/dt = (v_pin - v) / tau_h, scaled by the conduction profile).
+Between windows the hold nodes hold. Both phases write each hold node through
+the crossed paths, and a one-pole follower takes each hold node to its
+output. The model puts the switch load on the pin and reports gain against
+the loaded pin, as the chain benches do. The conductance falls with the
+switch's source voltage above vcm, so the model compresses.
+
+Its parameters come from block runs at the corner being judged, in the
+command bench benches/model.tcl:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block run
+   * - window (T_on at the conduction threshold) and conduction profile of each code
+     - the duty deck (LO path with the core as load), with the unit switch's
+       current against gate voltage at the vcm that the run leaves
+   * - hold time constant and hold capacitance
+     - AC run of the extracted core with phase 0 held on
+   * - edge correction, added to every window
+     - transient run of the extracted core alone at the chain's frequency plan,
+       driven through 50 ohm, fitted so that the model's hold nodes give its gain
+   * - follower gain and pole
+     - AC run of one follower with its IF load
+   * - overdrive of the switch
+     - the supply less the conduction threshold
+
+The bench runs the model at codes 0 to 3. It fits the edge correction on a
+core run at the code where the uncorrected model converts best, runs the core
+again where the corrected model puts another code first (at most once), and
+runs one transistor chain per range at the code of the last fit. Where no
+window length reaches the core's gain, it scales the switch conductance down
+instead. A failed simulation, compile or model run ends the bench with an
+error. tests/model.test checks the model on known answers (an ideal sampler
+at 3 f_LO, cancellation at 2 f_LO, the follower's pole, a 20 % window against
+the closed form of a track-and-hold, the phase of the IF, the pin's load, the
+conduction table) and on broken parameter files.
+
+The planted fault tests/faults/core_port_order.patch swaps dl0 and dl180 on
+the core instance in the top cell. The model's block runs wire the blocks
+themselves, so the model keeps its windows while the chain loses them, and
+the CI run caught it with the model_810 row (8.67 dB at ff_hot).
+
+.. list-table:: Model against transistors (bench model of the CI run, extracted core)
+   :header-rows: 1
+
+   * - corner
+     - range
+     - code
+     - model (dB)
+     - transistors (dB)
+     - difference (dB)
+   * - tt
+     - 810 MHz
+     - 0
+     - -1.40
+     - -1.36
+     - 0.05
+   * - tt
+     - 302 MHz
+     - 0
+     - -1.13
+     - -1.18
+     - 0.06
+   * - ss_cold
+     - 810 MHz
+     - 2
+     - -2.21
+     - -2.24
+     - 0.02
+   * - ss_cold
+     - 302 MHz
+     - 0
+     - -1.56
+     - -1.64
+     - 0.08
+   * - ff_hot
+     - 810 MHz
+     - 0
+     - -1.61
+     - -1.51
+     - 0.10
+   * - ff_hot
+     - 302 MHz
+     - 0
+     - -1.05
+     - -0.99
+     - 0.07
+
+The parameters that the CI run's model bench took are below. The edge
+correction grows where the gates have little overdrive, as the stack starts
+to conduct below the threshold that the unit switch's DC current defines and
+keeps conducting a little after it. At ss_cold the 810 MHz correction was
+fitted at code 2, because the model corrected at code 0 put code 2 first. At
+no corner did the window fall short of the core run, so no conductance scale
+was needed (1.00 everywhere).
+
+.. list-table:: Model parameters, CI run (810 / 302 MHz LO)
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vcm at the end of the duty deck (V)
+     - 0.296 / 0.298
+     - 0.303 / 0.300
+     - 0.272 / 0.284
+   * - switch threshold (V)
+     - 0.759
+     - 0.853
+     - 0.649
+   * - hold time constant, switches fully on (ps)
+     - 98.0 / 98.3
+     - 182.9 / 179.3
+     - 75.2 / 76.1
+   * - hold capacitance (fF)
+     - 1326
+     - 1422
+     - 1231
+   * - edge correction (ps)
+     - 29.6 / 6.2
+     - 74.4 / 48.6
+     - 12.0 / 3.0
+   * - follower gain and pole (MHz)
+     - 0.9974, 79.2
+     - 0.9990, 78.8
+     - 0.9971, 82.4
+
+The model bench took 47 CPU minutes for the three corners in the CI run (14
+to 19 minutes a corner), against the 12 minutes that were aimed at. A corner
+spends 5 to 6 minutes in its two chain runs, 3 to 4 in the two duty decks, 2
+to 3 in the core runs and 2 to 4 in the model's own runs in Icarus. This is
+listed with the CPU time of CI in signoff/pending.
+
+Records from the model
+----------------------
+
+These sweeps are too long for CI. ``make model-params CORNER=...`` runs the
+model's block decks for all 16 codes at one corner, and ``make model-sweeps
+CORNER=...`` runs the model with those parameters (review/model_sweeps.tcl).
+Every figure below is from the model, at the corner named, with -20 dBm
+available unless a level is given.
+
+.. figure:: gain_code.png
+
+   Gain against trim code at the three corners. Lines are the model (``make
+   model-sweeps``), dots the transistor points of the CI run's trim searches
+   (gain_2g4 and gain_915, extracted core). Drawn by ``tclsh doc/plots.tcl``.
+
+The model fits its correction at one code, the one it compares with the
+transistors. At tt and ff_hot that is code 0 and the curves follow the trim
+searches. At ss_cold the 810 MHz correction is fitted at code 2, and the
+model then overstates codes 0 and 1, which conduct only weakly at 0.23 V of
+overdrive. The model's curve there is not a guide to the best code, and the
+trim search's is.
+
+.. figure:: compression.png
+
+   Gain against available power at 2.44 GHz, tt, code 0. The line is the
+   model (``make model-sweeps CORNER=tt``), the dots are the icp1db bench's
+   transistor points from the CI run (extracted core). Drawn by ``tclsh
+   doc/plots.tcl``.
+
+The model compresses only through the switches' overdrive falling with the
+signal, and loses 1 dB near +9 dBm, where the transistors lose it at
++3.19 dBm. The transistors also lose the window's start and end as the
+signal moves the conduction threshold, and the followers run into their
+range, which the model leaves out. The model's compression curve is
+therefore optimistic by about 5 dB and is not used for the icp1db row.
+
+.. figure:: if_response.png
+
+   Gain against IF at code 0, tt, both ranges, from the model (``make
+   model-sweeps CORNER=tt``). Drawn by ``tclsh doc/plots.tcl``.
+
+From 0.1 to 3 MHz the gain is flat (-1.33 dB at 2.44 GHz and -1.06 dB at
+915 MHz). It falls by 0.08 dB at 10 MHz, 0.62 dB at 30 MHz and 1.30 dB at
+45 MHz at 2.44 GHz, from the followers' pole (79 MHz at tt) and the hold
+nodes' own tracking bandwidth.
+
+.. figure:: harmonics.png
+
+   Conversion from n f_LO plus and minus the IF into the IF, n = 1 to 7, at
+   code 0, tt, from the model (``make model-sweeps CORNER=tt``). Drawn by
+   ``tclsh doc/plots.tcl``.
+
+.. list-table:: Conversion from n f_LO +/- IF, model, tt, code 0 (dB)
+   :header-rows: 1
+
+   * - n
+     - 810 MHz LO, upper / lower
+     - 302 MHz LO, upper / lower
+   * - 1
+     - -0.24 / -0.23
+     - -0.20 / -0.18
+   * - 2
+     - below -87
+     - below -54
+   * - 3
+     - -1.40 / -1.40
+     - -1.12 / -1.12
+   * - 4
+     - below -88
+     - below -57
+   * - 5
+     - -3.98 / -3.98
+     - -2.98 / -3.02
+   * - 6
+     - below -127
+     - below -58
+   * - 7
+     - -8.32 / -8.32
+     - -5.51 / -5.54
+
+The odd harmonics convert as the sampler's window response falls with n, so
+a signal at the LO itself (n = 1) converts about 1.2 dB more strongly than
+the wanted third harmonic and must be filtered ahead of the mixer. The even
+harmonics cancel in the crossed paths. The model has no mismatch, so its
+even-harmonic figures are a numerical floor; h2_rejection gives the
+mismatched figure on transistors.
 
 Crossings
 ---------
@@ -310,63 +575,68 @@ once with each block's shortest bench (``make crossings``, extracted core).
    * - ss, 1.08 V, 85 C, wcs
      - 79.2
      - 0.141
-     - -3.32
-     - 6.73 / 41.09
-     - 12.50 / 40.49
-     - 263.4 / 368.6
+     - -7.90
+     - 6.16 / 38.30
+     - 12.83 / 37.71
+     - 356.4 / 396.9
    * - ff, 1.32 V, -40 C, bcs
      - 72.5
      - 0.048
-     - -1.45
-     - 11.96 / 31.88
-     - 10.98 / 29.39
-     - 190.1 / 186.5
+     - -1.18
+     - 11.83 / 30.15
+     - 11.04 / 27.39
+     - 196.6 / 187.9
    * - ff, 1.08 V, 85 C, bcs
      - 72.0
      - 0.074
-     - -1.42
-     - 10.25 / 28.93
-     - 11.01 / 28.21
-     - 331.5 / 307.8
+     - -1.32
+     - 10.08 / 27.41
+     - 11.16 / 26.48
+     - 336.0 / 309.7
    * - ss, 1.32 V, -40 C, wcs
      - 80.8
      - 0.084
-     - -1.85
-     - 12.91 / 43.50
-     - 12.63 / 41.87
-     - 87.4 / 208.3
+     - -1.51
+     - 13.12 / 42.62
+     - 12.77 / 38.76
+     - 159.7 / 216.0
    * - ss, 1.32 V, 85 C, wcs
      - 78.8
      - 0.135
-     - -2.00
-     - 13.09 / 43.92
-     - 12.95 / 40.59
-     - 29.3 / 250.5
+     - -1.66
+     - 13.41 / 41.54
+     - 13.22 / 37.80
+     - 195.4 / 264.1
    * - ss_bcs (1.32 V, 85 C)
      - 71.8
      - 0.069
-     - -1.81
-     - 12.92 / 37.20
-     - 12.75 / 34.88
-     - 225.9 / 270.6
+     - -1.47
+     - 13.14 / 35.78
+     - 12.98 / 32.61
+     - 258.8 / 274.4
    * - ff_wcs (1.08 V, -40 C)
      - 80.8
      - 0.089
-     - -1.63
-     - 10.04 / 35.72
-     - 10.81 / 34.38
-     - 254.2 / 258.3
+     - -1.66
+     - 9.98 / 33.62
+     - 10.93 / 31.91
+     - 281.6 / 261.8
 
 All figures are from the final circuit with the extracted core, from
 ``make crossings`` (``signoff sim`` of stability, duty_810, duty_302 and
-function at each crossing with both its supply and temperature given). No
-crossing missed a limit. Code 0 is shortest at ss, 1.08 V, 85 C, where it is
-only 3.5 % of the 810 MHz period above the switch's threshold, and the chain
-at code 0 gives its lowest gain there, -3.32 dB. That leaves 2.68 dB to the
-limit, so it is not kept as a row of its own. The narrowest gap from the
-hold-side gate falling to the RF-side gate rising is 29.3 ps at ss, 1.32 V,
-85 C, against 15 ps. The low end keeps the plan's 1.5 points at every
-crossing (13.09 % at worst) and so does the high end (28.21 %).
+function at each crossing with both its supply and temperature given). These
+runs came before the duty deck got the RF port at rest, which moves the
+half-supply duty by at most 0.08 points (ss_cold, CI run). The duty rows are
+met at every crossing, with 1.59 points below 15 % at worst (13.41 %, 810 MHz,
+ss, 1.32 V, 85 C) and 1.48 points above 25 % (26.48 %, 302 MHz, ff, 1.08 V,
+85 C), just short of the plan's 1.5. The narrowest gap from the hold-side
+gate falling to the RF-side gate rising is 159.7 ps (810 MHz, ss, 1.32 V,
+-40 C), against 15 ps. At ss, 1.08 V, 85 C code 0 conducts for only 2.4 % of
+the 810 MHz period, and the chain gives -7.90 dB there at code 0, below the
+-6 dB of the function rows, which run at code 0 at the locked corners only.
+The trim search at that crossing (``signoff sim signoff/mixer.toml gain_2g4
+--corner ss_cold --at temp=85``) finds code 4 best with -2.28 dB, so the gain
+after trim is met. The code-0 figure is listed in signoff/pending.
 
 Layout
 ------
@@ -386,7 +656,9 @@ gate nets (near 25 fF). The hold capacitors are mirrored about the centre.
 Not yet covered
 ---------------
 
-The real-number model and its agreement with the transistors are not built.
-Only mixer_core is drawn. The open items, with the plan's targets that are
-still missed (pulse-end skew, the first restorers' matching, the 3.5 mW power
-budget and the CPU time of CI), are listed in ``signoff/pending``.
+Only mixer_core is drawn. The start-up search for the best trim code is later
+work, so the trim code is a static pin. The open items, with the plan's
+targets that are still missed (pulse-end skew, the first restorers' matching,
+the 3.5 mW power budget, the CPU time of CI and the review's 2 % for the
+starving current) and the code-0 gain at ss, 1.08 V, 85 C, are listed in
+``signoff/pending``.

@@ -159,7 +159,7 @@ devices on the node) met these while it was designed, in
   56 ns (tt, 810 MHz). In the chain the source's 50 ohm through the DC
   blocks takes those kicks, and vcm stays near 0.30 V (0.3016 to 0.3008 V
   from 30 to 130 ns at ss_cold, code 1). At ss_cold the switches have only
-  0.18 V of overdrive, so this mattered: the core alone gave -2.39, -3.37
+  about 0.2 V of overdrive, so this mattered: the core alone gave -2.39, -3.37
   and -5.70 dB at 0.30, 0.344 and 0.40 V of vcm. The duty deck now has the
   RF port at rest, and the switch threshold is found at the vcm that the run
   leaves.
@@ -317,11 +317,23 @@ one transistor chain at that code.
   switch's current against gate voltage, and the edge correction lengthens
   it. At tt the model was within 0.33 dB and at ff_hot within 0.05 dB. At
   ss_cold the core lost 3.57 dB at code 0, more than the longest window gave
-  (1.48 dB), because its gates rise only 0.18 V above the threshold there.
+  (1.48 dB), because its gates rose only 0.18 V above the threshold there
+  with the duty deck's vcm at the time.
   Where the window cannot reach the core's gain, the switch conductance is
   scaled down instead. The fitted model then converted best at the last code
-  run at ss_cold, where its correction no longer holds, so the best code is
-  now the one the model picks before the correction, where the core runs.
+  run at ss_cold, where its correction no longer holds.
+- **vcm of the block runs.** The duty deck pumped vcm to 0.344 V at ss_cold,
+  while the chain stays near 0.301 V (see the delay line's notes), and the
+  core run took the deck's vcm. With the RF port at rest in the duty deck,
+  the core run at ss_cold lost 3.30 dB at code 0, as the chain did (3.53 dB),
+  and the model came within 0.04 dB there.
+- **Correction fitted at one code.** Fitted at code 0 at ss_cold, the model
+  put code 2 first, where its scaled-down conductance overstated the gain.
+  The bench now runs the core again at the code that the corrected model puts
+  first and fits there, at most twice, and compares at the code of the last
+  fit. At ss_cold the refit at code 2 needs no conductance scale and a 74 ps
+  correction, and the model is within 0.02 dB of the chain's -2.24 dB there.
+  At tt and ff_hot the first fit holds (0.05 and 0.10 dB at code 0).
 
 Starving-current sensitivity
 ----------------------------
@@ -384,8 +396,35 @@ its 20 samples. Each attempt below was one such run.
 - **Attempt 3, 10 ps maximum step.** 243 s, and the gain moved by 0.007 dB.
   The LO edges, not the limit, set the step.
 
-The number of chain runs follows from the rows and their samples, so the
-plan's 180 CPU minutes stay in signoff/pending.
+- **Duty benches in one run.** Running every code in one settled transient
+  (see the delay line's notes) took the two duty benches from 99 to 48 CPU
+  minutes in CI.
+
+The number of chain runs follows from the rows and their samples, and the
+model bench and its fault add about 100 CPU minutes, so the plan's 180 CPU
+minutes stay in signoff/pending (about 380 in the CI run at b91e94e).
+
+Model fault
+-----------
+
+The model takes its parameters from block runs of the same netlists, so a
+slip inside a block moves the model with the transistors. Each try below
+ran the model bench at tt on a patched copy (``signoff sim
+signoff/mixer.toml model --corner tt``).
+
+- **Follower Miller capacitor at a tenth (3 by 5 um).** The chain gave
+  -1.26 dB against -1.36 dB, and the model followed within 0.37 dB. The
+  follower peaks near 150 MHz but stays one-pole at 10 MHz.
+- **Nulling resistor ten times too long.** The phase margin fell to 22 to
+  33 degrees and the loss at 10 MHz rose to 0.43 to 0.48 dB, of which the
+  model's one pole takes little, too little for the 1 dB row.
+- **hold_p's wire load written 10p instead of 10f in the top cell.** The
+  chain lost 0.69 dB, and the model stayed within 0.36 dB.
+- **dl0 and dl180 swapped on the core instance in the top cell.** The chain
+  fell to -6.91 dB while the model, whose block runs wire the delay lines to
+  the core themselves, kept -1.69 dB. This is the planted fault
+  (tests/faults/core_port_order.patch), and the CI run caught it at two of
+  the three corners (8.67 dB at ff_hot).
 
 Extraction against the schematic
 ---------------------------------

@@ -72,7 +72,8 @@ exist in this project.
      - minor
      - T_on with the duty bench's definition plus a fitted edge correction,
        and the model's own pin voltage as the gain reference.
-     - Not yet built (the model bench).
+     - ``model`` bench at every corner (rows model_810 and model_302). Met:
+       within 0.10 dB at 810 MHz and 0.08 dB at 302 MHz.
    * - R7
      - The pin swing at -2 dBm available was written as 0.33 V peak
        differential. It is 0.355 V.
@@ -91,8 +92,8 @@ exist in this project.
      - ``duty_810`` and ``duty_302`` at every corner and in
        ``make crossings``, printing code 0 and code 15 at both definitions
        of T_on and the gap at the core's gates. Met: code 0 at most
-       12.82 % and code 15 at least 29.50 % at the locked corners, gap at
-       least 194 ps there and 29.3 ps over the crossings.
+       12.84 % and code 15 at least 27.66 % at the locked corners, gap at
+       least 228 ps there and 159.7 ps over the crossings.
    * - R9
      - Range 0's starving current was set by headroom, since the range
        switch sat in series between the extra fingers and the switch node.
@@ -117,7 +118,7 @@ exist in this project.
        0.25 um. Skew budget 1.2 ps rms, aim 0.9 ps.
      - ``make review-r3`` (20 samples); ``make l-shift`` (each device's L
        moved by 2 nm, one at a time); h2_rejection over 20 samples. Skew
-       missed at 1.98 ps rms (listed); h2_rejection met at 31.58 dB worst.
+       missed at 1.98 ps rms (listed); h2_rejection met at 30.98 dB worst.
    * - R11
      - The follower's phase margin was 60.1 degrees at ff, 1.32 V, -40 C,
        bcs, a crossing that no locked corner covers.
@@ -134,8 +135,8 @@ exist in this project.
        T_on at the conduction threshold, found in the same run, and the
        design meets the limits on both.
      - ``duty_810`` and ``duty_302`` print low_vt_pct and high_vt_pct,
-       held by rows of the project's own. Met: 5.4 to 13.0 % at code 0,
-       at least 29.6 % at code 15.
+       held by rows of the project's own. Met: 5.6 to 12.9 % at code 0,
+       at least 27.7 % at code 15.
    * - R13
      - The changed plan had no skew budget for the starved stage, which
        now sets the whole pulse. Separate starving mirrors and first
@@ -155,7 +156,7 @@ exist in this project.
      - The duty benches run the LO path with the core as load, the fault
        aims at the shortest item, and the first extracted run records the
        factor.
-     - The bench times below, from the CI run. Missed: 345 CPU minutes (listed).
+     - The bench times below, from the CI run. Missed: 380 CPU minutes (listed).
    * - R15
      - A drawn stack with alternating gates and uncontacted middles has one
        middle island per finger pair, while the schematic wrote each path
@@ -212,17 +213,25 @@ tracked part, as R1 found.
 
 **R2** (``duty_810`` and ``duty_302`` in the CI run, every corner;
 ``make starving-shift``, tt). T_on rises with every code at every corner in
-both ranges and at both definitions. The starved node is within 38.3 mV of
-its reset rail at every edge that starts a ramp (duty_810 at ff_hot), against
-50 mV. With the starving current moved by 10 %, code 15 moves from
-452.8 ps to 497.1 ps (+9.8 %) and to 413.5 ps (-8.7 %). T_on still rises with
-every code and the node still returns within 37.1 mV of vss. The
-review's 2 % is missed: with only the pulse-ending edge starved, T_on follows
-C V_trip / I by design, so it moves with the current, and no fold-back is
-left. The miss is listed in signoff/pending.
+both ranges and at both definitions, and the starved node is within
+40.96 mV of its reset rail at every edge that starts a ramp, against 50 mV.
+With the starving current moved by 10 %, code 15 moved from 452.8 ps to
+497.1 ps (+9.8 %) and to 413.5 ps (-8.7 %), on the line with twelve range-0
+fingers and the 47 fF trim unit, and T_on still rose with every code. Only
+the pulse-ending edge is starved, so T_on follows C V_trip / I by design and
+moves with the current, and no fold-back is left. Three attempts at the
+review's 2 % are in the design notes. The only one that met it at tt fed the
+ramp mostly through a resistor and formed no code-15 pulse at ss_cold. The
+miss is listed in signoff/pending.
+
+The first settled runs of the duty benches also showed that code 15 of range
+0 formed no pulse at ss_cold once the starving bias had settled, because its
+ramp did not reach the trip point within the half period. The smaller trim
+unit brought it to 41.15 % there.
 
 **R3, R10 and R13** (``make review-r3``, 20 samples at tt, code 0, extracted
-core). The skew between the two phases' pulse ends, less half a period, is
+core, run before the range-0 fingers and the trim unit changed and not run
+since). The skew between the two phases' pulse ends, less half a period, is
 1.98 ps rms with a mean of -0.24 ps, against the 1.2 ps budget. The starved
 stage alone gives 1.08 ps rms against its 0.5 ps. The first circuit had
 2.93 ps. The run now measures from period 60, because the trim leakers
@@ -233,31 +242,31 @@ are 0.67 ps (the core's xp_b0_1), 0.63 ps (xp_restore2), 0.43 ps (the LO
 buffer's xp_p2), 0.39 ps (xp_restore3), 0.35 ps (the core's xp_b0_2) and
 0.33 ps (xn_restore1). Their root sum of squares over every device is
 1.25 ps for one phase, so L mismatch alone would give 1.77 ps between the
-phases, about what the 20-sample run shows with all mismatch in. Over the
-same 20 samples the h2_rejection bench gives 31.58 dB at worst and 38.28 dB
-at the median on the extracted core, against 30.35 dB at worst on the first
-circuit. On the schematic core the same samples give 29.19 dB at worst and
-37.71 dB at the median. The row is judged on the extracted core, where it
-keeps 1.58 dB, but it would miss on the schematic in one sample, so its pass
-still depends on the samples drawn. The skew budget and the
+phases, about what the 20-sample run shows with all mismatch in. Before the
+delay line's last change the h2_rejection bench gave 31.58 dB at worst and
+38.28 dB at the median over the same 20 samples on the extracted core, and
+29.19 dB and 37.71 dB on the schematic core. With two more range-0 fingers
+and the 43 fF trim unit the CI run gives 30.98 dB at worst (sample 9) and
+37.89 dB at the median on the extracted core, against 30.35 dB at worst on
+the first circuit. The row keeps 0.98 dB, and its pass still depends on the
+samples drawn. The skew budget and the
 first restorers' 1 mV are still missed. ``make restorer-trip`` gives 1.57 mV
 rms between the two lines' first restorers over 20 samples at tt, and three
 attempts at less are in the design notes. Both are listed in
 signoff/pending.
 
 **R8 and R12** (``duty_810`` and ``duty_302`` in the CI run, rows of the
-project's own at the bounding crossings, and ``make crossings``). With the
-replica the map is 9.1 to 12.8 % at code 0 and 31.9 to 42.2 % at code 15 with
-the 810 MHz LO over the locked corners, and 11.7 to 12.2 % and 29.5 to
-43.5 % with the 302 MHz LO. At the conduction threshold code 0 is 5.4 to
-13.0 % and code 15 29.6 to 42.1 %. The gap from the hold-side gate falling to
-the RF-side gate rising is at least 194 ps at half the supply and 223 ps at
-the threshold over the locked corners, and 29.3 ps at half the supply at ss,
-1.32 V, 85 C.
-The crossings are in the table below. One more starving finger a line (see
-the design notes) gave the plan's 1.5 points of margin at both ends at every
-locked corner and crossing: code 0 is at most 13.09 % (810 MHz, ss, 1.32 V,
-85 C) and code 15 at least 28.21 % (302 MHz, ff, 1.08 V, 85 C).
+project's own at the bounding crossings, and ``make crossings``). Each code is
+now read after the starving bias has settled (see the design notes). With
+the replica the map is 9.45 to 12.84 % at code 0 and 30.70 to 41.15 % at
+code 15 with the 810 MHz LO over the locked corners, and 11.80 to 12.49 % and
+27.66 to 40.22 % with the 302 MHz LO. At the conduction threshold code 0 is
+5.6 to 12.9 % and code 15 at least 27.7 %. The gap from the hold-side gate
+falling to the RF-side gate rising is at least 228 ps at half the supply over
+the locked corners, and 159.7 ps over the crossings. The crossings are in the
+table below. Code 0 is at most 13.41 % (810 MHz, ss, 1.32 V, 85 C) and code
+15 at least 26.48 % (302 MHz, ff, 1.08 V, 85 C), so the low end keeps the
+plan's 1.5 points and the high end has 1.48.
 
 **R9** (``make starving``, node held at its trip point). The starving current
 in range 0 and range 1 is 820 and 373 uA at tt, 707 and 321 at ss_cold, 921
@@ -272,6 +281,19 @@ worst phase margin of the runs at vcm and at 0.42 V is 76.1 degrees at tt,
 81.4 at ss_cold and 71.8 at ff_hot, and 71.8 (ss_bcs) at worst over the
 crossings, against 65 on the schematic. The 10 MHz loss is at most
 0.141 dB.
+
+**R6** (``model`` in the CI run, every corner). The model takes its window
+from the duty deck at the conduction threshold, with the stack's conduction
+over the window from the unit switch's DC current against gate voltage, and
+forms its own pin voltage through the source and termination. Its edge
+correction is fitted on a core run at the same ON time and frequency plan.
+The model came within 0.05 and 0.06 dB of the transistor chain at tt (810
+and 302 MHz), 0.02 and 0.08 dB at ss_cold and 0.10 and 0.07 dB at ff_hot.
+At ss_cold the 810 MHz comparison is at code 2, the trim search's best code
+there, and the others at code 0. The two offsets that the review named are
+both in: the window starts and ends at the conduction threshold, and the gain
+is taken against the model's own loaded pin voltage. The edge correction
+came out at 3 to 74 ps, largest where the gates have least overdrive.
 
 **R15** (``signoff run signoff/mixer_core.toml`` in the CI run). LVS matches
 82 devices and 10 ports, with each path written as eight two-switch units.
@@ -299,75 +321,80 @@ wcs passives at 1.08 V and -40 C).
    * - ss, 1.08 V, 85 C, wcs
      - 79.2
      - 0.141
-     - -3.32
-     - 6.73 / 41.09
-     - 12.50 / 40.49
-     - 263.4 / 368.6
+     - -7.90
+     - 6.16 / 38.30
+     - 12.83 / 37.71
+     - 356.4 / 396.9
    * - ff, 1.32 V, -40 C, bcs
      - 72.5
      - 0.048
-     - -1.45
-     - 11.96 / 31.88
-     - 10.98 / 29.39
-     - 190.1 / 186.5
+     - -1.18
+     - 11.83 / 30.15
+     - 11.04 / 27.39
+     - 196.6 / 187.9
    * - ff, 1.08 V, 85 C, bcs
      - 72.0
      - 0.074
-     - -1.42
-     - 10.25 / 28.93
-     - 11.01 / 28.21
-     - 331.5 / 307.8
+     - -1.32
+     - 10.08 / 27.41
+     - 11.16 / 26.48
+     - 336.0 / 309.7
    * - ss, 1.32 V, -40 C, wcs
      - 80.8
      - 0.084
-     - -1.85
-     - 12.91 / 43.50
-     - 12.63 / 41.87
-     - 87.4 / 208.3
+     - -1.51
+     - 13.12 / 42.62
+     - 12.77 / 38.76
+     - 159.7 / 216.0
    * - ss, 1.32 V, 85 C, wcs
      - 78.8
      - 0.135
-     - -2.00
-     - 13.09 / 43.92
-     - 12.95 / 40.59
-     - 29.3 / 250.5
+     - -1.66
+     - 13.41 / 41.54
+     - 13.22 / 37.80
+     - 195.4 / 264.1
    * - ss_bcs (1.32 V, 85 C)
      - 71.8
      - 0.069
-     - -1.81
-     - 12.92 / 37.20
-     - 12.75 / 34.88
-     - 225.9 / 270.6
+     - -1.47
+     - 13.14 / 35.78
+     - 12.98 / 32.61
+     - 258.8 / 274.4
    * - ff_wcs (1.08 V, -40 C)
      - 80.8
      - 0.089
-     - -1.63
-     - 10.04 / 35.72
-     - 10.81 / 34.38
-     - 254.2 / 258.3
+     - -1.66
+     - 9.98 / 33.62
+     - 10.93 / 31.91
+     - 281.6 / 261.8
 
 All figures are from the final circuit with the extracted core, from
 ``make crossings`` (``signoff sim`` of stability, duty_810, duty_302 and
-function at each crossing with both its supply and temperature given). No
-crossing missed a limit. Code 0 is shortest at ss, 1.08 V, 85 C, where it is
-only 3.5 % of the 810 MHz period above the switch's threshold, and the chain
-at code 0 gives its lowest gain there, -3.32 dB. That leaves 2.68 dB to the
-limit, so it is not kept as a row of its own. The narrowest gap from the
-hold-side gate falling to the RF-side gate rising is 29.3 ps at ss, 1.32 V,
-85 C, against 15 ps. The low end keeps the plan's 1.5 points at every
-crossing (13.09 % at worst) and so does the high end (28.21 %).
+function at each crossing with both its supply and temperature given). These
+runs came before the duty deck got the RF port at rest, which moves the
+half-supply duty by at most 0.08 points (ss_cold, CI run). The duty rows are
+met at every crossing, with 1.59 points below 15 % at worst (13.41 %, 810 MHz,
+ss, 1.32 V, 85 C) and 1.48 points above 25 % (26.48 %, 302 MHz, ff, 1.08 V,
+85 C), just short of the plan's 1.5. The narrowest gap from the hold-side
+gate falling to the RF-side gate rising is 159.7 ps (810 MHz, ss, 1.32 V,
+-40 C), against 15 ps. At ss, 1.08 V, 85 C code 0 conducts for only 2.4 % of
+the 810 MHz period, and the chain gives -7.90 dB there at code 0, below the
+-6 dB of the function rows, which run at code 0 at the locked corners only.
+The trim search at that crossing (``signoff sim signoff/mixer.toml gain_2g4
+--corner ss_cold --at temp=85``) finds code 4 best with -2.28 dB, so the gain
+after trim is met. The code-0 figure is listed in signoff/pending.
 
-**R4 and R14** (``.ci/run`` on a clean clone at commit 352f028, 8 cores,
-nothing else running). The whole CI run took 52 minutes and 345 CPU minutes,
-against the plan's 180, so the budget is missed and listed in
-signoff/pending. Each bench's time below is the span of its one-thread runs,
-from ``review/run_times.tcl``, which ``.ci/run`` prints after the sign-off.
-A chain run now takes about 3.6 minutes at tt against 1.4 minutes in the
-first circuit. The core's extraction accounts for 1.5 times of this (the
-function bench with and without the core's layout key on the first LO
-path, 2 min 24 s against 1 min 34 s), and the larger LO path for the rest.
-h2_rejection alone makes 40 such runs. At this rate a two-core machine would
-need about 173 minutes for the CI run, beyond its 120-minute limit. Three
+**R4 and R14** (``.ci/run`` on a clean clone at commit b91e94e, 8 cores,
+with other design runs sharing the machine for its first 30 minutes). The
+whole CI run took 73 minutes and about 380 CPU minutes, against the plan's
+180, so the budget is missed and listed in signoff/pending. Each bench's time
+below is the span of its one-thread runs, from ``review/run_times.tcl``,
+which ``.ci/run`` prints after the sign-off. A chain run takes about 3 to 3.5
+minutes. h2_rejection alone makes 40 of them. The duty benches now run every
+code in one settled transient and took 48 minutes together, against 99
+before. The model bench adds 47 minutes and its fault, which runs the model
+bench again at the three corners, 52. At this rate a two-core machine would
+need about 190 minutes for the CI run, beyond its 120-minute limit. Three
 attempts at a faster chain run are in the design notes.
 
 .. list-table::
@@ -378,40 +405,46 @@ attempts at a faster chain run are in the design notes.
      - CPU minutes
    * - mixer, h2_rejection
      - 20
-     - 142.1
-   * - mixer, duty_302
-     - 6
-     - 65.8
+     - 138.4
+   * - mixer, fault core_port_order (model bench at three corners)
+     - 3
+     - 52.2
+   * - mixer, model
+     - 3
+     - 47.4
    * - mixer, gain_2g4
      - 3
-     - 36.0
-   * - mixer, duty_810
+     - 32.6
+   * - mixer, duty_302
      - 6
-     - 32.9
+     - 28.8
    * - mixer, gain_915
      - 3
-     - 28.4
+     - 26.2
+   * - mixer, duty_810
+     - 6
+     - 19.6
    * - mixer, icp1db
      - 1
-     - 19.3
+     - 16.8
    * - mixer, function
      - 3
-     - 11.4
+     - 8.3
    * - mixer, fault delay_polarity
      - 1
-     - 2.6
+     - 3.1
    * - mixer, power
      - 1
-     - 1.7
+     - 1.8
    * - mixer, stability and noise
      - 7
-     - 0.1
+     - 0.2
    * - mixer_core, core_gain
      - 3
-     - 4.7
+     - 4.2
    * - mixer_core, DRC, LVS, extraction and the layout fault
      -
      - under 0.5
    * - total
      -
-     - 345
+     - 380

@@ -33,36 +33,40 @@ Every figure comes from the `signoff run` of both configurations that
 name. The chain figures simulate the drawn core's extraction (capacitance
 only) with the other blocks as schematics with estimated wire loads. The
 worst corner is given. signoff's own table calls these rows "met on the
-schematic", because the blocks around the core are not drawn. The real-number
-model is not built.
+schematic", because the blocks around the core are not drawn. The model rows
+compare the real-number model (model/ssmix.sv), whose parameters come from
+block runs at the same corner, with one transistor chain per range.
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.58 dB | tt | extracted core | met |
-| function: the same at every corner | at least -6 dB | -2.54 dB | ss_cold | extracted core | met |
-| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.23 dB (code 1) | ss_cold | extracted core | met |
-| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.62 dB (code 0) | ss_cold | extracted core | met |
-| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 12.82 % | ff_hot | extracted core as load | met |
-| duty_810_high: longest ON time, 810 MHz | at least 25 % | 31.92 % | ff_hot | extracted core as load | met |
-| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 12.22 % | ss_cold | extracted core as load | met |
-| duty_302_high: longest ON time, 302 MHz | at least 25 % | 29.50 % | ff_hot | extracted core as load | met |
-| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +3.51 dBm | tt | extracted core | met |
-| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20 | at least 30 dB | 31.58 dB (median 38.28 dB) | tt | extracted core | met |
-| power: total, 810 MHz LO | at most 6 mW | 5.69 mW | tt | extracted core | met |
+| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.36 dB | tt | extracted core | met |
+| function: the same at every corner | at least -6 dB | -3.53 dB | ss_cold | extracted core | met |
+| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.24 dB (code 2) | ss_cold | extracted core | met |
+| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.64 dB (code 0) | ss_cold | extracted core | met |
+| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 12.84 % | ff_hot | extracted core as load | met |
+| duty_810_high: longest ON time, 810 MHz | at least 25 % | 30.70 % | ff_hot | extracted core as load | met |
+| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 12.49 % | ss_cold | extracted core as load | met |
+| duty_302_high: longest ON time, 302 MHz | at least 25 % | 27.66 % | ff_hot | extracted core as load | met |
+| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +3.19 dBm | tt | extracted core | met |
+| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20 | at least 30 dB | 30.98 dB (median 37.89 dB) | tt | extracted core | met |
+| power: total, 810 MHz LO | at most 6 mW | 5.81 mW | tt | extracted core | met |
 | follower_phase_margin | at least 60 deg | 71.8 deg | ff_hot | schematic | met |
 | core_gain_2g4: core alone (signoff/mixer_core.toml) | at least -6 dB | -2.12 dB | ss_cold | extracted core | met |
-| model_810, model_302: model against transistors | at most 1 dB | | | | model not built |
+| model_810: model against transistors at the best code | at most 1 dB | 0.10 dB | ff_hot | model against extracted core | met |
+| model_302: the same, 302 MHz LO | at most 1 dB | 0.08 dB | ss_cold | model against extracted core | met |
 | nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | extracted core | missed (18.5 dB at tt) |
 
 The drawn core passes DRC and LVS and ends `SIGNOFF PASS` in its own
-configuration. The rows of the project's own (duty at the switch's
+configuration, and signoff/mixer.toml ends `SIGNOFF PASS` with its two planted
+faults caught (CI at commit b91e94e: 119 passed, 0 failed). The rows of the project's own (duty at the switch's
 conduction threshold, the gap between the gates, the starved node's reset,
 a rising trim map, the duty at the crossings that bound it, and the follower
 at fast and cold) are met in the same run. Everything that is not met yet,
 including the plan's targets for skew, power and CPU time, is listed in
 [signoff/pending](signoff/pending) with its figure and reason. The datasheet
 in [doc/datasheet.rst](doc/datasheet.rst) gives every corner, the ON time of
-every code, the best trim codes and the crossings.
+every code, the best trim codes, the model's records (compression, IF and
+harmonic response, gain against code) and the crossings.
 
 ## Set-up
 
