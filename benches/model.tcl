@@ -97,14 +97,8 @@ proc core_run {label range lo_path ton} {
     }
     set ton_vt [measure::mean $lengths]
 
-    # Conduction profile, averaged over the run's windows
-    set sum {}
-    foreach start $starts length $lengths {
-        set shares [duty::profile $times $gate_a $gate_b $start [expr {$start + $length}] \
-            [dict get $lo_path sweep_v] [dict get $lo_path sweep_i] [dict get $lo_path supply]]
-        set sum [expr {$sum eq {} ? $shares : [lmap x $sum y $shares {expr {$x + $y}}]}]
-    }
-    set profile [lmap x $sum {expr {$x / [llength $lengths]}}]
+    set profile [duty::mean_profile $times $gate_a $gate_b [lmap t $starts l $lengths {list $t $l}] \
+        [dict get $lo_path sweep_v] [dict get $lo_path sweep_i] [dict get $lo_path supply]]
 
     # The pin's Thevenin resistance (50 ohm source and 50 ohm termination) is in
     # series with the switches while a window is open.
@@ -131,6 +125,21 @@ proc with_profile {params shares} {
 # that conducts.
 proc conducting {shares} {
     expr {([tcl::mathop::+ {*}$shares] - 0.5 * ([lindex $shares 0] + [lindex $shares end])) / ([llength $shares] - 1.0)}
+}
+
+# The point between low and high where the command prefix, rising or falling
+# over that range, meets target, to a 4096th of the range.
+proc bisect {command low high target direction} {
+    for {set step 0} {$step < 12} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set value [{*}$command $middle]
+        if {($direction eq "rising" && $value < $target) || ($direction eq "falling" && $value > $target)} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
 }
 
 # EDGE CORRECTION
@@ -162,15 +171,7 @@ proc edge_correction {folder label params fif core} {
     set gain_low [{*}$gain_at $low 0.0]
     set gain_high [{*}$gain_at $high 0.0]
     if {$target <= $gain_low && $target >= $gain_high} {
-        for {set step 0} {$step < 12} {incr step} {
-            set middle [expr {0.5 * ($low + $high)}]
-            if {[{*}$gain_at $middle 0.0] > $target} {
-                set low $middle
-            } else {
-                set high $middle
-            }
-        }
-        return [list [expr {0.5 * ($low + $high)}] 1.0]
+        return [list [bisect [list apply {{gain_at dt} {{*}$gain_at $dt 0.0}} $gain_at] $low $high $target falling] 1.0]
     }
     if {$target > $gain_low} {
         puts [format "note: core gain %.3f dB lies above the model's %.3f dB at %s" $target $gain_low $label]
@@ -184,15 +185,7 @@ proc edge_correction {folder label params fif core} {
         puts [format "note: core gain %.3f dB lies below the model's %.3f dB at %s" $target $gain_low $label]
         return [list 0.0 [expr {exp($low)}]]
     }
-    for {set step 0} {$step < 12} {incr step} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[{*}$gain_at 0.0 $middle] < $target} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [list 0.0 [expr {exp(0.5 * ($low + $high))}]]
+    return [list 0.0 [expr {exp([bisect [list {*}$gain_at 0.0] $low $high $target rising])}]]
 }
 
 # Core run at a code's ON time and the correction fitted to it. The core's
@@ -231,7 +224,6 @@ proc code_gains {folder label params lo_path codes f_if dt} {
         dict set params t_window [expr {[lindex [dict get $lo_path ton_vt] $code] + $dt}]
         set params [with_profile $params [lindex [dict get $lo_path profile] $code]]
         lappend gains [model::gain $folder ${label}_code_$code $params $f_if]
-        model::write_params [file join $folder model_${label}_code_$code.params] $params
     }
     return $gains
 }

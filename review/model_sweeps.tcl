@@ -53,7 +53,7 @@ set codes [dict create]
 foreach label {810 302} {
     set list {}
     for {set code 0} {$code < 16} {incr code} {
-        set path [file join $source model_${label}_code_$code.params]
+        set path [file join $source ${label}_code_$code.params]
         if {![file exists $path]} break
         lappend list [read_params $path]
     }

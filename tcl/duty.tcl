@@ -30,24 +30,30 @@ proc duty::profile {times gate_a gate_b start end sweep_v sweep_i supply {points
     return $shares
 }
 
+# Mean profile over windows, each a list of its start and length.
+proc duty::mean_profile {times gate_a gate_b windows sweep_v sweep_i supply} {
+    if {[llength $windows] == 0} {
+        error "duty: no window to take a profile of"
+    }
+    set sum {}
+    foreach window $windows {
+        lassign $window start length
+        set shares [profile $times $gate_a $gate_b $start [expr {$start + $length}] $sweep_v $sweep_i $supply]
+        set sum [expr {$sum eq {} ? $shares : [lmap x $sum y $shares {expr {$x + $y}}]}]
+    }
+    return [lmap x $sum {expr {$x / [llength $windows]}}]
+}
+
 # The profile of each code, averaged over the last two ON intervals of the
-# code, each from its threshold crossings.
-proc duty::profiles {times bits level gate_a gate_b threshold sweep_v sweep_i supply codes} {
-    lassign [measure::intervals $times $gate_a rise $gate_b fall $threshold] lengths - - starts
+# code, given with their starts and lengths between the threshold crossings.
+proc duty::profiles {times bits level gate_a gate_b starts lengths sweep_v sweep_i supply codes} {
     set windows [measure::by_code $times $bits $level $starts [lmap t $starts l $lengths {list $t $l}] 2]
     set result {}
     for {set code 0} {$code < $codes} {incr code} {
         if {![dict exists $windows $code]} {
             error "duty: no window of code $code"
         }
-        set sum {}
-        foreach window [dict get $windows $code] {
-            lassign $window start length
-            set shares [profile $times $gate_a $gate_b $start [expr {$start + $length}] $sweep_v $sweep_i $supply]
-            set sum [expr {$sum eq {} ? $shares : [lmap x $sum y $shares {expr {$x + $y}}]}]
-        }
-        set count [llength [dict get $windows $code]]
-        lappend result [lmap x $sum {expr {$x / $count}}]
+        lappend result [mean_profile $times $gate_a $gate_b [dict get $windows $code] $sweep_v $sweep_i $supply]
     }
     return $result
 }
@@ -86,6 +92,9 @@ proc duty::read {folder period codes} {
             at [list $level $threshold $level $threshold] {
         lassign [measure::intervals $times $gate_a [lindex $edges 0] $gate_b [lindex $edges 1] $at] \
             lengths - - starts
+        if {$name eq "ton_vt"} {
+            set windows_vt [list $starts $lengths]
+        }
         set codes_seen [measure::by_code $times $bits $level $starts $lengths 2]
         set values {}
         for {set code 0} {$code < $codes} {incr code} {
@@ -102,7 +111,7 @@ proc duty::read {folder period codes} {
         dict set result $name $values
     }
 
-    dict set result profile [profiles $times $bits $level $gate_a $gate_b $threshold \
+    dict set result profile [profiles $times $bits $level $gate_a $gate_b {*}$windows_vt \
         $sweep_v $sweep_i $supply $codes]
 
     set starved [measure::column $data starved]

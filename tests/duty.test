@@ -71,6 +71,58 @@ test duty-starved {starved node at the ramp and reset edges, and vcm at the end}
     list [format %.3f [dict get $result reset]] [format %.3f [dict get $result peak]] [dict get $result vcm]
 } -result {0.020 0.900 0.31}
 
+# CONDUCTION PROFILE
+# Gate A rises from 0 to 1 over 0 to 1 and gate B falls from 1 to 0 over 1 to 2.
+# The unit switch conducts in proportion to the gate's rise above 0.5, so each
+# switch's share is twice that rise, and the two add as series resistors.
+set profile_times {0 1 2}
+set profile_a {0 1 1}
+set profile_b {1 1 0}
+set sweep_v {0 0.5 1.0 1.5}
+set sweep_i {0 0 1e-6 2e-6}
+
+test profile-known {shares of the series switches over the window} -body {
+    lmap p [duty::profile $profile_times $profile_a $profile_b 0.5 1.5 $sweep_v $sweep_i 1.0 5] {format %.3f $p}
+} -result {0.000 0.667 1.000 0.667 0.000}
+
+test profile-swapped {the window from B to A has no conduction at its ends or middle} -body {
+    lmap p [duty::profile $profile_times $profile_b $profile_a 0.5 1.5 $sweep_v $sweep_i 1.0 5] {format %.3f $p}
+} -result {0.000 0.667 1.000 0.667 0.000}
+
+test profile-half-supply {a lower supply counts its own current as full} -body {
+    lmap p [duty::profile $profile_times $profile_a $profile_b 0.5 1.5 $sweep_v $sweep_i 0.75 3] {format %.3f $p}
+} -result {0.000 1.000 0.000}
+
+test profile-window {an empty window fails} -body {
+    duty::profile $profile_times $profile_a $profile_b 1.0 1.0 $sweep_v $sweep_i 1.0
+} -returnCodes error -match glob -result {*no window*}
+
+test profile-dead {a switch with no current at the supply fails} -body {
+    duty::profile $profile_times $profile_a $profile_b 0.5 1.5 $sweep_v {0 0 0 0} 1.0
+} -returnCodes error -match glob -result {*no current*}
+
+# The window from 0.5 to 1.5 starts with no conduction and the one from 0.75
+# to 1.25 with two thirds, so their mean starts and ends at one third.
+test mean-profile {the mean of two windows, point by point} -body {
+    set mean [duty::mean_profile $profile_times $profile_a $profile_b {{0.5 1.0} {0.75 0.5}} $sweep_v $sweep_i 1.0]
+    set one [duty::profile $profile_times $profile_a $profile_b 0.5 1.5 $sweep_v $sweep_i 1.0]
+    set two [duty::profile $profile_times $profile_a $profile_b 0.75 1.25 $sweep_v $sweep_i 1.0]
+    set worst 0.0
+    foreach m $mean a $one b $two {
+        set worst [expr {max($worst, abs($m - 0.5 * ($a + $b)))}]
+    }
+    list [llength $mean] [format %.3f [lindex $mean 0]] [format %.3f [lindex $mean end]] [expr {$worst < 1e-12}]
+} -result {16 0.333 0.333 1}
+
+test mean-profile-none {no window fails} -body {
+    duty::mean_profile $profile_times $profile_a $profile_b {} $sweep_v $sweep_i 1.0
+} -returnCodes error -match glob -result {*no window*}
+
+test duty-profiles {every code of the run has its profile of 16 points} -body {
+    set result [duty::read $folder 1.0 2]
+    list [llength [dict get $result profile]] [llength [lindex [dict get $result profile] 0]]
+} -result {2 16}
+
 test duty-missing-code {a code that the run never reached fails} -body {
     duty::read $folder 1.0 3
 } -returnCodes error -match glob -result {*no ton interval of code 2*}
