@@ -2,7 +2,6 @@
 .csparam lstep = {lstep}
 .csparam tstop = {(settle + codes * segment) / flo}
 .include benches/lo_drive.inc
-vrange range 0 {vdd * rng}
 
 * TRIM CODE COUNTING UP
 * The bias under the starving gates settles with a time constant near 10 ns after

@@ -13,3 +13,6 @@ vlo_p lo_p_src 0 pulse(0 {vdd} 0 50p 50p {tlo / 2 - 50p} {tlo})
 vlo_n lo_n_src 0 pulse({vdd} 0 0 50p 50p {tlo / 2 - 50p} {tlo})
 rlo_p lo_p_src lo_p 50
 rlo_n lo_n_src lo_n 50
+
+* RANGE
+vrange range 0 {vdd * rng}

@@ -1,6 +1,5 @@
-* STATIC TRIM AND RANGE
+* STATIC TRIM
 vtrim0 trim0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
 vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vrange range 0 {vdd * rng}
