@@ -126,7 +126,8 @@ devices on the node) met these while it was designed, in
   starving devices' gate charge, and vbs rose from 0.256 to 0.322 V at tt
   with a time constant near 10 ns. Code 0 of range 0 grew from 130 ps in
   period 3 to 164 ps after 30 periods, and code 15 from 395 to 515 ps, while
-  the chain benches measure after 30 ns, where the bias has settled. Settled,
+  the chain benches measure after 30 ns, where the bias has settled. In
+  36-period runs of the duty deck at one code (extracted core, not kept),
   code 0 took 181.7 ps (14.72 %) at ff_hot and 191.6 ps (15.52 %) at ss,
   1.32 V, 85 C, where the benches had shown 12.82 and 13.09 %, and code 15
   formed no pulse at ss_cold, because its ramp did not reach the trip point
@@ -138,6 +139,13 @@ devices on the node) met these while it was designed, in
   the figures moved by less than 0.3 points, since ten periods there already
   span 33 ns. The earlier choice of slow trim leakers rested on the same
   unsettled runs.
+- **Trim leakers to the node.** To keep an off bit's bottom plate from
+  pumping, its leaker went from vss to the starved node (same 15 um NMOS).
+  Code 0 grew to 273 ps at once and drifted to 340 ps over 36 periods (tt,
+  810 MHz, same kind of run), because the leakers' gate-to-channel
+  capacitance then loads the node itself. The drift came from the starving
+  bias, not the plates (code 15, with every plate held, drifted as much), so
+  the leakers were left as they were.
 - **Weaker replica first stage.** To open the window later, xp_replica1 went
   from 7.5 to 5 um. Code 0 at ss, 1.32 V, 85 C fell to 85.7 ps (6.9 %), and
   at ff, 1.08 V the top codes formed no pulse, because the replica no longer
