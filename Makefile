@@ -7,7 +7,7 @@ REVIEW := review/review.toml
 CORNER ?= tt
 
 .PHONY: check test signoff demo duty stability review-r1 review-r3 review-r5 layout layout-png clean
-.PHONY: starving starving-shift l-shift restorer-trip model-params model-sweeps
+.PHONY: starving starving-shift l-shift restorer-trip model-params model-sweeps trim-search
 
 check: test signoff
 
@@ -22,7 +22,7 @@ signoff: layout
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-demo:
+demo: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 
 # LAYOUT
@@ -50,6 +50,13 @@ review-r3:
 
 review-r5:
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) stability --corner $$corner || exit 1; done
+
+# Neighbour search for the best trim code at the three corners in both ranges.
+# It rewrites benches/best_codes.dat, which gain_2g4 and gain_915 read.
+trim-search: layout
+	$(SIGNOFF) sim $(REVIEW) gain_search_2g4 gain_search_915 --corner tt,ss_cold,ff_hot --out build/design/trim_search
+	tclsh review/best_codes.tcl build/design/trim_search > build/design/trim_search/best_codes.dat
+	cp build/design/trim_search/best_codes.dat benches/best_codes.dat
 
 # Starving current in both ranges at the trip point, every corner and crossing
 starving:

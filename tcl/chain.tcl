@@ -97,3 +97,50 @@ proc chain::typical_code {{path {}}} {
     }
     return $code
 }
+
+# Best trim code of a corner and range (0 for 810 MHz, 1 for 302 MHz), read from
+# the table that the trim searches write, benches/best_codes.dat.
+proc chain::best_code {corner range {path {}}} {
+    variable root
+    if {$path eq {}} {
+        set path [file join $root benches best_codes.dat]
+    }
+    if {![file readable $path]} {
+        error "chain: no best-code table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set header {}
+    set found {}
+    set row 0
+    foreach line $lines {
+        incr row
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {$header eq {}} {
+            set header $line
+            if {$header ne "corner range code"} {
+                error "chain: $path line $row is not the header 'corner range code'"
+            }
+            continue
+        }
+        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 1]]
+                || ![string is integer -strict [lindex $line 2]]
+                || [lindex $line 2] < 0 || [lindex $line 2] > 15} {
+            error "chain: $path line $row is no 'corner range code' row: $line"
+        }
+        lassign $line name number code
+        if {$name eq $corner && $number == $range} {
+            if {$found ne {}} {
+                error "chain: $path gives $corner range $range twice"
+            }
+            set found $code
+        }
+    }
+    if {$found eq {}} {
+        error "chain: $path has no code for $corner range $range"
+    }
+    return $found
+}

@@ -325,4 +325,40 @@ test typical-garbled {a code that is no number fails} -body {
     chain::typical_code [file join $cases typical_garbled.inc]
 } -returnCodes error -match glob -result {*holds no*}
 
+# BEST CODE TABLE
+
+test best-code-range0 {the code of a corner and range is read} -body {
+    chain::best_code tt 0 [file join $cases best_codes_good.dat]
+} -result 3
+
+test best-code-range1 {the range picks its own row} -body {
+    chain::best_code tt 1 [file join $cases best_codes_good.dat]
+} -result 7
+
+test best-code-missing {a corner with no row fails} -body {
+    chain::best_code ff_hot 0 [file join $cases best_codes_good.dat]
+} -returnCodes error -match glob -result {*no code for ff_hot range 0}
+
+test best-code-repeated {a corner given twice fails} -body {
+    chain::best_code tt 0 [file join $cases best_codes_repeated.dat]
+} -returnCodes error -match glob -result {*twice}
+
+test best-code-garbled {a code that is no number fails} -body {
+    chain::best_code tt 0 [file join $cases best_codes_garbled.dat]
+} -returnCodes error -match glob -result {*no 'corner range code' row*}
+
+test best-code-headless {a table with no header fails} -body {
+    chain::best_code tt 0 [file join $cases best_codes_headless.dat]
+} -returnCodes error -match glob -result {*not the header*}
+
+test best-code-no-file {a missing table fails} -body {
+    chain::best_code tt 0 [file join $cases no_such_table.dat]
+} -returnCodes error -match glob -result {chain: no best-code table*}
+
+test best-code-committed {the committed table gives every locked corner in both ranges} -body {
+    lmap corner {tt ss_cold ff_hot} {
+        list [chain::best_code $corner 0] [chain::best_code $corner 1]
+    }
+} -match regexp -result {^\{\d+ \d+\} \{\d+ \d+\} \{\d+ \d+\}$}
+
 cleanupTests
