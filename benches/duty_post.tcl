@@ -20,14 +20,11 @@ for {set code 0} {$code < 16} {incr code} {
 }
 
 proc rises_everywhere {values label} {
-    set rising 1
-    for {set code 1} {$code < [llength $values]} {incr code} {
-        if {[lindex $values $code] <= [lindex $values [expr {$code - 1}]]} {
-            set rising 0
-            puts "note: $label ON time does not rise from code [expr {$code - 1}] to $code"
-        }
+    set falls [duty::falls $values]
+    foreach code $falls {
+        puts "note: $label ON time does not rise from code [expr {$code - 1}] to $code"
     }
-    return $rising
+    return [expr {[llength $falls] == 0}]
 }
 
 lassign [measure::extreme min $on_times] low_code low

@@ -66,31 +66,27 @@ foreach run 1 2
   set loss = $&loss
 
   if $run = 1
-    echo "phase_margin_vcm_deg = $pm"
+    if $pm > -999
+      echo "phase_margin_vcm_deg = $pm"
+    end
     echo "ugf_mhz = $ugf_mhz"
     echo "loss_10mhz_db = $loss"
     echo "out_dc_v = $out_dc"
     echo "idd_ua = $idd_ua"
     echo "loop_gain_db = $dc_gain"
-    set pm_vcm = $pm
   else
-    echo "phase_margin_high_deg = $pm"
+    if $pm > -999
+      echo "phase_margin_high_deg = $pm"
+    end
     echo "ugf_high_mhz = $ugf_mhz"
     echo "loss_10mhz_high_db = $loss"
     echo "out_dc_high_v = $out_dc"
-    set pm_high = $pm
   end
 end
 
-* WORST MARGIN
-* A run whose loop gain never crosses 0 dB leaves the figure unprinted, so the row fails.
-if $valid = 1
-  let pm_worst = $pm_vcm
-  if $pm_high < $pm_vcm
-    let pm_worst = $pm_high
-  end
-  echo "phase_margin_deg = $&pm_worst"
-else
+* A run whose loop gain never crosses 0 dB leaves its margin unprinted, so the
+* post script fails on it.
+if $valid = 0
   echo "no unity-gain crossing in one of the runs"
 end
 .endc

@@ -58,6 +58,26 @@ proc duty::profiles {times bits level gate_a gate_b starts lengths sweep_v sweep
     return $result
 }
 
+# Codes at which a map over the codes fails to rise from the code before.
+# An empty list means that it rises with every code.
+proc duty::falls {values} {
+    if {[llength $values] < 2} {
+        error "duty: a map needs two codes or more, not [llength $values]"
+    }
+    set found {}
+    for {set code 1} {$code < [llength $values]} {incr code} {
+        set value [lindex $values $code]
+        set before [lindex $values [expr {$code - 1}]]
+        if {![measure::is_number $value] || ![measure::is_number $before]} {
+            error "duty: code $code or the code before gives no number ($before, $value)"
+        }
+        if {$value <= $before} {
+            lappend found $code
+        }
+    }
+    return $found
+}
+
 # Reads the run that benches/duty.inc leaves in folder, with the code counting up
 # from 0 to codes - 1. Each figure of a code is taken from its last two
 # intervals, so that the code has settled for two LO periods, and code 0 after
@@ -90,7 +110,8 @@ proc duty::read {folder period codes} {
         vcm [lindex [measure::column $data common] end] sweep_v $sweep_v sweep_i $sweep_i]
     foreach name {ton ton_vt gap gap_vt} edges {{rise fall} {rise fall} {fall rise} {fall rise}} \
             at [list $level $threshold $level $threshold] {
-        lassign [measure::intervals $times $gate_a [lindex $edges 0] $gate_b [lindex $edges 1] $at] \
+        set longest [expr {$name in {ton ton_vt} ? $period / 2.0 : {}}]
+        lassign [measure::intervals $times $gate_a [lindex $edges 0] $gate_b [lindex $edges 1] $at $longest] \
             lengths - - starts
         if {$name eq "ton_vt"} {
             set windows_vt [list $starts $lengths]

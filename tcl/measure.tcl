@@ -190,29 +190,40 @@ proc measure::value_at {times values t} {
 }
 
 # Time from each edge_a crossing of gate A to the first edge_b crossing of
-# gate B after it, both at level. Edges of A with no later edge of B are dropped.
-# Returns the intervals, the counts of both edges and the start of each interval.
-proc measure::intervals {times gate_a edge_a gate_b edge_b level} {
+# gate B after it, both at level. An edge of B must come before the next edge of
+# A, so a missing edge fails rather than reading as a period more. Edges of A
+# with no later edge of B are dropped, and an interval longer than longest
+# (where given) fails. Returns the intervals, the counts of both edges and the
+# start of each interval.
+proc measure::intervals {times gate_a edge_a gate_b edge_b level {longest {}}} {
     set starts [crossings $times $gate_a $level $edge_a]
     set ends [crossings $times $gate_b $level $edge_b]
     set result {}
     set kept {}
     set index 0
-    foreach start $starts {
+    foreach start $starts next [lrange $starts 1 end] {
         while {$index < [llength $ends] && [lindex $ends $index] <= $start} {
             incr index
         }
         if {$index >= [llength $ends]} break
-        lappend result [expr {[lindex $ends $index] - $start}]
+        set end [lindex $ends $index]
+        if {$next ne {} && $end >= $next} {
+            error "measure: gate B has no $edge_b between the ${edge_a}s of gate A at $start and $next"
+        }
+        if {$longest ne {} && $end - $start > $longest} {
+            error "measure: interval of [expr {$end - $start}] from $start is longer than $longest"
+        }
+        lappend result [expr {$end - $start}]
         lappend kept $start
     }
     return [list $result [llength $starts] [llength $ends] $kept]
 }
 
 # ON time of a switch stack: from each rise of gate A to the first fall of
-# gate B after it.
-proc measure::on_times {times gate_a gate_b level} {
-    lassign [intervals $times $gate_a rise $gate_b fall $level] result starts ends
+# gate B after it, failing where one is longer than longest (half the LO
+# period, where given).
+proc measure::on_times {times gate_a gate_b level {longest {}}} {
+    lassign [intervals $times $gate_a rise $gate_b fall $level $longest] result starts ends
     if {[llength $result] == 0} {
         error "measure: no ON time found (gate A rises $starts times, gate B falls $ends times)"
     }
@@ -291,6 +302,29 @@ proc measure::level_at {sweep response target} {
     error "measure: the response never reaches $target"
 }
 
+# The value printed as 'name = value' on a line of a run's log. A name that is
+# missing, printed twice or given no number fails.
+proc measure::logged {path name} {
+    if {![file readable $path]} {
+        error "measure: no readable log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found [regexp -all -inline -line "^\\s*[string map {. \.} $name]\\s*=\\s*(\\S+)\\s*$" $text]
+    if {[llength $found] == 0} {
+        error "measure: $path prints no $name"
+    }
+    if {[llength $found] > 2} {
+        error "measure: $path prints $name more than once"
+    }
+    set value [lindex $found 1]
+    if {![is_number $value]} {
+        error "measure: $path gives $name as $value, no number"
+    }
+    return $value
+}
+
 # PICKS
 
 # Mean of a list of numbers, failing on an empty list.
@@ -354,6 +388,17 @@ proc measure::compression_point {levels gains {drop 1.0}} {
         set previous_gain $gain
     }
     return [list [lindex $levels end] 0]
+}
+
+# Input levels of a compression run against a limit on the 1 dB point, in dBm:
+# a small-signal reference 18 dB below the limit, the limit itself, and a level
+# above it where the point is expected. The gain drop at the limit decides the
+# row, and the level above brackets the point.
+proc measure::compression_levels {limit {above 6.0}} {
+    if {![is_number $limit] || ![is_number $above] || $above <= 0.0} {
+        error "measure: no level schedule for a limit of $limit and $above dB above it"
+    }
+    return [list [expr {$limit - 18.0}] [expr {double($limit)}] [expr {double($limit + $above)}]]
 }
 
 # TRIM SEARCH

@@ -138,4 +138,30 @@ test duty-missing-file {a missing run fails} -body {
     duty::read [file join $folder nothing] 1.0 2
 } -returnCodes error -match glob -result {*no readable table*}
 
+# RISING MAP
+
+test falls-rising {a map that rises with every code has no falls} -body {
+    duty::falls {100e-12 110e-12 125e-12 140e-12}
+} -result {}
+
+test falls-flat-and-down {a flat step and a falling step are both found} -body {
+    duty::falls {100e-12 110e-12 110e-12 140e-12 130e-12}
+} -result {2 4}
+
+test falls-order {the same values in the other order fall at every code} -body {
+    duty::falls {140e-12 125e-12 110e-12 100e-12}
+} -result {1 2 3}
+
+test falls-short {a map of one code fails} -body {
+    duty::falls {100e-12}
+} -returnCodes error -match glob -result {*two codes or more*}
+
+test falls-garbled {a code with no number fails} -body {
+    duty::falls {100e-12 nan 140e-12}
+} -returnCodes error -match glob -result {*gives no number*}
+
+test duty-longest {an ON time over half the period fails} -body {
+    duty::read $folder 0.3 2
+} -returnCodes error -match glob -result {*longer than*}
+
 cleanupTests

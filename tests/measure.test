@@ -139,9 +139,26 @@ test on-times {ON time runs from gate A rising to gate B falling} -body {
     lmap t [measure::on_times $gate_times $gate_a $gate_b 0.5] {format %.3f $t}
 } -result {0.200 0.200}
 
-test on-times-swapped {swapped gates give the other interval} -body {
-    lmap t [measure::on_times $gate_times $gate_b $gate_a 0.5] {format %.3f $t}
-} -result {2.000}
+test on-times-swapped {swapped gates read a whole period and fail} -body {
+    measure::on_times $gate_times $gate_b $gate_a 0.5
+} -returnCodes error -match glob -result {*gate B has no fall*}
+
+test on-times-longest {an ON time over the longest allowed fails} -body {
+    measure::on_times $gate_times $gate_a $gate_b 0.5 0.15
+} -returnCodes error -match glob -result {*longer than 0.15}
+
+test on-times-within {ON times within the longest allowed pass} -body {
+    lmap t [measure::on_times $gate_times $gate_a $gate_b 0.5 1.0] {format %.3f $t}
+} -result {0.200 0.200}
+
+# Three periods of 2.0 with the second fall of gate B missing.
+set missing_times {0 0.95 1.05 1.15 1.25 2.0 2.95 3.05 3.15 3.25 4.0 4.95 5.05 5.15 5.25 6.0}
+set missing_a {0 0 1 1 1 0 0 1 1 1 0 0 1 1 1 0}
+set missing_b {1 1 1 1 0 1 1 1 1 1 1 1 1 1 0 1}
+
+test on-times-missing-fall {a fall of gate B missing mid-run fails} -body {
+    measure::on_times $missing_times $missing_a $missing_b 0.5
+} -returnCodes error -match glob -result {*gate B has no fall between the rises of gate A at 3.0 and 5.0}
 
 test on-times-none {gates that never open fail} -body {
     measure::on_times $gate_times $gate_a [lrepeat 11 0] 0.5
@@ -251,6 +268,28 @@ test compression-interpolated {1 dB point between two levels} -body {
 test compression-bound {no compression gives the top level as a bound} -body {
     measure::compression_point {-30 -2 1} {-2.0 -2.2 -2.6} 1.0
 } -result {1 0}
+
+test compression-levels {the schedule brackets the limit} -body {
+    measure::compression_levels -2
+} -result {-20.0 -2.0 4.0}
+
+test compression-levels-above {a level further above moves only the top level} -body {
+    measure::compression_levels -2 9
+} -result {-20.0 -2.0 7.0}
+
+test compression-levels-garbled {a limit that is no number fails} -body {
+    measure::compression_levels minus2
+} -returnCodes error -match glob -result {*no level schedule*}
+
+test compression-levels-below {a top level under the limit fails} -body {
+    measure::compression_levels -2 -6
+} -returnCodes error -match glob -result {*no level schedule*}
+
+test compression-schedule {a chain that loses 0.4 dB at the limit and 1.6 dB above it compresses at +1.0 dBm} -body {
+    set levels [measure::compression_levels -2]
+    lassign [measure::compression_point $levels {-1.4 -1.8 -3.0} 1.0] point found
+    list [format %.2f $point] $found
+} -result {1.00 1}
 
 test compression-order {falling levels fail} -body {
     measure::compression_point {-2 -30} {-3.5 -2.0} 1.0
