@@ -4,12 +4,14 @@ set plan [chain::plan 2g4]
 set code [chain::typical_code]
 puts "code = $code"
 
+# The three levels run side by side, so the bench takes one chain run of wall time.
 set levels [measure::compression_levels -2]
+set names [lmap level $levels {string map {- m . p} [format "level_%g" $level]}]
+set results [chain::gains [lmap name $names level $levels {list $name $plan $code $level}] 3]
 set gains {}
 set pins {}
-foreach level $levels {
-    set name [string map {- m . p} [format "level_%g" $level]]
-    lassign [chain::gain $name $plan $code $level] gain pin
+foreach name $names result $results {
+    lassign $result gain pin
     puts [format "%s_gain_db = %.4f" $name $gain]
     puts [format "%s_pin_mv = %.3f" $name [expr {1e3 * $pin}]]
     lappend gains $gain

@@ -22,10 +22,10 @@ proc chain::environment {name} {
     return $env($name)
 }
 
-# Runs the chain once in its own folder and returns the table it wrote. plan is
-# a dict from chain::plan, code and pav_dbm pick the trim code and the available
+# Writes the chain's deck in its own folder and returns the folder. plan is a
+# dict from chain::plan, code and pav_dbm pick the trim code and the available
 # RF power, and control names the transient include, from the project root.
-proc chain::run {name plan code pav_dbm {control benches/chain_tran.inc}} {
+proc chain::deck {name plan code pav_dbm {control benches/chain_tran.inc}} {
     variable root
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
@@ -47,7 +47,12 @@ proc chain::run {name plan code pav_dbm {control benches/chain_tran.inc}} {
     puts $deck ".include [file join $root $control]"
     puts $deck ".end"
     close $deck
+    return $run
+}
 
+# Runs the chain once in its own folder and returns the table it wrote.
+proc chain::run {name plan code pav_dbm {control benches/chain_tran.inc}} {
+    set run [deck $name $plan $code $pav_dbm $control]
     simulate $run
     return [measure::read_columns [file join $run chain.dat]]
 }
@@ -55,24 +60,69 @@ proc chain::run {name plan code pav_dbm {control benches/chain_tran.inc}} {
 # Runs deck.sp of the folder run in ngspice, failing where ngspice fails or
 # its log reports an error.
 proc chain::simulate {run} {
-    set here [pwd]
-    cd $run
-    set failed [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "chain: ngspice failed in $run: $message"
+    simulate_all [list $run] 1
+}
+
+# Runs deck.sp of each folder in ngspice, at most jobs at once, each one
+# thread. Fails after all have ended where any failed or its log reports an
+# error.
+proc chain::simulate_all {runs jobs} {
+    variable active 0
+    variable failures {}
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "chain: run at least one simulation at once, not $jobs"
     }
-    set log [open [file join $run run.log] r]
-    set text [read $log]
-    close $log
-    if {[regexp -nocase -line {^.*(error|aborted|too small).*$} $text line]} {
-        error "chain: ngspice reported '$line' in $run"
+    set here [pwd]
+    set queue $runs
+    while {[llength $queue] > 0 || $active > 0} {
+        while {$active < $jobs && [llength $queue] > 0} {
+            set queue [lassign $queue run]
+            cd $run
+            set failed [catch {open |[list ngspice -b deck.sp 2>@1] r} channel]
+            cd $here
+            if {$failed} {
+                lappend failures "ngspice did not start in $run: $channel"
+                continue
+            }
+            set log [open [file join $run run.log] w]
+            chan copy $channel $log -command [list chain::ended $channel $log $run]
+            incr active
+        }
+        if {$active > 0} {
+            vwait chain::active
+        }
+    }
+    foreach run $runs {
+        if {[lsearch -glob $failures "*$run*"] >= 0} continue
+        set log [open [file join $run run.log] r]
+        set text [read $log]
+        close $log
+        if {[regexp -nocase -line {^.*(error|aborted|too small).*$} $text line]} {
+            lappend failures "ngspice reported '$line' in $run"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "chain: [join $failures {; }]"
     }
 }
 
-# Runs the chain once and returns its gain in dB and the RF pin amplitude in V.
-proc chain::gain {name plan code pav_dbm} {
-    set data [run $name $plan $code $pav_dbm]
+proc chain::ended {channel log run bytes {message {}}} {
+    variable active
+    variable failures
+    close $log
+    if {$message ne {}} {
+        lappend failures "ngspice output lost in $run: $message"
+    }
+    if {[catch {close $channel} message]} {
+        lappend failures "ngspice failed in $run: $message"
+    }
+    incr active -1
+}
+
+# Gain in dB and the RF pin amplitude in V of the chain's table, read over one
+# IF period after the plan's settling time.
+proc chain::read_gain {run plan} {
+    set data [measure::read_columns [file join $run chain.dat]]
     set t0 [dict get $plan tsettle]
     set t1 [expr {$t0 + 1.0 / [dict get $plan fif]}]
     set times [measure::column $data time]
@@ -81,6 +131,19 @@ proc chain::gain {name plan code pav_dbm} {
         [dict get $plan frf] [dict get $plan fif] $t0 $t1]
     lassign [measure::correlate $times $rf [dict get $plan frf] $t0 $t1] pin
     return [list $gain $pin]
+}
+
+# Runs the chain for each case (a list of name, plan, code and pav_dbm), at most
+# jobs at once, and returns the gain and pin amplitude of each, in order.
+proc chain::gains {cases jobs} {
+    set runs [lmap case $cases {deck {*}$case}]
+    simulate_all $runs $jobs
+    return [lmap run $runs case $cases {read_gain $run [lindex $case 1]}]
+}
+
+# Runs the chain once and returns its gain in dB and the RF pin amplitude in V.
+proc chain::gain {name plan code pav_dbm} {
+    return [lindex [gains [list [list $name $plan $code $pav_dbm]] 1] 0]
 }
 
 # The committed typical trim code, read from benches/typical.inc.

@@ -354,6 +354,35 @@ test simulate-garbled {a deck that ngspice cannot read fails} -setup {
     removeDirectory deck_garbled
 } -returnCodes error -match glob -result {chain: *}
 
+test simulate-all {decks run side by side each leave their log} -setup {
+    set first [deck_folder deck_first "Divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.end"]
+    set second [deck_folder deck_second "Divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.op\n.end"]
+    set third [deck_folder deck_third "Divider\nv1 a 0 3\nr1 a b 1k\nr2 b 0 1k\n.op\n.end"]
+} -body {
+    chain::simulate_all [list $first $second $third] 2
+    lmap folder [list $first $second $third] {file size [file join $folder run.log]}
+} -cleanup {
+    removeDirectory deck_first
+    removeDirectory deck_second
+    removeDirectory deck_third
+} -match regexp -result {^[1-9]\d* [1-9]\d* [1-9]\d*$}
+
+test simulate-all-one-fails {a failing deck among good ones fails the set and is named} -setup {
+    set good [deck_folder deck_fine "Divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.end"]
+    set bad [deck_folder deck_broken "Garbled\nr1 a b\nxno such subcircuit\n.tran 1n 10n\n.end"]
+} -body {
+    list [catch {chain::simulate_all [list $good $bad] 2} message] \
+        [string match *deck_broken* $message] [string match *deck_fine* $message] \
+        [file exists [file join $good run.log]]
+} -cleanup {
+    removeDirectory deck_fine
+    removeDirectory deck_broken
+} -result {1 1 0 1}
+
+test simulate-all-no-jobs {no simulation at once fails} -body {
+    chain::simulate_all {} 0
+} -returnCodes error -match glob -result {*at least one*}
+
 # TYPICAL CODE
 
 test typical-code {the committed code is read} -body {
