@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed (R1 to R7), and again after
-the first circuit, when the LO path and the core were changed (R8 to R15).
+The plan was reviewed before any circuit existed (R1 to R7), again after
+the first circuit, when the LO path and the core were changed (R8 to R15),
+and a third time after the drawn core, the model and the benches had landed
+(R16 to R32).
 The table keeps each fault that the reviews could show, with the fix taken
 into the plan and the test or run that covers it. Runs are named as they
 exist in this project.
@@ -165,6 +167,139 @@ exist in this project.
      - Each path is written as the eight two-switch units that the layout
        draws, each with its own middle node.
      - LVS of mixer_core in ``signoff run signoff/mixer_core.toml``. Met.
+   * - R16
+     - h2_rejection read from 30 ns while the shared starving bias and the
+       trim leakers settle with time constants near 11 and 15 ns, and the
+       phase-to-phase skew moved by 1.44 ps at LO periods 20 to 30 with no
+       mismatch. Nothing in the bench showed that its window was settled.
+     - moderate
+     - Every chain bench reads after the LO path has settled, judged on the
+       skew between the phases (R27).
+     - ``make settle`` prints code 0's ON time and the pulse-end skew for
+       every LO period from start-up at tt and ss_cold; ``h2_rejection``
+       worst and median on the committed seeds and with ``--seed 2``.
+   * - R17
+     - The clean-clone CI took about 380 CPU minutes, and 110 minutes on
+       8 cores on a slower host, within 10 minutes of CI's limit. h2_rejection,
+       the trim searches, the model bench and its fault made most of it.
+     - serious
+     - The budget is kept in chain-run units, one 130 ns chain run at tt
+       timed in the same CI run.
+     - ``.ci/run`` prints the unit, each bench's units and the total
+       (review/run_times.tcl); R4's table below.
+   * - R18
+     - The model rows held by construction: an edge correction was bisected
+       to the core run at the code and plan that the rows then judged.
+     - serious
+     - No parameter is fitted at the code and plan that the model is judged
+       on. The rows are judged at the best code and at a second code, and
+       the model prints its own best code.
+     - ``model`` bench at every corner in both ranges, with the rows of
+       the project's own at the second code.
+   * - R19
+     - The model's 1 dB compression point was near +9.4 dBm against
+       +3.19 dBm on transistors, so its compression curve was not usable.
+     - serious
+     - The follower's output range and the stack's conduction against its
+       gate and channel voltages go into the model.
+     - A row of the project's own at tt: the model's gain drop at +4 dBm
+       within 0.5 dB of a chain run at the same level.
+   * - R20
+     - The model had no pins and no committed parameter set, so it could
+       not be instantiated.
+     - moderate
+     - The model takes the IP's pins and reads a committed parameter table
+       for its corner, written by its block runs.
+     - The SystemVerilog testbench in ``make test`` instantiates it by its
+       pins at two codes.
+   * - R21
+     - vdd and vss were single 0.30 um M1 rails fed from one end, so the
+       phase-0 drivers saw up to 13 ohm and their phase-180 mirrors 1 to
+       6 ohm, about 0.4 to 0.9 ps of systematic skew.
+     - serious
+     - Wide rails strapped on a second metal, fed on the axis of the mirror
+       so that each phase-0 device and its mirror see the same resistance.
+     - The core bench of signoff/mixer_core.toml, extracted with resistance,
+       prints the rejection with no mismatch, held at 55 dB by a row of the
+       project's own.
+   * - R22
+     - The two hold capacitors' bottom plates met only through vss wiring,
+       about 27 ohm plate to plate.
+     - serious
+     - The plates are joined on M5 and tied to vss at one point.
+     - ``core_gain`` with resistance (signoff/mixer_core.toml).
+   * - R23
+     - The schematic wrote each driver as one instance with fingers, while
+       the extraction gives each finger its own instance, so the two views
+       drew different L mismatch.
+     - serious
+     - The schematic writes each driver finger as its own instance.
+     - ``make review-r3`` on the schematic and on the extracted core (skew
+       rms over 20 samples), and one extracted run at pre_layout = 1.
+   * - R24
+     - Both end units of each strip were phase 0, with the dummy poly on
+       field oxide.
+     - moderate
+     - The diffusion runs on past each strip end with a vss-tied dummy gate
+       at the normal spacing, in the schematic too.
+     - LVS and DRC of mixer_core.
+   * - R25
+     - Row figures came from untested code, and a fall missing mid-run read
+       as a period plus the ON time, which passed the duty_high rows.
+     - moderate
+     - The code moved to tcl/ with tests. An ON time longer than half the
+       LO period, or a missing edge between two starts, is an error.
+     - The tcltest suite in ``make test``.
+   * - R26
+     - Power rises with the trim code, and code 15 drew 6.10 mW at tt.
+     - moderate
+     - The power bench prints code 0 under the locked row and code 15 under
+       a row of the project's own.
+     - ``power`` at tt (power_code15 is listed in signoff/pending).
+   * - R27
+     - The settling rule watched code 0's ON time on a run with no
+       mismatch, while the rejection sees only the skew between the phases.
+     - moderate
+     - The h2 bench prints each sample's skew over the first and the last
+       20 ns that it reads, held to 0.1 ps by a row of the project's own.
+     - ``h2_rejection`` with the row h2_skew_drift, 20 samples.
+   * - R28
+     - Two tones in one transient cannot be told apart at the row's
+       frequencies.
+     - serious
+     - The frequencies are kept, and the two tones follow each other in one
+       transient.
+     - ``h2_rejection``.
+   * - R29
+     - The 60-unit budget did not close at the plan's own counts.
+     - serious
+     - Gain rows read the datasheet's best code, the neighbour search is
+       ``make trim-search``, and the budget is 90 units and 14 units of wall
+       time on 8 cores.
+     - ``.ci/run`` prints the units; R4's table below.
+   * - R30
+     - The model's planned inputs could not reach 1 dB at a second code.
+     - serious
+     - The model plays back the duty runs' gate waveforms, takes the stack's
+       conductance over a grid of gate and channel voltages, and the
+       follower's range from a 10 MHz run.
+     - ``model`` bench; the second-code rows; the compression row.
+   * - R31
+     - A no-mismatch rejection row on a capacitance-only extraction could
+       not see the rails and plates.
+     - serious
+     - signoff/mixer_core.toml extracts the core with resistance, and its
+       row holds 55 dB (0.3 ps of systematic skew).
+     - The no-mismatch rejection row in signoff/mixer_core.toml.
+   * - R32
+     - The rejection's pass rests on the committed seeds. Another seed set
+       gave a settled worst of 28.6 dB against 30 dB.
+     - serious
+     - The next change of the LO path takes the skew to the plan's 1.2 ps
+       rms. Until then the datasheet and signoff/pending say that the pass
+       rests on the seeds, and no change may raise the skew.
+     - ``h2_rejection`` with ``--seed 2``, recorded at every change of the
+       LO path or the core.
 
 Results of the design runs
 --------------------------
