@@ -461,3 +461,25 @@ loads in every chain bench.
   and the duty by a hundredth of a point. The rejection's
   worst sample moves most, by 2.4 dB, so on the schematic core the row
   would miss in one of its 20 samples.
+
+Measurement code and CI time
+----------------------------
+
+- **A missing fall read as a longer pulse.** measure::intervals paired each
+  rise of the hold-side gate with the next fall of the RF-side gate without
+  looking at the rise after it, so one fall missing mid-run read as a period
+  plus the ON time (about 80 % of the period), which passes the duty_high
+  rows. The reader now fails where the RF-side gate has no fall between two
+  rises, and duty::read fails on an ON time longer than half the LO period
+  (tests in tests/measure.test and tests/duty.test).
+- **Three compression levels.** icp1db now runs -20, -2 and +4 dBm side by
+  side (measure::compression_levels), in place of two runs that chose three
+  more. At tt the 1 dB point reads +2.65 dBm, interpolated between -2 and
+  +4 dBm, where the five levels gave +3.19 dBm between +1 and +4 dBm
+  (``signoff sim signoff/mixer.toml icp1db --corner tt``, extracted core,
+  before the changes to the bias and the core in this round). The coarser
+  step reads low, so the figure is conservative, with 4.6 dB to spare.
+- **Gain rows at the committed code.** gain_2g4 and gain_915 ran a
+  neighbour search of up to four chain runs at every corner. They now run the
+  code that benches/best_codes.dat gives for the corner and range, and the
+  search is ``make trim-search``, which rewrites that table.
