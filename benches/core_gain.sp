@@ -1,4 +1,4 @@
-Switch-and-hold core alone, 2.44 GHz RF to 10 MHz across the hold nodes
+Switch-and-hold core alone, 2.44 GHz and 1.63 GHz RF to 10 MHz across the hold nodes
 
 .param flo = 810e6 frf = 2.44e9 pav_dbm = -20
 .param ton = 143p                  ; code 0 at tt in duty_810 (11.6 % of the period), ref0 rising to dl0 falling
@@ -51,17 +51,32 @@ cin_n hold_n 0 {c_follower}
 rdc_p hold_p vcm 10g
 rdc_n hold_n vcm 10g
 
+* The extraction with wire resistance has about a thousand nodes, where KLU
+* takes less than half the time of the default solver.
+.option klu
+
 .csparam tsettle = {tsettle}
 .csparam tstop = {tstop}
 
 .control
 save v(rf_p) v(rf_n) v(hold_p) v(hold_n)
+set wr_singlescale
+set wr_vecnames
+
 tran 4p $&tstop $&tsettle 5p
 linearize v(rf_p) v(rf_n) v(hold_p) v(hold_n)
 let rf = v(rf_p) - v(rf_n)
 let if = v(hold_p) - v(hold_n)
-set wr_singlescale
-set wr_vecnames
 wrdata core.dat rf if
+
+* Second LO harmonic plus the IF. The phases cancel it as far as the core's
+* drivers, rails, plates and routes match, since the gate sources are ideal.
+alterparam frf = 1.63e9
+reset
+tran 4p $&tstop $&tsettle 5p
+linearize v(rf_p) v(rf_n) v(hold_p) v(hold_n)
+let rf = v(rf_p) - v(rf_n)
+let if = v(hold_p) - v(hold_n)
+wrdata core_1g63.dat rf if
 .endc
 .end

@@ -12,10 +12,12 @@ set contact_to_gate 0.12
 set island 0.20                     ;# uncontacted middle diffusion
 set units_per_strip 16
 set column_pitch [expr {0.16 + 2 * $contact_to_gate + 2 * $gate_l + $island}]
+set dummy_reach [expr {0.16 + 2 * $contact_to_gate + $gate_l}]   ;# end column to the dummy's outer column
 
 # FLOORPLAN
 set strip_n_y 35.0                  ;# bottom of the rf_n strip
 set strip_p_y 42.2                  ;# bottom of the rf_p strip
+set rail_w 2.0                      ;# vdd and vss, M1 under an M3 strap
 set out build/layout/mixer_core.gds
 
 units microns
@@ -121,11 +123,19 @@ set row_ga_n(180) [expr {$strip_n_y - 0.7}]
 set row_ga_n(0)   [expr {$strip_n_y - 1.5}]
 
 proc strip {y0 hold_side hold_rows} {
-    global unit_w gate_l units_per_strip
+    global unit_w gate_l units_per_strip dummy_reach ring_x
     set x0 [column_x 0]
     set x1 [column_x $units_per_strip]
     set top [expr {$y0 + $unit_w}]
-    rect ndiff [expr {$x0 - 0.15}] $y0 [expr {$x1 + 0.15}] $top
+    rect ndiff [expr {$x0 - $dummy_reach - 0.15}] $y0 [expr {$x1 + $dummy_reach + 0.15}] $top
+
+    # Outer columns past the dummy gates, tied to the substrate ring
+    foreach side {-1 1} {
+        set x [expr {$side * ($x1 + $dummy_reach)}]
+        rect m1 [expr {$x - 0.13}] [expr {$y0 + 0.02}] [expr {$x + 0.13}] [expr {$top - 0.02}]
+        rect ndc [expr {$x - 0.08}] [expr {$y0 + 0.07}] [expr {$x + 0.08}] [expr {$top - 0.07}]
+        rect m1 $x [expr {$y0 + $unit_w / 2 - 0.3}] [expr {$side * $ring_x}] [expr {$y0 + $unit_w / 2 + 0.3}]
+    }
 
     # Hold-side gates run out to their own side, RF-side gates into the channel
     for {set k 1} {$k <= $units_per_strip} {incr k} {
@@ -194,9 +204,10 @@ set spine2 [expr {1.2 + $stage1}]
 set output_x [expr {$spine2 + 0.6 + $stage2 + 0.6}]
 set rail_n [expr {1.6 + max([finger $pre_n], [finger $final_n])}]
 set rail_p [expr {1.6 + max([finger $pre_p], [finger $final_p])}]
+set rail_drop [expr {$rail_w - 0.3}]   ;# each rail grows away from the devices
 
 # Trunk x positions, phase 0 on the left and phase 180 mirrored on the right
-set ring_x [expr {[column_x $units_per_strip] + 1.0}]
+set ring_x [expr {[column_x $units_per_strip] + $dummy_reach + 1.0}]
 set x_gb(0) -1.55
 set x_hold(0) [expr {-$ring_x - 3.1}]
 set xd_b [expr {$x_gb(0) - $output_x}]
@@ -205,15 +216,19 @@ set x_ga(0) [expr {$xd_a + $output_x}]
 foreach name {x_gb x_ga x_hold} { set ${name}(180) [expr {-[set ${name}(0)]}] }
 set edge [expr {max(29.8, 1.5 - $xd_a)}]
 set x_vss [expr {$edge - 0.3}]
-set driver_y [expr {$row_ga_p(180) + 0.9 + $rail_n + 2.6}]
+set driver_y [expr {$row_ga_p(180) + 0.9 + $rail_n + $rail_drop + 2.6}]
 
 strip $strip_p_y up [list 0 $row_ga_p(0) 180 $row_ga_p(180)]
 strip $strip_n_y down [list 0 $row_ga_n(0) 180 $row_ga_n(180)]
 rf_gates
 
-# rf_p strip with hold_p at the bottom, rf_n strip mirrored
+# The phase-0 hold bus is the lower one on the rf_p strip and the upper one on
+# the rf_n strip. The hold trunks rise from the capacitors below, and each path's
+# hold tau takes in the trunk up to its bus, so this gives the two phases the
+# same trunk length in sum. With the phase-0 buses both low, the trunks put
+# 0.3 ps of skew between the phases.
 strip_buses $strip_p_y 0 2 $x_hold(0) $x_hold(180) [expr {-$edge}]
-strip_buses $strip_n_y 0 2 $x_hold(180) $x_hold(0) $edge
+strip_buses $strip_n_y 2 0 $x_hold(180) $x_hold(0) $edge
 
 foreach phase {0 180} {
     gate_bus $row_gb($phase) $x_gb($phase)
@@ -221,10 +236,10 @@ foreach phase {0 180} {
     gate_bus $row_ga_n($phase) $x_ga($phase)
 }
 
-# Dummy gates off each strip end, tied to the substrate ring
+# Dummy gates on active past each strip end, at the units' own gate spacing
 set channel_y [expr {($row_gb(0) + $row_gb(180)) / 2}]
 foreach side {-1 1} {
-    set x [expr {$side * ([column_x $units_per_strip] + 0.15 + 0.07 + $gate_l / 2)}]
+    set x [expr {$side * ([column_x $units_per_strip] + 0.08 + $contact_to_gate + $gate_l / 2)}]
     rect poly [expr {$x - $gate_l / 2}] [expr {$strip_n_y - 0.18}] [expr {$x + $gate_l / 2}] [expr {$strip_p_y + $unit_w + 0.18}]
     rect poly [expr {$x - 0.15}] [expr {$channel_y - 0.15}] [expr {$x + 0.15}] [expr {$channel_y + 0.15}]
     rect m1 [expr {$x - $side * 0.15}] [expr {$channel_y - 0.15}] [expr {$side * $ring_x}] [expr {$channel_y + 0.15}]
@@ -294,7 +309,7 @@ proc inverter {n p x y sense spine} {
 }
 
 proc driver {xd sense} {
-    global pre_n pre_p final_n final_p driver_y stage1 stage2 spine2 output_x rail_n rail_p
+    global pre_n pre_p final_n final_p driver_y stage1 stage2 spine2 output_x rail_n rail_p rail_drop
     set y $driver_y
     set x1 [expr {$xd + $sense * (0.6 + $stage1 / 2)}]
     set x2 [expr {$xd + $sense * ($spine2 + 0.6 + $stage2 / 2)}]
@@ -308,7 +323,7 @@ proc driver {xd sense} {
 
     # Final stage, its output spine down past the vss rail
     lassign [inverter $final_n $final_p $x2 $y $sense $out] low high
-    rect m2 [expr {$out - 0.15}] [expr {$y - $rail_n - 1.4}] [expr {$out + 0.15}] $high
+    rect m2 [expr {$out - 0.15}] [expr {$y - $rail_n - $rail_drop - 1.4}] [expr {$out + 0.15}] $high
 
     # Gate spines on M1 and the gate straps out to the device centres
     foreach spine [list $xd $s2] centre [list $x1 $x2] {
@@ -318,9 +333,9 @@ proc driver {xd sense} {
     }
 
     # Input on M2 up past the vdd rail
-    rect m2 [expr {$xd - 0.15}] $y [expr {$xd + 0.15}] [expr {$y + $rail_p + 1.4}]
+    rect m2 [expr {$xd - 0.15}] $y [expr {$xd + 0.15}] [expr {$y + $rail_p + $rail_drop + 1.4}]
     via_at via1 $xd $y
-    return [list $out [expr {$y - $rail_n - 1.2}] $xd [expr {$y + $rail_p + 1.2}]]
+    return [list $out [expr {$y - $rail_n - $rail_drop - 1.2}] $xd [expr {$y + $rail_p + $rail_drop + 1.2}]]
 }
 
 set drivers [list ga0 ref0 $xd_a 1 gb0 dl0 $xd_b 1 gb180 dl180 [expr {-$xd_b}] -1 ga180 ref180 [expr {-$xd_a}] -1]
@@ -330,16 +345,40 @@ foreach {net input xd sense} $drivers {
     label_on $input m2 $x_in $y_in
 }
 
-# Rails, taps and the well
+# SUPPLY RAILS
+# Each rail is wide M1 under an M3 strap of the same width, with via stacks
+# wherever no driver crosses on M2. The pins sit on the axis, so that every
+# phase-0 device and its phase-180 mirror see the same rail resistance.
 set y $driver_y
 set row [expr {0.15 - $xd_a}]
-rect nwell [expr {-$row - 0.6}] [expr {$y + 0.5}] [expr {$row + 0.6}] [expr {$y + $rail_p + 0.6}]
+set vdd_y [expr {$y + $rail_p - 0.15 + $rail_w / 2}]
+set vss_y [expr {$y - $rail_n + 0.15 - $rail_w / 2}]
+set crossings {}
+foreach {net input xd sense} $drivers {
+    lappend crossings $xd [lindex $pin($net) 0]
+}
+
+rect nwell [expr {-$row - 0.6}] [expr {$y + 0.5}] [expr {$row + 0.6}] [expr {$vdd_y + $rail_w / 2 + 0.45}]
 tap n [expr {-$row}] [expr {$y + $rail_p - 0.1}] $row [expr {$y + $rail_p + 0.1}]
-rect m1 [expr {-$row - 1.0}] [expr {$y + $rail_p - 0.15}] [expr {$row + 1.0}] [expr {$y + $rail_p + 0.15}]
 tap p [expr {-$row}] [expr {$y - $rail_n - 0.1}] $row [expr {$y - $rail_n + 0.1}]
-rect m1 [expr {-$x_vss - 0.25}] [expr {$y - $rail_n - 0.15}] [expr {$x_vss + 0.25}] [expr {$y - $rail_n + 0.15}]
-label_on vdd m1 [expr {$row + 0.7}] [expr {$y + $rail_p}]
-label_on vss m1 [expr {$row + 0.7}] [expr {$y - $rail_n}]
+foreach rail_y [list $vdd_y $vss_y] half [list [expr {$row + 1.0}] [expr {$x_vss + 0.25}]] {
+    rect m1 [expr {-$half}] [expr {$rail_y - $rail_w / 2}] $half [expr {$rail_y + $rail_w / 2}]
+    rect m3 [expr {-$half}] [expr {$rail_y - $rail_w / 2}] $half [expr {$rail_y + $rail_w / 2}]
+    set steps [expr {int(($half - 0.6) / 1.5)}]
+    for {set k -$steps} {$k <= $steps} {incr k} {
+        set x [expr {1.5 * $k}]
+        set clear 1
+        foreach crossing $crossings {
+            if {abs($x - $crossing) < 0.85} { set clear 0 }
+        }
+        if {!$clear} continue
+        set cut [list [expr {$x - 0.3}] [expr {$rail_y - $rail_w / 2 + 0.25}] [expr {$x + 0.3}] [expr {$rail_y + $rail_w / 2 - 0.25}]]
+        via via1 {*}$cut
+        via via2 {*}$cut
+    }
+}
+label_on vdd m3 0 $vdd_y
+label_on vss m3 0 $vss_y
 
 # GATE TRUNKS
 # Every trunk runs on M3 over the same span for its pair, so each phase-0 net
@@ -383,7 +422,7 @@ foreach phase {0 180} side {-1 1} net {hold_p hold_n} {
         lassign [bus_span $strip_p_y $index] bottom top
         if {($index == 0) == ($phase == 0)} { via via2 [expr {$x - 0.35}] [expr {$bottom + 0.15}] [expr {$x + 0.35}] [expr {$top - 0.15}] }
         lassign [bus_span $strip_n_y $index] bottom top
-        if {($index == 2) == ($phase == 0)} { via via2 [expr {$x - 0.35}] [expr {$bottom + 0.15}] [expr {$x + 0.35}] [expr {$top - 0.15}] }
+        if {($index == 0) == ($phase == 0)} { via via2 [expr {$x - 0.35}] [expr {$bottom + 0.15}] [expr {$x + 0.35}] [expr {$top - 0.15}] }
     }
     via via3 [expr {$x - 0.3}] [expr {$stack_y - 0.3}] [expr {$x + 0.3}] [expr {$stack_y + 0.3}]
     via via4 [expr {$x - 0.3}] [expr {$stack_y - 0.3}] [expr {$x + 0.3}] [expr {$stack_y + 0.3}]
@@ -391,20 +430,23 @@ foreach phase {0 180} side {-1 1} net {hold_p hold_n} {
     rect m6 [expr {$x - 1.0}] [expr {$cap_y + $cap_w / 2 - 1.0}] [expr {$x + 1.0}] [expr {$stack_y + 1.0}]
     rect via5 [expr {$x - 0.4}] [expr {$stack_y - 0.4}] [expr {$x + 0.4}] [expr {$stack_y + 0.4}]
     label_on $net m3 $x [expr {$stack_y + 3.0}]
-
-    # Bottom plate to vss through the edge trunk
-    set xe [expr {$side * $x_vss}]
-    set xb [expr {$side * ($cap_x + $cap_w / 2 + 1.5)}]
-    set rail_y [expr {$driver_y - $rail_n}]
-    rect m3 [expr {$xe - 0.25}] [expr {$cap_y - 2.0}] [expr {$xe + 0.25}] [expr {$rail_y + 0.15}]
-    rect m2 [expr {$xe - 0.3}] [expr {$rail_y - 0.3}] [expr {$xe + 0.3}] [expr {$rail_y + 0.3}]
-    via_at via1 $xe $rail_y
-    via_at via2 $xe $rail_y
-    rect m5 [expr {$side * ($cap_x + $cap_w / 2)}] [expr {$cap_y - 1.5}] $xb [expr {$cap_y + 1.5}]
-    rect m4 $xe [expr {$cap_y - 1.5}] $xb [expr {$cap_y + 1.5}]
-    via via3 [expr {$xe - 0.15}] [expr {$cap_y - 1.3}] [expr {$xe + 0.15}] [expr {$cap_y + 1.3}]
-    via via4 [expr {$xb - 0.15}] [expr {$cap_y - 1.3}] [expr {$xb + 0.15}] [expr {$cap_y + 1.3}]
 }
+
+# Substrate ring up to the vss strap on the edge trunks
+foreach side {-1 1} {
+    set x [expr {$side * $x_vss}]
+    rect m3 [expr {$x - 0.25}] [expr {$ring_bottom - 0.3}] [expr {$x + 0.25}] $vss_y
+}
+
+# Bottom plates joined on M5 across the gap, and tied to vss at one point only,
+# under the vss pin on the axis. The differential sampling current then crosses
+# plate to plate on M5, and the drivers' return current does not pass the plates.
+set plate_bottom [expr {$cap_y - $cap_w / 2 - 0.6}]
+set plate_top [expr {$cap_y + $cap_w / 2 + 0.6}]
+rect m5 -1.0 $plate_bottom 1.0 $plate_top
+rect m5 -1.0 $plate_top 1.0 [expr {$vss_y + 0.6}]
+via via3 -0.5 [expr {$vss_y - 0.5}] 0.5 [expr {$vss_y + 0.5}]
+via via4 -0.5 [expr {$vss_y - 0.5}] 0.5 [expr {$vss_y + 0.5}]
 
 # RF PINS
 lassign [bus_span $strip_p_y 1] bottom top
