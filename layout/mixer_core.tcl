@@ -225,8 +225,8 @@ rf_gates
 # The phase-0 hold bus is the lower one on the rf_p strip and the upper one on
 # the rf_n strip. The hold trunks rise from the capacitors below, and each path's
 # hold tau takes in the trunk up to its bus, so this gives the two phases the
-# same trunk length in sum. With the phase-0 buses both low, the trunks put
-# 0.3 ps of skew between the phases.
+# same trunk length in sum. With both phase-0 buses low the phases differed by
+# 6.8 um of trunk, which cost 10 dB of the core's rejection with no mismatch.
 strip_buses $strip_p_y 0 2 $x_hold(0) $x_hold(180) [expr {-$edge}]
 strip_buses $strip_n_y 2 0 $x_hold(180) $x_hold(0) $edge
 
