@@ -461,3 +461,177 @@ loads in every chain bench.
   and the duty by a hundredth of a point. The rejection's
   worst sample moves most, by 2.4 dB, so on the schematic core the row
   would miss in one of its 20 samples.
+
+Core rails, plates and end dummies
+----------------------------------
+
+The second cut of mixer_core keeps the switch array, the drivers and the
+gate routes of the first, and changes what lies around them:
+
+- vdd and vss are 2 um of Metal1 under a 2 um Metal3 strap, joined by via
+  stacks every 1.5 um wherever no driver input or output crosses on Metal2.
+  Both pins sit on the axis (x = 0), so every phase-0 device and its
+  phase-180 mirror see the same resistance to the pin.
+- The hold capacitors' bottom plates are joined on Metal5 across the 1.2 um
+  gap between them, and a 2 um Metal5 line takes them to the vss strap under
+  the vss pin. That is their only tie to vss.
+- Each strip's diffusion runs on past its end columns under a vss-tied dummy
+  gate at the units' own gate spacing, with a contacted column beyond it tied
+  to the substrate ring. The four dummies are in the schematic (xd_p1,
+  xd_p2 on hold_p, xd_n1, xd_n2 on hold_n).
+- The schematic writes each driver finger as its own instance, as the
+  extraction gives it (68 driver instances), so that both views draw one L
+  error per finger.
+- signoff/mixer_core.toml extracts the core with wire resistance
+  (``parasitics = "rc"``). core_gain runs a second transient at 1.63 GHz and
+  prints the conversion from 2.44 GHz over that from 1.63 GHz with no
+  mismatch as rejection_db. A row of the project's own holds it at 55 dB,
+  which is the plan's 0.3 ps of systematic skew.
+
+The resistances from each pin to the drivers' source terminals, computed
+from the resistor network of ``signoff extract signoff/mixer_core.toml
+mixer_core`` (extracted layout), are below. Each phase-0 figure equals its
+phase-180 mirror within 3 mohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - to vdd
+     - to vss
+   * - first stage, ref0 and ref180
+     - 2.72 ohm
+     - 7.15 ohm
+   * - first stage, dl0 and dl180
+     - 2.53 ohm
+     - 7.02 ohm
+   * - final stage, ga0 and ga180
+     - 4.31 ohm
+     - 8.79 ohm
+   * - final stage, gb0 and gb180
+     - 4.21 ohm
+     - 8.70 ohm
+
+The figures run to each device's source terminal, so they include the source
+columns and contacts between the device and its rail.
+
+DRC and LVS are clean (``signoff run signoff/mixer_core.toml --only
+drc,lvs``). The layout fault still fails LVS on the gb180 and ga180 nets
+(``signoff run signoff/mixer_core.toml --only faults``, after the patch was
+refreshed for the new script).
+
+- **No-mismatch rejection 53.8 dB with wire resistance.** The first layout
+  of this cut gave 53.81 dB at tt, against 67.83 dB with capacitance only
+  and 220.8 dB on the schematic, whose two phases are exactly alike
+  (``signoff sim signoff/mixer_core.toml core_gain --corner tt``, the
+  capacitance-only run from a copy of the configuration with
+  ``parasitics = "c"``, and the schematic run with ``--schematic``). The
+  gate crossings at the switches were equal within 5 fs between the phases
+  in a 12 ns run of the extracted core with no RF, so the drivers and rails
+  were not the cause. A short deck of the same extraction (a 101.25 MHz IF
+  read over eight LO periods, which gave 53.69 dB against 53.81) gave
+  67.34 dB with every resistance divided by 1000, and 64.44 dB with those of
+  the hold nets alone. Each hold trunk rises from its capacitor, and both
+  phase-0 hold buses were the lower bus of their strip, so the phase-0 paths
+  reached 6.8 um less of trunk in sum than the phase-180 paths. The rf_n
+  strip's hold buses were exchanged (phase 0 now on top), which makes the
+  sums equal. The rejection is now 64.01 dB at tt.
+- **Core bench took 9.0 minutes at tt.** The extraction with resistance has
+  963 resistors and 805 capacitors, against 276 capacitors without. KLU
+  (``.option klu`` in benches/core_gain.sp) gave the same figures, to the
+  digits printed, in the short deck in 30 s against 71 s, and the whole
+  bench takes 4.0 minutes at tt.
+
+The core bench on the extracted layout, ``signoff sim
+signoff/mixer_core.toml core_gain --corner C``, one ngspice thread:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - core_gain_2g4
+     - from 1.63 GHz
+     - rejection, no mismatch
+     - run time
+   * - tt
+     - -1.45 dB
+     - -65.46 dB
+     - 64.01 dB
+     - 4.0 min
+   * - ss_cold
+     - -2.41 dB
+     - -71.41 dB
+     - 69.00 dB
+     - 3.9 min
+   * - ff_hot
+     - -1.51 dB
+     - -65.55 dB
+     - 64.05 dB
+     - 3.9 min
+
+The chain with the new core extracted (capacitance only) gives -1.33 dB for
+function at tt (``signoff sim signoff/mixer.toml function --corner tt``).
+h2_rejection was not rerun with the new core.
+
+Pulse-end skew, schematic against extracted core
+------------------------------------------------
+
+With one instance a driver finger in both views, the skew run draws nearly
+the same mismatch on the schematic and on the extracted core. Over the 20
+committed seeds the two views' samples correlate with a coefficient of 0.91,
+and no sample moves by more than 1.7 ps. The extracted devices run with
+``pre_layout = 0``, which drops the overlap capacitance that the schematic's
+``pre_layout = 1`` estimates. A third run of the same extracted netlists with
+``pre_layout = 1`` bounds that effect.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - skew rms
+     - mean
+     - standard deviation
+     - ON time, phase 0
+   * - schematic
+     - 2.15 ps
+     - -0.47 ps
+     - 2.15 ps
+     - 143.1 ps
+   * - extracted layout
+     - 2.02 ps
+     - -0.55 ps
+     - 1.99 ps
+     - 145.1 ps
+   * - extracted layout, ``pre_layout = 1``
+     - 2.03 ps
+     - -0.58 ps
+     - 2.00 ps
+     - 138.7 ps
+
+The starved stage gives 0.97 ps rms in all three. The runs are at tt over
+20 samples:
+
+- schematic: ``signoff sim review/review.toml lo_skew --corner tt --samples
+  20 -j 1 --schematic --out build/skew_schematic``;
+- extracted (capacitance only, as signoff/mixer.toml extracts the core for
+  the chain): the same without ``--schematic`` and with ``--out
+  build/skew_extracted``, after ``make layout``;
+- ``pre_layout = 1``: each sample folder of the extracted run
+  (``build/skew_extracted/spec/lo_skew/tt_sample_N``) copied with
+  ``pre_layout=0`` replaced by ``pre_layout=1`` in its cells.spice and its
+  own ``seed=N`` in run.sp, then ``ngspice -b run.sp`` in the copy (with the
+  run's ``spice/.spiceinit`` beside it) and ``SIGNOFF_DIR=COPY tclsh
+  review/lo_skew_post.tcl``. No configuration or signoff file was changed
+  for it.
+
+The overlap capacitance shortens the ON time by 6.4 ps and moves the skew's
+rms by 0.01 ps, so it does not explain the 0.13 ps between the schematic and
+the extracted core. The drawn wiring and the junctions, which the per-finger
+schematic instances do not share, are what is left between the two views.
+The skew is still above the plan's 1.2 ps (lo_skew_budget). These runs used
+the new core only. The landed core was not rerun on this LO path, so the
+table does not say whether the new core moved the skew against it.
+
+Note that ``make l-shift`` (review/l_shift.tcl) still names the drivers'
+former instances (xp_a0_1, xn_a0_2 and the rest), which the schematic now
+writes finger by finger, and will stop at the first of them. It was not run.
