@@ -69,8 +69,8 @@ let rf = v(rf_p) - v(rf_n)
 let if = v(hold_p) - v(hold_n)
 wrdata core.dat rf if
 
-* Second LO harmonic plus the IF. The phases cancel it as far as the core's
-* drivers, rails, plates and routes match, since the gate sources are ideal.
+* Second LO harmonic plus the IF. Both phases' gate sources are alike, so the
+* phases cancel it as far as the core's drivers, rails, plates and routes match.
 alterparam frf = 1.63e9
 reset
 tran 4p $&tstop $&tsettle 5p
