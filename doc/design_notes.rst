@@ -569,6 +569,14 @@ signoff/mixer_core.toml core_gain --corner C``, one ngspice thread:
      - 64.05 dB
      - 3.9 min
 
+The hold bus exchange left the hold-side gate nets less well matched. Their
+wiring is 23.92 fF (ga0) against 23.72 fF (ga180), where the first layout
+of this cut had 23.90 and 23.87 fF, nearly all of the difference in the
+coupling to vss. The RF-side pair stays at 18.52 and 18.45 fF, and the hold
+nodes went from 26.18 and 26.54 fF to 26.29 and 26.33 fF (capacitances
+summed from ``signoff extract signoff/mixer_core.toml mixer_core``). The
+core bench above includes this, and the cause was not found.
+
 The chain with the new core extracted (capacitance only) gives -1.33 dB for
 function at tt (``signoff sim signoff/mixer.toml function --corner tt``).
 h2_rejection was not rerun with the new core.
