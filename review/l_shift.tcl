@@ -17,13 +17,16 @@ set period [expr {1.0 / $flo}]
 
 # DEVICES ON THE PHASE-0 PATH
 # The delay line is instantiated twice, so its devices are shifted in a copy of
-# the cell that only the phase-0 line uses.
+# the cell that only the phase-0 line uses. The core's drivers are written
+# finger by finger, and each finger draws its own L, so one finger of each
+# driver is shifted and counted as many times as the driver has fingers.
 set devices {
-    lo_buffer {xn_p1 xp_p1 xn_p2 xp_p2}
-    delay_line {xn_in xp_in xp_slow xp_fast xn_reset xn_restore1 xp_restore1
-        xp_restore2 xn_restore2 xn_restore3 xp_restore3
-        xp_replica1 xn_replica1 xn_replica2 xp_replica2 xp_replica3 xn_replica3}
-    mixer_core {xn_a0_1 xp_a0_1 xn_a0_2 xp_a0_2 xn_b0_1 xp_b0_1 xn_b0_2 xp_b0_2}
+    lo_buffer {xn_p1 1 xp_p1 1 xn_p2 1 xp_p2 1}
+    delay_line {xn_in 1 xp_in 1 xp_slow 1 xp_fast 1 xn_reset 1 xn_restore1 1 xp_restore1 1
+        xp_restore2 1 xn_restore2 1 xn_restore3 1 xp_restore3 1
+        xp_replica1 1 xn_replica1 1 xn_replica2 1 xp_replica2 1 xp_replica3 1 xn_replica3 1}
+    mixer_core {xn_a0_1 1 xp_a0_1_1 4 xn_a0_2_1 4 xp_a0_2_1 8
+        xn_b0_1 1 xp_b0_1_1 4 xn_b0_2_1 4 xp_b0_2_1 8}
 }
 
 proc subckt_text {netlist cell} {
@@ -129,7 +132,7 @@ lassign [run baseline {} lo_buffer delay_line mixer_core] base_end base_start
 set sum_end 0.0
 set sum_start 0.0
 dict for {cell names} $devices {
-    foreach device $names {
+    foreach {device fingers} $names {
         set copy ${cell}_shifted
         set extra [shifted $netlist $cell $device $copy 0.002]
         set lo_cell [expr {$cell eq "lo_buffer" ? $copy : "lo_buffer"}]
@@ -140,8 +143,8 @@ dict for {cell names} $devices {
         set start_shift [expr {1e12 * ($start - $base_start)}]
         puts [format "end_%s_%s_ps = %.4f" $cell $device $end_shift]
         puts [format "start_%s_%s_ps = %.4f" $cell $device $start_shift]
-        set sum_end [expr {$sum_end + $end_shift ** 2}]
-        set sum_start [expr {$sum_start + $start_shift ** 2}]
+        set sum_end [expr {$sum_end + $fingers * $end_shift ** 2}]
+        set sum_start [expr {$sum_start + $fingers * $start_shift ** 2}]
     }
 }
 
