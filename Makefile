@@ -79,13 +79,16 @@ starving-shift:
 l-shift:
 	$(SIGNOFF) sim $(REVIEW) l_shift --corner tt --schematic --out build/design/l_shift
 
-# Model parameters for all 16 codes at one corner, and the model's long sweeps
-# (compression, IF response, harmonics, gain against code) with them
+# The model's parameter table for one corner from its block runs, committed as
+# model/params/CORNER.params, and the model's long sweeps with that table
+# (compression, IF response, gain against code)
 model-params: layout
 	$(SIGNOFF) sim $(REVIEW) model_params --corner $(CORNER) --out build/design/model_$(CORNER)
+	mkdir -p model/params
+	cp build/design/model_$(CORNER)/spec/model_params/$(CORNER)/model/ssmix_$(CORNER).params model/params/$(CORNER).params
 
 model-sweeps:
-	tclsh review/model_sweeps.tcl build/design/model_$(CORNER) $(CORNER)
+	tclsh review/model_sweeps.tcl model/params/$(CORNER).params build/design/model_sweeps_$(CORNER)
 
 clean:
 	rm -rf build

@@ -1,52 +1,85 @@
-// Real-number model of the x3 sub-sampling mixer from the RF pins to the IF outputs.
-module ssmix;
+// Real-number model of the x3 sub-sampling mixer, pin for pin with the IP.
+`timescale 1ps / 1fs
 
-  localparam int COUNT = 16;
+// Port          Type    Meaning
+// rf_p, rf_n    real    EMF of the RF source behind its 50 ohm and 20 pF DC block, per side, in V
+// lo_p, lo_n    logic   LO pins, phase 0 starts on the rising edge of lo_p, phase 180 on lo_n
+// trim0..trim3  logic   trim code, trim0 least significant, read at each LO edge
+// range         logic   0 for the 810 MHz LO, 1 for the 302 MHz LO
+// out_p, out_n  real    IF outputs in V, NaN while any logic input is unknown
+//
+// The ports are one-way, so the model forms each RF pin's voltage itself from
+// the EMF, the source and termination resistance of the table, and the current
+// that the stacks draw. The table names the corner's parameters (model/params).
 
-  string names [COUNT] = '{
-    "f_lo", "f_rf", "pav_dbm", "vcm", "r_source", "r_term", "c_hold", "tau_h",
-    "t_window", "v_overdrive", "follower_gain", "follower_pole",
-    "t_stop", "t_step", "t_out", "t_save"
+module ssmix #(
+  parameter string TABLE = "",  // parameter table, else +ssmix_table=PATH
+  parameter real STEP = 1.0     // integration step in ps
+) (
+  input  real  rf_p,
+  input  real  rf_n,
+  input  logic lo_p,
+  input  logic lo_n,
+  input  logic trim0,
+  input  logic trim1,
+  input  logic trim2,
+  input  logic trim3,
+  input  logic range,
+  output real  out_p,
+  output real  out_n
+);
+
+  localparam int AXIS = 64;
+  localparam int GRID = 120000;
+  localparam int WAVE = 2048;
+  localparam int WAVES = 32;
+
+  // TABLE CONTENTS
+
+  localparam int SCALARS = 8;
+  string scalar_names [SCALARS] = '{
+    "vdd", "vcm", "r_source", "r_term", "c_block", "c_hold", "follower_pole", "wave_step"
   };
-  real values [COUNT];
-  bit given [COUNT];
+  real scalar_values [SCALARS];
+  bit scalar_given [SCALARS];
 
-  // An optional table of the conduction over the window, POINTS values from its
-  // start to its end, each a share of the full stack conductance
-  localparam int POINTS = 16;
-  real shape [POINTS];
-  bit shape_given [POINTS];
-  int shape_count;
+  real vdd, vcm, r_source, r_term, c_block, c_hold, follower_pole, wave_step;
 
-  real f_lo, f_rf, pav_dbm, vcm, r_source, r_term, c_hold, tau_h;
-  real t_window, v_overdrive, follower_gain, follower_pole;
-  real t_stop, t_step, t_out, t_save;
+  // Axes and the follower's transfer, AXIS places each
+  localparam int GATE = 0, PIN = 1, HOLD = 2, FOLLOWER_IN = 3, FOLLOWER_OUT = 4;
+  string list_names [5] = '{"gate_axis", "pin_axis", "hold_axis", "follower_in", "follower_out"};
+  real lists [5 * AXIS];
+  int list_count [5];
+  real conductance_table [GRID]; int conductance_count;
+  int gate_count, pin_count, hold_count;
 
-  real pi;
-  real r_th;                         // Thevenin resistance of a pin
-  real g_switch;                     // switch conductance at vcm
-  real amplitude;                    // Thevenin amplitude of each pin
-  real tau_follower;
-  real half_period;
+  // Gate waveforms of one stack after its LO edge, for each range and code:
+  // hold side (ref path) and RF side (delayed path), from wave_start on
+  real wave_hold [WAVES * WAVE];
+  real wave_rf [WAVES * WAVE];
+  real wave_start [WAVES];
+  int wave_count [WAVES];
+  bit wave_given [WAVES];
 
   // ERRORS
 
   task automatic fail(input string message);
-    $display("error: %s", message);
+    $display("error: ssmix: %s", message);
     $fatal(1);
   endtask
 
-  // PARAMETER FILE
+  // TOKEN READER
+  // The table is a stream of whitespace-separated words, with comments from
+  // a # to the end of its line.
 
-  function automatic string trimmed(input string text);
-    int first, last;
-    first = 0;
-    last = text.len() - 1;
-    while (first <= last && (text[first] == " " || text[first] == "\t")) first++;
-    while (last >= first && (text[last] == " " || text[last] == "\t" ||
-                             text[last] == "\n" || text[last] == "\r")) last--;
-    if (last < first) return "";
-    return text.substr(first, last);
+  int table_file;
+  string table_path;
+  string line;
+  int line_number;
+  int cursor;
+
+  function automatic bit is_space(input byte c);
+    return c == " " || c == "\t" || c == "\n" || c == 8'd13;
   endfunction
 
   function automatic bit is_digit(input byte c);
@@ -76,269 +109,404 @@ module ssmix;
     return i == text.len();
   endfunction
 
-  function automatic int index_of(input string name);
-    for (int k = 0; k < COUNT; k++)
-      if (names[k] == name) return k;
+  // Next word into word, or "" at the end of the file. A string passed out of
+  // a nested automatic task crashes vvp, so the word is kept here.
+  string word;
+
+  task automatic next_word;
+    int first;
+    word = "";
+    forever begin
+      while (cursor < line.len() && is_space(line[cursor])) cursor++;
+      if (cursor < line.len() && line[cursor] != "#") begin
+        first = cursor;
+        while (cursor < line.len() && !is_space(line[cursor])) cursor++;
+        word = line.substr(first, cursor - 1);
+        return;
+      end
+      if ($fgets(line, table_file) == 0) return;
+      line_number++;
+      cursor = 0;
+    end
+  endtask
+
+  // Likewise the number read, since an output to an array element indexed by
+  // an automatic variable crashes vvp
+  real number;
+  int count;
+
+  task automatic next_number(input string what);
+    next_word;
+    if (word == "") fail($sformatf("%s ends where %s needs a number", table_path, what));
+    if (!is_number(word))
+      fail($sformatf("%s line %0d: %s is not a number for %s", table_path, line_number, word, what));
+    number = word.atoreal();
+  endtask
+
+  task automatic next_count(input string what, input int most);
+    next_number(what);
+    count = $rtoi(number);
+    if (number != count || count < 1 || count > most)
+      fail($sformatf("%s line %0d: %s needs a count from 1 to %0d, not %g", table_path, line_number, what, most, number));
+  endtask
+
+  task automatic read_list(input int id);
+    string what;
+    what = list_names[id];
+    if (list_count[id] > 0) fail($sformatf("%s repeats %s", table_path, what));
+    next_count(what, AXIS);
+    for (int i = 0; i < count; i++) begin
+      next_number(what);
+      lists[id * AXIS + i] = number;
+      if (id != FOLLOWER_OUT && i > 0 && lists[id * AXIS + i] <= lists[id * AXIS + i - 1])
+        fail($sformatf("%s line %0d: %s must rise", table_path, line_number, what));
+    end
+    list_count[id] = count;
+  endtask
+
+  task automatic read_wave;
+    real start;
+    int band, code, index;
+    next_number("wave range");
+    band = $rtoi(number);
+    if (number != band || band < 0 || band > 1)
+      fail($sformatf("%s line %0d: wave range must be 0 or 1", table_path, line_number));
+    next_number("wave code");
+    code = $rtoi(number);
+    if (number != code || code < 0 || code > 15)
+      fail($sformatf("%s line %0d: wave code must be 0 to 15", table_path, line_number));
+    index = 16 * band + code;
+    if (wave_given[index])
+      fail($sformatf("%s line %0d repeats the wave of range %0d code %0d", table_path, line_number, band, code));
+    next_number("wave start");
+    start = number;
+    next_count("wave", WAVE);
+    for (int i = 0; i < count; i++) begin
+      next_number("wave");
+      wave_hold[index * WAVE + i] = number;
+    end
+    for (int i = 0; i < count; i++) begin
+      next_number("wave");
+      wave_rf[index * WAVE + i] = number;
+    end
+    wave_start[index] = start;
+    wave_count[index] = count;
+    wave_given[index] = 1;
+  endtask
+
+  function automatic int list_id(input string word);
+    for (int k = 0; k < 5; k++)
+      if (list_names[k] == word) return k;
     return -1;
   endfunction
 
-  task automatic read_parameters(input string path);
-    int file, number, split, k;
-    string line, name, text, text_index;
-    real value;
+  task automatic read_table(input string path);
+    int k, found;
+    string name;
+    table_path = path;
+    table_file = $fopen(path, "r");
+    if (table_file == 0) fail($sformatf("cannot open the parameter table %s", path));
+    line = "";
+    cursor = 0;
+    line_number = 0;
 
-    file = $fopen(path, "r");
-    if (file == 0) fail($sformatf("cannot open the parameter file %s", path));
-
-    number = 0;
-    while ($fgets(line, file) != 0) begin
-      number++;
-      line = trimmed(line);
-      if (line == "" || line[0] == "#") continue;
-
-      split = -1;
-      for (int i = 0; i < line.len() && split < 0; i++)
-        if (line[i] == "=") split = i;
-      if (split <= 0) fail($sformatf("%s line %0d is not name = value: %s", path, number, line));
-      name = trimmed(line.substr(0, split - 1));
-      text = "";
-      if (split + 1 < line.len()) text = trimmed(line.substr(split + 1, line.len() - 1));
-
-      if (name.len() == 10 && name.substr(0, 7) == "profile_" && is_digit(name[8]) && is_digit(name[9])) begin
-        text_index = name.substr(8, 9);
-        k = text_index.atoi();
-        if (k >= POINTS) fail($sformatf("%s line %0d names an unknown parameter %s", path, number, name));
-        if (shape_given[k]) fail($sformatf("%s line %0d repeats %s", path, number, name));
-        value = text.atoreal();
-        if (!is_number(text) || value < 0.0 || value > 1.0)
-          fail($sformatf("%s line %0d: %s = %s is not a number from 0 to 1", path, number, name, text));
-        shape[k] = value;
-        shape_given[k] = 1;
-        shape_count++;
-        continue;
+    forever begin
+      next_word;
+      if (word == "") break;
+      name = word;
+      found = -1;
+      for (k = 0; k < SCALARS; k++)
+        if (scalar_names[k] == name) found = k;
+      if (found >= 0) begin
+        if (scalar_given[found]) fail($sformatf("%s line %0d repeats %s", path, line_number, name));
+        next_number(name);
+        scalar_values[found] = number;
+        scalar_given[found] = 1;
+      end else if (list_id(name) >= 0) begin
+        read_list(list_id(name));
+      end else if (name == "conductance") begin
+        if (conductance_count > 0) fail($sformatf("%s repeats conductance", path));
+        next_count(name, GRID);
+        conductance_count = count;
+        for (int i = 0; i < conductance_count; i++) begin
+          next_number(name);
+          conductance_table[i] = number;
+          if (conductance_table[i] < 0.0)
+            fail($sformatf("%s line %0d: a negative conductance", path, line_number));
+        end
+      end else if (name == "wave") begin
+        read_wave;
+      end else begin
+        fail($sformatf("%s line %0d names an unknown entry %s", path, line_number, name));
       end
-      k = index_of(name);
-      if (k < 0) fail($sformatf("%s line %0d names an unknown parameter %s", path, number, name));
-      if (given[k]) fail($sformatf("%s line %0d repeats %s", path, number, name));
-      value = text.atoreal();
-      if (!is_number(text) || value != value || value - value != 0.0)
-        fail($sformatf("%s line %0d: %s = %s is not a finite number", path, number, name, text));
-      values[k] = value;
-      given[k] = 1;
     end
-    $fclose(file);
+    $fclose(table_file);
 
-    for (k = 0; k < COUNT; k++)
-      if (!given[k]) fail($sformatf("%s does not give %s", path, names[k]));
-    if (shape_count != 0 && shape_count != POINTS)
-      fail($sformatf("%s gives %0d of the %0d profile points", path, shape_count, POINTS));
+    for (k = 0; k < SCALARS; k++)
+      if (!scalar_given[k]) fail($sformatf("%s does not give %s", path, scalar_names[k]));
+    vdd = scalar_values[0];
+    vcm = scalar_values[1];
+    r_source = scalar_values[2];
+    r_term = scalar_values[3];
+    c_block = scalar_values[4];
+    c_hold = scalar_values[5];
+    follower_pole = scalar_values[6];
+    wave_step = scalar_values[7];
+    if (vdd <= 0.0 || r_source <= 0.0 || r_term <= 0.0 || c_block <= 0.0 || c_hold <= 0.0
+        || follower_pole <= 0.0 || wave_step <= 0.0)
+      fail($sformatf("%s gives a value that must be above zero", path));
 
-    f_lo = values[0];
-    f_rf = values[1];
-    pav_dbm = values[2];
-    vcm = values[3];
-    r_source = values[4];
-    r_term = values[5];
-    c_hold = values[6];
-    tau_h = values[7];
-    t_window = values[8];
-    v_overdrive = values[9];
-    follower_gain = values[10];
-    follower_pole = values[11];
-    t_stop = values[12];
-    t_step = values[13];
-    t_out = values[14];
-    t_save = values[15];
+    gate_count = list_count[GATE];
+    pin_count = list_count[PIN];
+    hold_count = list_count[HOLD];
+    if (gate_count < 2 || pin_count < 2 || hold_count < 2)
+      fail($sformatf("%s needs gate_axis, pin_axis and hold_axis of two points or more", path));
+    if (conductance_count != gate_count * gate_count * pin_count * hold_count)
+      fail($sformatf("%s gives %0d conductances for a grid of %0d", path, conductance_count,
+                     gate_count * gate_count * pin_count * hold_count));
+    if (list_count[FOLLOWER_IN] < 2 || list_count[FOLLOWER_OUT] != list_count[FOLLOWER_IN])
+      fail($sformatf("%s needs follower_in and follower_out of one length, two or more", path));
+    for (k = 0; k < WAVES; k++)
+      if (!wave_given[k]) fail($sformatf("%s has no wave of range %0d code %0d", path, k / 16, k % 16));
   endtask
 
-  task automatic check_parameters;
-    if (f_lo <= 0.0) fail("f_lo must be above zero");
-    if (f_rf <= 0.0) fail("f_rf must be above zero");
-    if (r_source <= 0.0) fail("r_source must be above zero");
-    if (r_term <= 0.0) fail("r_term must be above zero");
-    if (c_hold <= 0.0) fail("c_hold must be above zero");
-    if (tau_h <= 0.0) fail("tau_h must be above zero");
-    if (tau_h / c_hold <= r_source * r_term / (r_source + r_term))
-      fail("tau_h / c_hold must be above the pin's Thevenin resistance");
-    if (t_window <= 0.0 || t_window >= 0.5 / f_lo) fail("t_window must lie between zero and half the LO period");
-    if (v_overdrive <= 0.0) fail("v_overdrive must be above zero");
-    if (follower_gain <= 0.0) fail("follower_gain must be above zero");
-    if (follower_pole <= 0.0) fail("follower_pole must be above zero");
-    if (t_step <= 0.0) fail("t_step must be above zero");
-    if (t_step > 0.25 / f_rf) fail("t_step must be at most a quarter of the RF period");
-    if (t_out <= 0.0) fail("t_out must be above zero");
-    if (t_save < 0.0) fail("t_save must not be negative");
-    if (t_save >= t_stop) fail("t_save must be below t_stop");
-  endtask
+  // INTERPOLATION
 
-  // CIRCUIT
-
-  // Unloaded pin voltage, with sign +1 for rf_p and -1 for rf_n
-  function automatic real thevenin(input real t, input real sign);
-    return vcm + sign * amplitude * $sin(2.0 * pi * f_rf * t);
+  // Position on an axis as index plus fraction, held to its ends
+  function real locate(input int id, input real x);
+    int low, high, middle, count, base;
+    count = list_count[id];
+    base = id * AXIS;
+    if (x <= lists[base]) return 0.0;
+    if (x >= lists[base + count - 1]) return count - 1.0;
+    low = 0;
+    high = count - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (lists[base + middle] <= x) low = middle; else high = middle;
+    end
+    return low + (x - lists[base + low]) / (lists[base + high] - lists[base + low]);
   endfunction
 
-  // Share of the full stack conductance at time offset inside a window, linear
-  // between the table's points, or 1 without a table
-  function automatic real tabulated(input real offset);
+  function int below(input real position, input int count);
+    int i;
+    i = $rtoi(position);
+    return i > count - 2 ? count - 2 : i;
+  endfunction
+
+  // Stack conductance from the RF pin to the hold node, multilinear in the
+  // two gate voltages and the two channel voltages. The gate positions are
+  // found once a step for both pins (set_gates).
+  int gate_base [2];
+  real gate_fraction [2];
+
+  task set_gates(input real gate_rf, input real gate_hold);
+    real position;
+    position = locate(GATE, gate_rf);
+    gate_base[0] = below(position, gate_count);
+    gate_fraction[0] = position - gate_base[0];
+    position = locate(GATE, gate_hold);
+    gate_base[1] = below(position, gate_count);
+    gate_fraction[1] = position - gate_base[1];
+  endtask
+
+  function real conductance(input real pin, input real hold);
+    real position, fp, fh, sum;
+    int ip, ih, base, step_rf, step_hold;
+    position = locate(PIN, pin);
+    ip = below(position, pin_count);
+    fp = position - ip;
+    position = locate(HOLD, hold);
+    ih = below(position, hold_count);
+    fh = position - ih;
+    step_hold = pin_count * hold_count;
+    step_rf = gate_count * step_hold;
+    base = (gate_base[0] * gate_count + gate_base[1]) * step_hold + ip * hold_count + ih;
+    sum = (1.0 - gate_fraction[0]) * (1.0 - gate_fraction[1]) * corner(base, fp, fh);
+    if (gate_fraction[1] != 0.0)
+      sum = sum + (1.0 - gate_fraction[0]) * gate_fraction[1] * corner(base + step_hold, fp, fh);
+    if (gate_fraction[0] != 0.0) begin
+      sum = sum + gate_fraction[0] * (1.0 - gate_fraction[1]) * corner(base + step_rf, fp, fh);
+      if (gate_fraction[1] != 0.0)
+        sum = sum + gate_fraction[0] * gate_fraction[1] * corner(base + step_rf + step_hold, fp, fh);
+    end
+    return sum;
+  endfunction
+
+  // Bilinear in the channel voltages at one pair of gate points
+  function real corner(input int base, input real fp, input real fh);
+    return (1.0 - fp) * ((1.0 - fh) * conductance_table[base] + fh * conductance_table[base + 1])
+      + fp * ((1.0 - fh) * conductance_table[base + hold_count] + fh * conductance_table[base + hold_count + 1]);
+  endfunction
+
+  function real follower(input real x);
+    real position;
+    int i;
+    int base;
+    position = locate(FOLLOWER_IN, x);
+    i = below(position, list_count[FOLLOWER_IN]);
+    base = FOLLOWER_OUT * AXIS + i;
+    return lists[base] + (position - i) * (lists[base + 1] - lists[base]);
+  endfunction
+
+  // Gate voltages of a stack at offset seconds after its LO edge; zero outside
+  // the recorded wave, where the stack is off
+  task gates(input int index, input real offset, output real hold_side, output real rf_side, output bit open);
     real x;
     int i;
-    if (shape_count == 0) return 1.0;
-    x = offset / t_window * (POINTS - 1);
-    if (x <= 0.0) return shape[0];
-    if (x >= POINTS - 1) return shape[POINTS - 1];
+    open = 0;
+    hold_side = 0.0;
+    rf_side = 0.0;
+    x = (offset - wave_start[index]) / wave_step;
+    if (x < 0.0 || x > wave_count[index] - 1) return;
     i = $rtoi(x);
-    return shape[i] + (x - i) * (shape[i + 1] - shape[i]);
-  endfunction
+    if (i > wave_count[index] - 2) i = wave_count[index] - 2;
+    x = x - i;
+    hold_side = wave_hold[index * WAVE + i] + x * (wave_hold[index * WAVE + i + 1] - wave_hold[index * WAVE + i]);
+    rf_side = wave_rf[index * WAVE + i] + x * (wave_rf[index * WAVE + i + 1] - wave_rf[index * WAVE + i]);
+    open = 1;
+  endtask
 
-  real share_now;                    // profile at the time being stepped
+  // STATE
 
-  function automatic real conductance(input real v_low);
-    real share;
-    share = 1.0 - (v_low - vcm) / v_overdrive;
-    return share > 0.0 ? g_switch * share * share_now : 0.0;
-  endfunction
-
-  function automatic real divider(input real u, input real v, input real g);
-    return u - r_th * (u - v) * g / (1.0 + r_th * g);
-  endfunction
-
-  // The switch's source is the lower of its terminals, and the pin's side
-  // depends on the conductance, so the conductance is taken once at the
-  // unloaded pin and once more at the loaded one.
-  function automatic real path_conductance(input real u, input real v);
-    real g;
-    g = conductance(u < v ? u : v);
-    return conductance(divider(u, v, g) < v ? divider(u, v, g) : v);
-  endfunction
-
-  // Exact for a drive that moves linearly from u0 to u1 over the step h
-  function automatic real settle(input real v, input real u0, input real u1, input real h, input real tau);
-    real x, decay, weight;
-    if (h <= 0.0) return v;
-    x = h / tau;
-    decay = $exp(-x);
-    weight = x < 1e-4 ? 0.5 + x / 12.0 : 1.0 / (1.0 - decay) - 1.0 / x;
-    return v + (u0 + weight * (u1 - u0) - v) * (1.0 - decay);
-  endfunction
-
-  // Hold node driven through the series path from a pin whose Thevenin
-  // voltage moves from u0 to u1
-  function automatic real charge(input real v, input real u0, input real u1, input real h);
-    real g;
-    g = path_conductance(0.5 * (u0 + u1), v);
-    if (g <= 0.0) return v;
-    return settle(v, u0, u1, h, c_hold * (r_th + 1.0 / g));
-  endfunction
-
-  function automatic real pin(input real u, input real v);
-    return divider(u, v, path_conductance(u, v));
-  endfunction
-
-  // RUN
-
-  string params_path, out_path;
-  int out_file;
-  real t, t_next, h, boundary, next_row;
-  int half, row;
-  bit window_open, done;
-  real th_p, th_n, th_p_next, th_n_next;
-  real hold_p, hold_n, hold_p_next, hold_n_next, out_p, out_n;
+  real edge_0, edge_180;          // times of the last LO edges, s
+  int index_0, index_180;         // wave index of each phase
+  bit known_0, known_180;
+  real emf_p, emf_n;              // EMF after the DC block
+  real last_rf_p, last_rf_n;
   real pin_p, pin_n;
+  real hold_p, hold_n;
+  real filtered_p, filtered_n;    // follower inputs after its pole
+  real r_thevenin, divider, block_tau, follower_tau, h;
+  real nan;
+  bit started;
+  real p_hold_0, p_rf_0, p_hold_180, p_rf_180;  // gate voltages of both phases
+  bit open_0, open_180;
+
+  function bit unknown(input logic value);
+    return value !== 1'b0 && value !== 1'b1;
+  endfunction
+
+  function int wave_index;
+    return 16 * range + 8 * trim3 + 4 * trim2 + 2 * trim1 + trim0;
+  endfunction
+
+  function bit inputs_known;
+    return !(unknown(trim0) || unknown(trim1) || unknown(trim2) || unknown(trim3) || unknown(range));
+  endfunction
+
+  always @(posedge lo_p) begin
+    edge_0 = $realtime * 1e-12;
+    known_0 = inputs_known();
+    if (known_0) index_0 = wave_index();
+  end
+
+  always @(posedge lo_n) begin
+    edge_180 = $realtime * 1e-12;
+    known_180 = inputs_known();
+    if (known_180) index_180 = wave_index();
+  end
+
+  // Pin voltage against the stacks to both hold nodes, with each conductance
+  // taken at the pin voltage of the step before
+  task solve_pin(input real thevenin, input real last_pin, input bit open_a, input real hold_a,
+                 input bit open_b, input real hold_b, output real pin, output real g_a, output real g_b);
+    g_a = 0.0;
+    g_b = 0.0;
+    if (open_a) begin
+      set_gates(p_rf_0, p_hold_0);
+      g_a = conductance(last_pin, hold_a);
+    end
+    if (open_b) begin
+      set_gates(p_rf_180, p_hold_180);
+      g_b = conductance(last_pin, hold_b);
+    end
+    pin = (thevenin / r_thevenin + g_a * hold_a + g_b * hold_b) / (1.0 / r_thevenin + g_a + g_b);
+  endtask
+
+  function real settle(input real v, input real target, input real rate);
+    return target + (v - target) * $exp(-rate * h);
+  endfunction
 
   initial begin
-    if (!$value$plusargs("params=%s", params_path)) fail("no +params=PATH");
-    if (!$value$plusargs("out=%s", out_path)) fail("no +out=PATH");
-    read_parameters(params_path);
-    check_parameters;
+    string path;
+    path = TABLE;
+    if (path == "" && !$value$plusargs("ssmix_table=%s", path)) fail("no TABLE parameter and no +ssmix_table=PATH");
+    read_table(path);
 
-    pi = 4.0 * $atan(1.0);
-    r_th = r_source * r_term / (r_source + r_term);
-    g_switch = 1.0 / (tau_h / c_hold - r_th);
-    // The source is rated as 100 ohm differential, whatever r_source is
-    amplitude = 0.5 * $sqrt(8.0 * 100.0 * 1e-3 * 10.0 ** (pav_dbm / 10.0)) * r_term / (r_source + r_term);
-    tau_follower = 1.0 / (2.0 * pi * follower_pole);
-    half_period = 0.5 / f_lo;
-
-    out_file = $fopen(out_path, "w");
-    if (out_file == 0) fail($sformatf("cannot write %s", out_path));
-    $fdisplay(out_file, "time rf if hold");
-
-    // A rising LO edge at t = 0 opens the first phase-0 window
-    t = 0.0;
-    half = 0;
-    window_open = 1;
-    boundary = t_window;
-    row = 0;
-    next_row = t_save;
-    done = 0;
+    nan = $bitstoreal(64'h7ff8_0000_0000_0000);
+    h = STEP * 1e-12;
+    r_thevenin = r_source * r_term / (r_source + r_term);
+    divider = r_term / (r_source + r_term);
+    block_tau = (r_source + r_term) * c_block;
+    follower_tau = 1.0 / (2.0 * 3.141592653589793 * follower_pole);
+    edge_0 = -1.0;
+    edge_180 = -1.0;
     hold_p = vcm;
     hold_n = vcm;
-    out_p = follower_gain * vcm;
-    out_n = follower_gain * vcm;
-    th_p = thevenin(0.0, 1.0);
-    th_n = thevenin(0.0, -1.0);
+    filtered_p = vcm;
+    filtered_n = vcm;
+    pin_p = vcm;
+    pin_n = vcm;
+    emf_p = 0.0;
+    emf_n = 0.0;
+    out_p = follower(vcm);
+    out_n = follower(vcm);
+    started = 0;
 
-    while (!done) begin
-      t_next = t + t_step;
-      if (boundary < t_next) t_next = boundary;
-      if (next_row < t_next) t_next = next_row;
-      h = t_next - t;
-      th_p_next = thevenin(t_next, 1.0);
-      th_n_next = thevenin(t_next, -1.0);
+    forever begin
+      #(STEP);
+      step;
+    end
+  end
 
-      // Phase 0 on even half periods, crossed paths on odd ones
-      hold_p_next = hold_p;
-      hold_n_next = hold_n;
-      share_now = tabulated(0.5 * (t + t_next) - half * half_period);
-      if (window_open && half % 2 == 0) begin
-        hold_p_next = charge(hold_p, th_p, th_p_next, h);
-        hold_n_next = charge(hold_n, th_n, th_n_next, h);
-      end else if (window_open) begin
-        hold_n_next = charge(hold_n, th_p, th_p_next, h);
-        hold_p_next = charge(hold_p, th_n, th_n_next, h);
-      end
+  // ONE STEP
 
-      out_p = settle(out_p, follower_gain * hold_p, follower_gain * hold_p_next, h, tau_follower);
-      out_n = settle(out_n, follower_gain * hold_n, follower_gain * hold_n_next, h, tau_follower);
-      hold_p = hold_p_next;
-      hold_n = hold_n_next;
-      th_p = th_p_next;
-      th_n = th_n_next;
-      t = t_next;
+  task step;
+    real t, g_p0, g_n0, g_p180, g_n180, g_p, g_n, target;
 
-      // Window edges
-      if (t == boundary && window_open) begin
-        window_open = 0;
-        half++;
-        boundary = half * half_period;
-      end else if (t == boundary) begin
-        window_open = 1;
-        boundary = half * half_period + t_window;
-      end
-
-      if (t == next_row) begin
-        pin_p = th_p;
-        pin_n = th_n;
-        share_now = tabulated(t - half * half_period);
-        if (window_open && half % 2 == 0) begin
-          pin_p = pin(th_p, hold_p);
-          pin_n = pin(th_n, hold_n);
-        end else if (window_open) begin
-          pin_p = pin(th_p, hold_n);
-          pin_n = pin(th_n, hold_p);
-        end
-        $fdisplay(out_file, "%.10e %.10e %.10e %.10e", t, pin_p - pin_n, out_p - out_n, hold_p - hold_n);
-
-        // The last row is at t_stop, also where t_out does not divide the span
-        done = t >= t_stop;
-        row++;
-        next_row = t_save + row * t_out;
-        if (next_row > t_stop - 1e-6 * t_out) next_row = t_stop;
-      end
+    t = $realtime * 1e-12;
+    if (!started) begin
+      last_rf_p = rf_p;
+      last_rf_n = rf_n;
+      started = 1;
     end
 
-    $fclose(out_file);
-  end
+    // DC block: high pass through the source and termination
+    emf_p = (emf_p + rf_p - last_rf_p) * block_tau / (block_tau + h);
+    emf_n = (emf_n + rf_n - last_rf_n) * block_tau / (block_tau + h);
+    last_rf_p = rf_p;
+    last_rf_n = rf_n;
+
+    open_0 = 0;
+    open_180 = 0;
+    if (edge_0 >= 0.0 && known_0) gates(index_0, t - edge_0, p_hold_0, p_rf_0, open_0);
+    if (edge_180 >= 0.0 && known_180) gates(index_180, t - edge_180, p_hold_180, p_rf_180, open_180);
+
+    // Phase 0 takes rf_p to hold_p and rf_n to hold_n, phase 180 crosses them
+    solve_pin(vcm + divider * emf_p, pin_p, open_0, hold_p, open_180, hold_n, pin_p, g_p0, g_p180);
+    solve_pin(vcm + divider * emf_n, pin_n, open_0, hold_n, open_180, hold_p, pin_n, g_n0, g_n180);
+
+    g_p = g_p0 + g_n180;
+    if (g_p > 0.0) begin
+      target = (g_p0 * pin_p + g_n180 * pin_n) / g_p;
+      hold_p = settle(hold_p, target, g_p / c_hold);
+    end
+    g_n = g_n0 + g_p180;
+    if (g_n > 0.0) begin
+      target = (g_n0 * pin_n + g_p180 * pin_p) / g_n;
+      hold_n = settle(hold_n, target, g_n / c_hold);
+    end
+
+    filtered_p = settle(filtered_p, hold_p, 1.0 / follower_tau);
+    filtered_n = settle(filtered_n, hold_n, 1.0 / follower_tau);
+    if (unknown(lo_p) || unknown(lo_n) || !inputs_known()) begin
+      out_p = nan;
+      out_n = nan;
+    end else begin
+      out_p = follower(filtered_p);
+      out_n = follower(filtered_n);
+    end
+  endtask
 
 endmodule

@@ -1,32 +1,27 @@
+source [file join [file dirname [info script]] .. tcl chain.tcl]
 source [file join [file dirname [info script]] .. tcl model.tcl]
 
-# Arguments: the folder of a model_params run (make model-params) and its corner.
-lassign $argv top corner
-if {$top eq "" || $corner eq ""} {
-    puts stderr "usage: model_sweeps.tcl RUN_FOLDER CORNER"
+# Arguments: a committed table (model/params/CORNER.params) and the folder for
+# the runs and the tables they give.
+lassign $argv table_path folder
+if {$table_path eq "" || $folder eq ""} {
+    puts stderr "usage: model_sweeps.tcl TABLE FOLDER"
     exit 2
 }
-set source [file join $top spec model_params $corner model]
-if {![file isdirectory $source]} {
-    error "model_sweeps: no model parameters in $source"
-}
-set folder [file join $top sweeps]
+set table_path [file normalize $table_path]
+set folder [file normalize $folder]
+set corner [file rootname [file tail $table_path]]
+model::read_table $table_path
 file mkdir $folder
-model::build $folder
+set jobs 2
+if {[info exists env(MODEL_JOBS)] && $env(MODEL_JOBS) ne ""} {
+    set jobs $env(MODEL_JOBS)
+}
 
-proc read_params {path} {
-    set channel [open $path r]
-    set params [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set params $name $value
-        }
-    }
-    close $channel
-    if {[dict size $params] == 0} {
-        error "model_sweeps: no parameters in $path"
-    }
-    return $params
+proc settings {f_lo f_if code band pav_dbm} {
+    set settle 20e-9
+    return [dict create f_lo $f_lo f_rf [expr {3.0 * $f_lo + $f_if}] pav_dbm $pav_dbm code $code \
+        range $band t_save $settle t_stop [expr {$settle + 1.0 / $f_if}] t_out 5e-12]
 }
 
 proc write_table {path header rows} {
@@ -39,90 +34,51 @@ proc write_table {path header rows} {
     puts "wrote $path"
 }
 
-# The run's window is one IF period after t_save.
-proc at_if {params f_if} {
-    dict set params t_stop [expr {[dict get $params t_save] + 1.0 / $f_if}]
-    return $params
+# RUNS
+set best_810 [chain::best_code $corner 0]
+set levels {-30 -20 -10 -6 -4 -2 0 2 4 6 8}
+set frequencies {2e6 5e6 10e6 20e6 40e6}
+set queue {}
+set runs [dict create]
+foreach level $levels {
+    set name compression_$level
+    dict set runs $name [settings 810e6 10e6 $best_810 0 $level]
 }
-
-# RANGES
-# Frequency plans of the chain benches, and the trim codes whose parameters
-# the run left.
-set plans {810 {f_if 10e6 harmonic 3} 302 {f_if 9e6 harmonic 3}}
-set codes [dict create]
-foreach label {810 302} {
-    set list {}
+foreach f_if $frequencies {
+    set name if_[expr {int($f_if / 1e6)}]
+    dict set runs $name [settings 810e6 $f_if $best_810 0 -20]
+}
+foreach {label f_lo f_if band} {810 810e6 10e6 0 302 302e6 9e6 1} {
     for {set code 0} {$code < 16} {incr code} {
-        set path [file join $source ${label}_code_$code.params]
-        if {![file exists $path]} break
-        lappend list [read_params $path]
+        dict set runs code_${label}_$code [settings $f_lo $f_if $code $band -20]
     }
-    if {[llength $list] < 2} {
-        error "model_sweeps: fewer than two codes of range $label in $source"
-    }
-    dict set codes $label $list
+}
+dict for {name run} $runs {
+    lappend queue $name [model::command $folder $name $table_path $run]
+}
+model::pool [file join $folder jobs] $queue $jobs
+
+proc gain {name} {
+    global folder runs
+    set run [dict get $runs $name]
+    model::check_log [file join $folder jobs $name.log]
+    model::gain_of [model::read_run [file join $folder $name.dat]] [dict get $run f_rf] \
+        [expr {[dict get $run f_rf] - 3.0 * [dict get $run f_lo]}]
 }
 
-# GAIN AGAINST CODE
-set best [dict create]
+# TABLES
+set gains [lmap level $levels {gain compression_$level}]
+write_table [file join $folder compression_$corner.dat] "pav_dbm gain_db" [lmap level $levels g $gains {list $level [format %.4f $g]}]
+lassign [measure::compression_point $levels $gains] point reached
+puts [format "model 1 dB compression at %s, code %d, 810 MHz LO: %s dBm available%s" $corner $best_810 \
+    [format %.2f $point] [expr {$reached ? "" : " (not reached)"}]]
+
+write_table [file join $folder if_response_$corner.dat] "f_if_hz gain_db" \
+    [lmap f_if $frequencies {list $f_if [format %.4f [gain if_[expr {int($f_if / 1e6)}]]]}]
 foreach label {810 302} {
-    set f_if [dict get $plans $label f_if]
     set rows {}
-    set gains {}
-    set code 0
-    foreach params [dict get $codes $label] {
-        set params [at_if $params $f_if]
-        set gain [model::gain $folder code_${label}_$code $params $f_if]
-        lappend rows [list $code [format %.2f [expr {1e12 * [dict get $params t_window]}]] [format %.4f $gain]]
-        lappend gains $gain
-        incr code
+    for {set code 0} {$code < 16} {incr code} {
+        lappend rows [list $code [format %.4f [gain code_${label}_$code]]]
     }
-    write_table [file join $folder codes_$label.txt] "code window_ps gain_db" $rows
-    dict set best $label [lindex [measure::extreme max $gains] 0]
-    puts "best_code_$label = [dict get $best $label]"
-}
-
-# COMPRESSION AT 2.44 GHZ
-set params [at_if [lindex [dict get $codes 810] [dict get $best 810]] 10e6]
-set rows {}
-for {set level -30} {$level <= 10} {incr level 2} {
-    dict set params pav_dbm $level
-    set gain [model::gain $folder compression_$level $params 10e6]
-    lappend rows [list $level [format %.4f $gain]]
-}
-write_table [file join $folder compression.txt] "pav_dbm gain_db" $rows
-
-# GAIN AGAINST IF
-# Each IF divides three times the LO, so that the IF period holds whole RF periods.
-# The longest runs keep fewer rows.
-foreach label {810 302} f_ifs {{0.1e6 0.3e6 1e6 3e6 10e6 18e6 30e6 45e6} {0.1e6 0.3e6 1e6 3.02e6 10.066667e6 18.12e6 30.2e6 45.3e6}} {
-    set params [lindex [dict get $codes $label] [dict get $best $label]]
-    set f_lo [dict get $params f_lo]
-    set rows {}
-    foreach f_if $f_ifs {
-        set run [at_if $params $f_if]
-        dict set run f_rf [expr {3.0 * $f_lo + $f_if}]
-        dict set run t_out [expr {$f_if < 1e6 ? 2e-11 : 5e-12}]
-        set gain [model::gain $folder if_${label}_[format %.0f [expr {$f_if / 1e3}]]k $run $f_if]
-        lappend rows [list [format %.4f [expr {$f_if / 1e6}]] [format %.4f $gain]]
-    }
-    write_table [file join $folder if_$label.txt] "f_if_mhz gain_db" $rows
-}
-
-# HARMONIC RESPONSE
-# Conversion from n f_LO plus and minus the IF into the IF.
-foreach label {810 302} {
-    set f_if [dict get $plans $label f_if]
-    set params [at_if [lindex [dict get $codes $label] [dict get $best $label]] $f_if]
-    set f_lo [dict get $params f_lo]
-    set rows {}
-    for {set n 1} {$n <= 7} {incr n} {
-        set row [list $n]
-        foreach sign {1 -1} side {upper lower} {
-            dict set params f_rf [expr {$n * $f_lo + $sign * $f_if}]
-            lappend row [format %.3f [model::gain $folder harmonic_${label}_${n}_$side $params $f_if]]
-        }
-        lappend rows $row
-    }
-    write_table [file join $folder harmonics_$label.txt] "n upper_db lower_db" $rows
+    write_table [file join $folder codes_${label}_$corner.dat] "code gain_db" $rows
 }

@@ -4,267 +4,382 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl model.tcl]
 set cases [file join $here cases]
-set model_folder [file normalize [file join $here .. build model test]]
+set folder [file normalize [file join $here .. build model test]]
+file mkdir $folder
 
 # The IF period holds 20 LO periods and 61 RF periods, so runs stay short.
 set f_lo 810e6
 set f_if [expr {$f_lo / 20.0}]
 set f_rf [expr {3.0 * $f_lo + $f_if}]
-set plan [dict merge [model::default_params] [list f_rf $f_rf t_save 10e-9 \
-    t_stop [expr {10e-9 + 1.0 / $f_if}]]]
+set half [expr {0.5 / $f_lo}]
+set settings [dict create f_lo $f_lo f_rf $f_rf pav_dbm -20 code 0 range 0 \
+    t_save 5e-9 t_stop [expr {5e-9 + 1.0 / $f_if}] t_out 5e-12]
 
-# An ideal sampler: the hold node follows the pin within 0.05 ps in a 2 ps
-# window, and the follower passes the hold node at unity gain.
-set ideal [dict merge $plan {c_hold 1e-15 tau_h 0.05e-12 t_window 2e-12
-    follower_gain 1 follower_pole 20e9}]
-
-proc tone_of {table column freq} {
-    set times [measure::column $table time]
-    measure::correlate $times [measure::column $table $column] $freq \
-        [lindex $times 0] [lindex $times end]
+# An ideal sampler: 1 S into 1 fF with the pins driven from 1 mohm, a window
+# of 2 ps after each LO edge, and a follower of unity gain with its pole far off.
+proc table {args} {
+    set waves [dict create]
+    for {set band 0} {$band < 2} {incr band} {
+        for {set code 0} {$code < 16} {incr code} {
+            dict set waves [list $band $code] {0 {1.2 1.2 1.2} {1.2 1.2 1.2}}
+        }
+    }
+    dict merge [dict create vdd 1.2 vcm 0.3 r_source 1e-3 r_term 1e-3 c_block 1.0 c_hold 1e-15 \
+        follower_pole 20e9 wave_step 1e-12 gate_axis {0 1.2} pin_axis {-1 2} hold_axis {-1 2} \
+        conductance [lrepeat 16 1.0] follower_in {-1 2} follower_out {-1 2} waves $waves] $args
 }
 
-# Thevenin amplitude of the differential pin voltage, unloaded
-proc thevenin_amplitude {params} {
-    set power [expr {1e-3 * 10.0 ** ([dict get $params pav_dbm] / 10.0)}]
-    expr {sqrt(8.0 * 100.0 * $power) * [dict get $params r_term] /
-        ([dict get $params r_source] + [dict get $params r_term])}
+# Every code of both ranges open for length from the LO edge
+proc window {length} {
+    set count [expr {int(round($length / 1e-12)) + 1}]
+    set gates [lrepeat $count 1.2]
+    set waves [dict create]
+    for {set band 0} {$band < 2} {incr band} {
+        for {set code 0} {$code < 16} {incr code} {
+            dict set waves [list $band $code] [list 0 $gates $gates]
+        }
+    }
+    return $waves
+}
+
+proc written {name table} {
+    global folder
+    set path [file join $folder $name.params]
+    model::write_table $path "test table $name" $table
+    return $path
+}
+
+proc model_gain {name table {changes {}} {output if}} {
+    global folder settings f_if
+    model::gain $folder $name [written $name $table] [dict merge $settings $changes] $f_if $output
+}
+
+# Gain of a node that tracks the pin over the window from each LO edge and
+# holds for the rest of the half period, as the IF component of the node
+proc track_and_hold_db {window} {
+    global f_rf f_if half
+    set w [expr {2.0 * acos(-1.0) * $f_rf}]
+    set v [expr {2.0 * acos(-1.0) * $f_if}]
+    set a [expr {$w - $v}]
+    set re [expr {sin($a * $window) / $a}]
+    set im [expr {(1.0 - cos($a * $window)) / $a}]
+    # held part: exp(j w window) times the integral of exp(-j v t) over the rest
+    set hr [expr {(sin($v * $half) - sin($v * $window)) / $v}]
+    set hi [expr {(cos($v * $half) - cos($v * $window)) / $v}]
+    set re [expr {$re + cos($w * $window) * $hr - sin($w * $window) * $hi}]
+    set im [expr {$im + cos($w * $window) * $hi + sin($w * $window) * $hr}]
+    expr {20.0 * log10(hypot($re, $im) / $half)}
 }
 
 # KNOWN ANSWERS
 
 test model-x3 {an ideal sampler converts 3 f_lo + f_if at 0 dB} -body {
-    set gain [model::gain $model_folder x3 $ideal $f_if]
-    list [expr {abs($gain) < 0.1}] [format %.3f $gain]
+    set gain [model_gain x3 [table]]
+    list [expr {abs($gain) < 0.05}] [format %.3f $gain]
 } -match glob -result {1 *}
 
 test model-x2 {the two phases cancel 2 f_lo + f_if} -body {
-    set params [dict merge $ideal [list f_rf [expr {2.0 * $f_lo + $f_if}]]]
-    set gain [model::gain $model_folder x2 $params $f_if]
+    set gain [model_gain x2 [table] [list f_rf [expr {2.0 * $f_lo + $f_if}]]]
     list [expr {$gain < -40.0}] [format %.1f $gain]
 } -match glob -result {1 *}
 
 test model-pole {a follower pole at f_if costs 3.01 dB} -body {
-    set settled [dict merge $ideal [list t_save 50e-9 t_stop [expr {50e-9 + 1.0 / $f_if}]]]
-    set far [model::gain $model_folder pole_far $settled $f_if]
-    set near [model::gain $model_folder pole_near [dict merge $settled [list follower_pole $f_if]] $f_if]
+    set settled [list t_save 40e-9 t_stop [expr {40e-9 + 1.0 / $f_if}]]
+    set far [model_gain pole_far [table] $settled]
+    set near [model_gain pole_near [table follower_pole $f_if] $settled]
     set loss [expr {$far - $near}]
     list [expr {abs($loss - 10.0 * log10(2.0)) < 0.1}] [format %.3f $loss]
 } -match glob -result {1 *}
 
-# CONDUCTION TABLE
+test model-follower-gain {the follower's transfer sets the IF gain} -body {
+    set gain [model_gain follower_half [table follower_out {-0.5 1}]]
+    list [expr {abs($gain + 20.0 * log10(2.0)) < 0.05}] [format %.3f $gain]
+} -match glob -result {1 *}
 
-proc with_table {params values} {
-    set index 0
-    foreach value $values {
-        dict set params [format profile_%02d $index] $value
-        incr index
+test model-window {a window of 20 % of the period against an ideal track-and-hold} -body {
+    set length [expr {0.2 / $f_lo}]
+    set gain [model_gain window [table waves [window $length]]]
+    set expected [track_and_hold_db $length]
+    list [expr {abs($gain - $expected) < 0.1}] [format "%.3f %.3f" $gain $expected]
+} -match glob -result {1 *}
+
+test model-loaded {a stack of 40 ohm pulls a 25 ohm pin down by the divider's share} -body {
+    set open [window [expr {$half - 2e-12}]]
+    set table [table r_source 50 r_term 50 c_hold 1.0 conductance [lrepeat 16 0.025] waves $open]
+    set data [model::run $folder loaded [written loaded $table] $settings]
+    set times [measure::column $data time]
+    lassign [measure::correlate $times [measure::column $data rf] $f_rf [lindex $times 0] \
+        [expr {[lindex $times 0] + 1.0 / $f_if}]] amplitude
+    set thevenin [expr {sqrt(8.0 * 100.0 * 1e-5) * 0.5}]
+    set ratio [expr {$amplitude / $thevenin}]
+    list [expr {abs($ratio - 40.0 / 65.0) < 0.005}] [format %.4f $ratio]
+} -match glob -result {1 *}
+
+# CONDUCTANCE GRID
+
+# 30 mS below a pin voltage of 0.3 V, falling to none at 0.5 V
+set falling [table r_source 50 r_term 50 c_hold 1e-12 pin_axis {-1 0.3 0.5 2} \
+    conductance [lrepeat 4 0.03 0.03 0.03 0.03 0 0 0 0] waves [window 150e-12]]
+
+test model-linear {a flat grid gives one gain at -30 and +4 dBm} -body {
+    set flat [table r_source 50 r_term 50 c_hold 1e-12 conductance [lrepeat 16 0.03] waves [window 150e-12]]
+    set small [model_gain flat_small $flat {pav_dbm -30}]
+    set large [model_gain flat_large $flat {pav_dbm 4}]
+    list [expr {abs($small - $large) < 0.02}] [format "%.3f %.3f" $small $large]
+} -match glob -result {1 *}
+
+test model-compression {a conductance that falls with the pin voltage compresses at +4 dBm} -body {
+    set small [model_gain falling_small $falling {pav_dbm -30}]
+    set large [model_gain falling_large $falling {pav_dbm 4}]
+    list [expr {$small - $large > 0.5}] [format "%.3f %.3f" $small $large]
+} -match glob -result {1 *}
+
+# Conduction only with the RF-side gate at 1.2 V, whatever the hold side
+proc one_gate {hold rf} {
+    set waves [dict create]
+    for {set band 0} {$band < 2} {incr band} {
+        for {set code 0} {$code < 16} {incr code} {
+            dict set waves [list $band $code] [list 0 [lrepeat 3 $hold] [lrepeat 3 $rf]]
+        }
     }
-    return $params
+    table conductance [concat [lrepeat 8 0] [lrepeat 8 1.0]] waves $waves
 }
 
-test model-table-flat {a table of full conduction changes nothing} -body {
-    set flat [model::gain $model_folder table_none $plan $f_if]
-    set full [model::gain $model_folder table_full [with_table $plan [lrepeat 16 1.0]] $f_if]
-    expr {abs($flat - $full) < 1e-6}
+test model-gate {the RF-side gate of the wave drives the RF-side axis of the grid} -body {
+    set on [model_gain gate_rf_on [one_gate 0 1.2]]
+    set data [model::run $folder gate_rf_off [written gate_rf_off [one_gate 1.2 0]] $settings]
+    set moved [tcl::mathfunc::max {*}[lmap v [measure::column $data hold] {expr {abs($v)}}]]
+    list [expr {abs($on) < 0.05}] $moved
+} -match glob -result {1 0.0*}
+
+# PREDICTION FROM A TABLE
+
+test model-predict-window {the prediction of an ideal window is the track-and-hold's} -body {
+    set length [expr {0.2 / $f_lo}]
+    set predicted [model::predict [table waves [window $length]] 0 0 $f_lo $f_rf $f_if]
+    set expected [track_and_hold_db $length]
+    list [expr {abs($predicted - $expected) < 0.05}] [format "%.3f %.3f" $predicted $expected]
+} -match glob -result {1 *}
+
+test model-predict-model {the prediction of a 30 mS stack into 1 pF through 25 ohm is the model's} -body {
+    set finite [table r_source 50 r_term 50 c_hold 1e-12 conductance [lrepeat 16 0.03] waves [window 150e-12]]
+    set predicted [model::predict $finite 0 0 $f_lo $f_rf $f_if]
+    set data [model::run $folder predict [written predict $finite] $settings]
+    # the model's gain against the Thevenin voltage, as predicted
+    set times [measure::column $data time]
+    lassign [measure::correlate $times [measure::column $data if] $f_if [lindex $times 0] \
+        [expr {[lindex $times 0] + 1.0 / $f_if}]] amplitude
+    set gain [expr {20.0 * log10($amplitude / sqrt(8.0 * 100.0 * 1e-5) / 0.5)}]
+    list [expr {abs($predicted - $gain) < 0.1}] [format "%.3f %.3f" $predicted $gain]
+} -match glob -result {1 *}
+
+# TABLE FILES
+
+test model-table-round {a written table reads back the same} -body {
+    set table [table]
+    set back [model::read_table [written round $table]]
+    list [expr {[dict get $back c_hold] == [dict get $table c_hold]}] \
+        [dict get $back waves {1 15}] [llength [dict get $back conductance]]
+} -result {1 {0 {1.2 1.2 1.2} {1.2 1.2 1.2}} 16}
+
+test model-table-good {the committed test table runs} -body {
+    set gain [model::gain $folder good [file join $cases model_good.params] $settings $f_if]
+    measure::is_number $gain
 } -result 1
 
-# With a hold time constant far above the window and an RF period far above
-# it, each window moves the hold node in proportion to the integral of the
-# table. A gate rising linearly across the window into a switch in series with
-# one fully on conducts 2 (1 - ln 2) of the window, so the window matches a
-# plain one shorter by (2 ln 2 - 1) of it.
-test model-table-ramp {a table of a rising gate matches the plain window of its conduction} -body {
-    set slow_lo 100e6
-    set slow_if [expr {$slow_lo / 20.0}]
-    set base [dict merge $plan [list f_lo $slow_lo f_rf [expr {3.0 * $slow_lo + $slow_if}] \
-        c_hold 1e-12 tau_h 2e-9 follower_pole 20e9 follower_gain 1 v_overdrive 1e6 \
-        t_save 100e-9 t_stop [expr {100e-9 + 1.0 / $slow_if}]]]
-    set ramp [lmap k [lsearch -all [lrepeat 16 x] x] {expr {2.0 * ($k / 15.0) / (1.0 + $k / 15.0)}}]
-    set tabled [model::gain $model_folder table_ramp [with_table [dict merge $base {t_window 100e-12}] $ramp] $slow_if hold]
-    set plain [model::gain $model_folder table_plain [dict merge $base \
-        [list t_window [expr {100e-12 * (2.0 - 2.0 * log(2.0))}]]] $slow_if hold]
-    set full [model::gain $model_folder table_whole [dict merge $base {t_window 100e-12}] $slow_if hold]
-    list [expr {abs($tabled - $plain) < 0.05}] [expr {$full - $tabled > 0.5}] \
-        [format "%.3f %.3f %.3f" $tabled $plain $full]
-} -match glob -result {1 1 *}
+foreach {label message} {
+    garbled {not a number}
+    unknown_name {unknown entry}
+    missing_name {does not give}
+    repeated {repeats}
+    short_grid {conductances for a grid}
+    no_wave {no wave of range 1 code 15}
+    negative {negative conductance}
+} {
+    test model-file-$label "the model fails on a table with a fault ($label)" -body {
+        model::run $folder file_$label [file join $cases model_$label.params] $settings
+    } -returnCodes error -match glob -result "*$message*"
+}
 
-test model-table-partial {a table with points left out fails} -body {
-    model::gain $model_folder table_partial [with_table $plan {1 1 1}] $f_if
-} -returnCodes error -match glob -result {*of the 16 profile points*}
+foreach {label message} {
+    garbled {not a number}
+    unknown_name {unknown entry}
+    missing_name {gives no}
+    repeated {repeats}
+    short_grid {conductances for a grid}
+    no_wave {no wave of range 1 code 15}
+    negative {negative conductance}
+} {
+    test model-read-$label "the table reader fails on a table with a fault ($label)" -body {
+        model::read_table [file join $cases model_$label.params]
+    } -returnCodes error -match glob -result "*$message*"
+}
 
-test model-table-range {a table value above 1 fails} -body {
-    model::gain $model_folder table_range [with_table $plan [lrepeat 16 1.5]] $f_if
-} -returnCodes error -match glob -result {*from 0 to 1*}
+test model-read-missing {a table that is not there fails} -body {
+    model::read_table [file join $cases model_none.params]
+} -returnCodes error -match glob -result {*no readable table*}
 
-# The closed form holds for an IF far below the LO. At f_lo / 20 it is
-# 0.14 dB off, so this run uses f_lo / 100.
-test model-window {a window of 20 % against an ideal track-and-hold} -body {
-    set period [expr {1.0 / $f_lo}]
-    set window [expr {0.2 * $period}]
-    set slow_if [expr {$f_lo / 100.0}]
-    set params [dict merge $ideal [list f_rf [expr {3.0 * $f_lo + $slow_if}] t_window $window \
-        t_save 1e-9 t_stop [expr {1e-9 + 1.0 / $slow_if}]]]
-    set gain [model::gain $model_folder window $params $slow_if hold]
+# READERS OF THE BLOCK RUNS
 
-    set w [expr {2.0 * acos(-1.0) * 3.0 * $f_lo}]
-    set theta [expr {$w * $window}]
-    set hold [expr {$period / 2.0 - $window}]
-    set real [expr {2.0 / $period * (sin($theta) / $w + $hold * cos($theta))}]
-    set imaginary [expr {2.0 / $period * ((1.0 - cos($theta)) / $w + $hold * sin($theta))}]
-    set expected [expr {20.0 * log10(hypot($real, $imaginary))}]
-    list [expr {abs($gain - $expected) < 0.1}] [format %.3f $gain] [format %.3f $expected]
-} -match glob -result {1 * -4.869}
-
-# The hold node lags the RF by the centre of its step (window end plus a
-# quarter LO period) at f_if and leads it by the window at f_rf. The follower
-# adds its own pole's lag.
-test model-phase {the hold node and the IF keep the RF's phase} -body {
-    set table [model::run $model_folder phase $ideal]
-    lassign [tone_of $table rf $f_rf] - rf_phase
-    lassign [tone_of $table hold $f_if] - hold_phase
-    lassign [tone_of $table if $f_if] - if_phase
-    set pi [expr {acos(-1.0)}]
-    set window [dict get $ideal t_window]
-    set expected [expr {2.0 * $pi * ($f_rf * $window - $f_if * ($window + 0.25 / $f_lo))}]
-    set lag [expr {atan($f_if / [dict get $ideal follower_pole])}]
-    lmap {phase offset} [list $hold_phase 0.0 $if_phase $lag] {
-        set error [expr {$phase - $rf_phase - $expected + $offset}]
-        set error [expr {atan2(sin($error), cos($error))}]
-        list [expr {abs($error) < 0.01}] [format %.4f $error]
+# Rows of a stack whose current is 2 mA/V times (pin - hold), plus 1 mA/V per
+# volt of RF-side gate
+proc stack_rows {} {
+    set rows {}
+    foreach gate_rf {0.5 1.0} {
+        foreach gate_hold {0.5 1.0} {
+            foreach pin {0.0 0.2} {
+                foreach hold {0.05 0.25} {
+                    lappend rows [list $gate_rf $gate_hold $pin $hold \
+                        [expr {(2e-3 + 1e-3 * $gate_rf) * ($pin - $hold)}]]
+                }
+            }
+        }
     }
-} -match glob -result {{1 *} {1 *}}
+    return $rows
+}
 
-# SWITCH LOAD
+test model-grid {the grid gives each point's conductance times the units} -body {
+    set grid [model::grid [stack_rows] {0.5 1.0} {0.0 0.2} {0.05 0.25} 8]
+    list [llength $grid] [format %.4f [lindex $grid 0]] [format %.4f [lindex $grid end]]
+} -result {16 0.0200 0.0240}
 
-test model-unloaded {an ideal sampler leaves the pins at their Thevenin amplitude} -body {
-    set table [model::run $model_folder unloaded $ideal]
-    lassign [tone_of $table rf $f_rf] amplitude
-    set ratio [expr {$amplitude / [thevenin_amplitude $ideal]}]
-    list [expr {abs($ratio - 1.0) < 1e-3}] [format %.4f $ratio]
-} -match glob -result {1 *}
+test model-grid-missing {a grid point with no row fails} -body {
+    model::grid [lrange [stack_rows] 1 end] {0.5 1.0} {0.0 0.2} {0.05 0.25} 8
+} -returnCodes error -match glob -result {*no stack current*}
 
-# A 1 nF hold barely moves, so each pin sits on the divider to vcm through the
-# switch in every window, for 2 t_window / T of the time.
-test model-loaded {a switch of 40 ohm pulls the pins down by the divider's share} -body {
-    set params [dict merge $plan {c_hold 1e-9 tau_h 65e-9}]
-    set table [model::run $model_folder loaded $params]
-    lassign [tone_of $table rf $f_rf] amplitude
-    set r_th 25.0
-    set r_switch [expr {65e-9 / 1e-9 - $r_th}]
-    set duty [expr {2.0 * [dict get $params t_window] * $f_lo}]
-    set expected [expr {[thevenin_amplitude $params] * (1.0 - $duty * $r_th / ($r_th + $r_switch))}]
-    set ratio [expr {$amplitude / $expected}]
-    list [expr {abs($ratio - 1.0) < 5e-3}] [format %.4f $ratio]
-} -match glob -result {1 *}
+test model-grid-garbled {a row with a field that is no number fails} -body {
+    model::grid [lreplace [stack_rows] 3 3 {0.5 0.5 0.2 0.25 nan}] {0.5 1.0} {0.0 0.2} {0.05 0.25} 8
+} -returnCodes error -match glob -result {*holds nan*}
 
-# COMPRESSION
+test model-grid-equal {a point with the pin at the hold voltage fails} -body {
+    model::grid [stack_rows] {0.5 1.0} {0.0 0.2} {0.0 0.25} 8
+} -returnCodes error -match glob -result {*}
 
-test model-linear {a large overdrive gives one gain at -30 and 0 dBm} -body {
-    set params [dict merge $plan {v_overdrive 1e6}]
-    set low [model::gain $model_folder linear_low [dict merge $params {pav_dbm -30}] $f_if]
-    set high [model::gain $model_folder linear_high [dict merge $params {pav_dbm 0}] $f_if]
-    list [expr {abs($high - $low) < 0.01}] [format %.3f $low]
-} -match glob -result {1 *}
+# A follower that clips at 0.1 V, behind a pole at 50 MHz, driven at 10 MHz
+proc follower_run {} {
+    set pi [expr {acos(-1.0)}]
+    set tau [expr {1.0 / (2.0 * $pi * 50e6)}]
+    set times {}
+    set input {}
+    set output {}
+    set x 0.3
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 50e-12}]
+        set u [expr {0.3 + 0.4 * sin(2.0 * $pi * 10e6 * $t)}]
+        if {$k > 0} {
+            set x [expr {$x + ($u - $x) * (1.0 - exp(-50e-12 / $tau))}]
+        }
+        lappend times $t
+        lappend input $u
+        lappend output [expr {max(0.1, $x)}]
+    }
+    return [list $times $input $output]
+}
 
-test model-compression {a small overdrive compresses the gain at 0 dBm} -body {
-    set params [dict merge $plan {v_overdrive 0.15}]
-    set low [model::gain $model_folder compressed_low [dict merge $params {pav_dbm -30}] $f_if]
-    set high [model::gain $model_folder compressed_high [dict merge $params {pav_dbm 0}] $f_if]
-    set drop [expr {$low - $high}]
-    list [expr {$drop > 0.5}] [format %.2f $drop]
-} -match glob -result {1 *}
+test model-transfer {the transfer of a clipping follower is its clip} -body {
+    lassign [follower_run] times input output
+    set result [model::transfer $times $input $output 50e6 {0.0 0.2 0.4}]
+    lmap value $result {format %.3f $value}
+} -result {0.100 0.200 0.400}
 
-# STEP AND DEFAULTS
+test model-transfer-pole {a transfer read with no pole shows the lag} -body {
+    lassign [follower_run] times input output
+    set lagged [lindex [model::transfer $times $input $output 50e9 {0.0 0.2 0.4}] 1]
+    expr {abs($lagged - 0.2) > 0.002}
+} -result 1
 
-test model-step {the default step is within 0.02 dB of a 0.5 ps step} -body {
-    set coarse [model::gain $model_folder step_default $plan $f_if]
-    set fine [model::gain $model_folder step_fine [dict merge $plan {t_step 0.5e-12 t_out 1e-12}] $f_if]
-    list [expr {abs($coarse - $fine) < 0.02}] [format %.4f [expr {$coarse - $fine}]]
-} -match glob -result {1 *}
+test model-transfer-outside {an axis point that the input never reached fails} -body {
+    lassign [follower_run] times input output
+    model::transfer $times $input $output 50e6 {0.0 0.8}
+} -returnCodes error -match glob -result {*never crossed 0.8*}
 
-test model-defaults {the defaults run at the 2.44 GHz plan} -body {
-    set gain [model::gain $model_folder defaults [model::default_params] 10e6]
-    list [expr {$gain > -3.0 && $gain < 0.0}] [format %.2f $gain]
-} -match glob -result {1 *}
+# Gates of a 1 ns LO: the hold side high from 0.101 to 0.6 ns, the RF side low
+# from 0.101 ns + length to 0.7 ns, the code 0 for 3 periods, then 1 for 3
+proc gate_run {lengths} {
+    set times {}
+    set hold {}
+    set rf {}
+    set bit {}
+    for {set k 0} {$k <= 6000} {incr k} {
+        set t [expr {$k * 1e-12}]
+        set period [expr {int($t / 1e-9)}]
+        set phase [expr {$t - $period * 1e-9}]
+        set length [lindex $lengths [expr {min($period / 3, [llength $lengths] - 1)}]]
+        lappend times $t
+        lappend hold [expr {$phase >= 0.101e-9 && $phase < 0.6e-9 ? 1.2 : 0.0}]
+        lappend rf [expr {$phase >= 0.101e-9 + $length && $phase < 0.7e-9 ? 0.0 : 1.2}]
+        lappend bit [expr {$period >= 3 ? 1.2 : 0.0}]
+    }
+    return [list $times $hold $rf [list $bit [lrepeat 6001 0] [lrepeat 6001 0] [lrepeat 6001 0]]]
+}
 
-test model-rows {rows run from t_save to t_stop every t_out} -body {
-    set table [model::run $model_folder rows [list [file join $cases model_good.params]]]
-    set times [dict get $table time]
-    list [llength $times] [lindex $times 0] [lindex $times end]
-} -result {501 1.0000000000e-09 3.5000000000e-09}
+test model-waves {each code's wave starts before its pulse and ends after it} -body {
+    lassign [gate_run {150e-12 300e-12}] times hold rf bits
+    set waves [model::waves $times $hold $rf $bits 0.6 1e-9 0.0 2e-12 0.3 2]
+    lmap code {0 1} {
+        lassign [dict get $waves $code] start hold_side rf_side
+        list [format %.0f [expr {$start * 1e12}]] [llength $hold_side] [lindex $hold_side 0] [lindex $hold_side 1]
+    }
+} -result {{100 77 0.0000 1.2000} {100 152 0.0000 1.2000}}
 
-test model-last-row {the last row falls on t_stop where t_out does not divide the span} -body {
-    set params [dict merge $plan {t_save 1e-9 t_stop 1.0123e-9 t_out 5e-12}]
-    set times [dict get [model::run $model_folder last_row $params] time]
-    list [llength $times] [lindex $times end-1] [lindex $times end]
-} -result {4 1.0100000000e-09 1.0123000000e-09}
+test model-waves-missing {a code that never holds a whole period fails} -body {
+    lassign [gate_run {150e-12 300e-12}] times hold rf bits
+    model::waves $times $hold $rf $bits 0.6 1e-9 0.0 2e-12 0.3 3
+} -returnCodes error -match glob -result {*no whole LO period of code 2*}
 
-test model-short {a run that ends inside the IF period fails} -body {
-    model::gain $model_folder short [dict merge $plan {t_stop 20e-9}] $f_if
-} -returnCodes error -match glob -result {*ends before one IF period*}
+test model-waves-closed {a code whose stack never opens fails} -body {
+    lassign [gate_run {0.0 300e-12}] times hold rf bits
+    model::waves $times $hold $rf $bits 0.6 1e-9 0.0 2e-12 0.3 2
+} -returnCodes error -match glob -result {*code 0 never opens*}
 
-# BUILD
+test model-remainder {what is left of an exponential from two readings} -body {
+    set value [list apply {t {expr {100.0 + 5.0 * exp(-$t / 10e-9)}}}]
+    set left [model::remainder [{*}$value 60e-9] [{*}$value 55e-9] 5e-9 10e-9]
+    list [format %.5f $left] [format %.5f [expr {5.0 * exp(-6.0)}]]
+} -result {0.01239 0.01239}
 
-test model-build-once {a build newer than the source is kept} -body {
-    set image [model::build $model_folder]
-    set built [file mtime $image]
-    list [string equal [model::build $model_folder] $image] [expr {[file mtime $image] == $built}]
+test model-remainder-rising {a reading that still rises gives a negative remainder} -body {
+    expr {[model::remainder 99.0 98.0 5e-9 10e-9] < 0.0 && [model::remainder 98.0 99.0 5e-9 10e-9] > 0.0}
+} -result 1
+
+test model-code-order {the best code first, the second next, then the rest} -body {
+    list [model::code_order 2 0] [model::code_order 0 1]
+} -result {{2 0 1 3 4 5 6 7 8 9 10 11 12 13 14 15} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}
+
+test model-code-order-same {a second code equal to the best fails} -body {
+    model::code_order 3 3
+} -returnCodes error -match glob -result {*both 3*}
+
+test model-code-sources {each bit steps where the code changes} -body {
+    model::code_sources {2 1 5} {100e-9 25e-9 5e-9} 50e-12 1.2
+} -result {{vtrim0 trim0 0 pwl(0 0.0 1.000000e-07 0.0 1.000500e-07 1.2 1.300000e-07 1.2)} {vtrim1 trim1 0 pwl(0 1.2 1.000000e-07 1.2 1.000500e-07 0.0 1.300000e-07 0.0)} {vtrim2 trim2 0 pwl(0 0.0 1.250000e-07 0.0 1.250500e-07 1.2 1.300000e-07 1.2)} {vtrim3 trim3 0 pwl(0 0.0 1.300000e-07 0.0)}}
+
+test model-code-sources-bad {a code above 15 or a missing duration fails} -body {
+    list [catch {model::code_sources {16} {1e-9} 50e-12 1.2}] [catch {model::code_sources {1 2} {1e-9} 50e-12 1.2}]
 } -result {1 1}
 
-test model-build-broken {a model that does not compile fails} -setup {
-    set saved_root $model::root
-    set model::root [makeDirectory model_broken]
-    file mkdir [file join $model::root model]
-    set channel [open [file join $model::root model ssmix.sv] w]
-    puts $channel "module ssmix;\n  real x = ;\nendmodule"
-    close $channel
-} -body {
-    model::build [file join $model::root build]
-} -cleanup {
-    set model::root $saved_root
-    removeDirectory model_broken
-} -returnCodes error -match glob -result {*iverilog failed*}
+# JOBS
 
-# PARAMETER FILES
+test model-pool {every job runs, and each writes its log} -body {
+    set jobs_folder [file join $folder pool_good]
+    file delete -force $jobs_folder
+    model::pool $jobs_folder {a {sh -c "echo one"} b {sh -c "echo two"} c {sh -c "echo three"}} 2
+    lmap name {a b c} {string trim [read [set channel [open [file join $jobs_folder $name.log]]]][close $channel]}
+} -result {one two three}
 
-test model-write {parameters are written one a line} -body {
-    set path [makeFile {} model_write.params]
-    model::write_params $path {f_lo 810e6 t_step 2e-12}
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set text
-} -cleanup {
-    removeFile model_write.params
-} -result "f_lo = 810e6\nt_step = 2e-12\n"
+test model-pool-failure {a job that fails fails the pool, which still runs the rest} -body {
+    set jobs_folder [file join $folder pool_bad]
+    file delete -force $jobs_folder
+    set result [catch {model::pool $jobs_folder {a {sh -c "exit 3"} b {sh -c "echo two"}} 1} message]
+    list $result $message [file exists [file join $jobs_folder b.log]]
+} -match glob -result {1 {*failed: a *} 1}
 
-foreach {label file message} {
-    missing-file model_no_such.params {*cannot open the parameter file*}
-    missing-name model_missing_name.params {*does not give t_out*}
-    unknown-name model_unknown_name.params {*unknown parameter t_hold*}
-    garbled model_garbled.params {*c_hold = 1e-12x is not a finite number*}
-    overflow model_overflow.params {*vcm = 1e999 is not a finite number*}
-    repeated model_repeated.params {*repeats t_step*}
-    no-equals model_no_equals.params {*is not name = value*}
-} {
-    test model-file-$label "a parameter file with a fault fails ($label)" -body {
-        model::run $model_folder file_$label [list [file join $cases $file]]
-    } -returnCodes error -match glob -result $message
-}
+test model-pool-missing {a job whose command does not exist fails} -body {
+    model::pool [file join $folder pool_missing] {a {no_such_command_here}} 1
+} -returnCodes error -match glob -result {*failed: a*}
 
-foreach {label change message} {
-    window-long {t_window 617.3e-12} {*t_window must lie between*}
-    window-zero {t_window 0} {*t_window must lie between*}
-    switch {tau_h 25e-12} {*above the pin's Thevenin resistance*}
-    step {t_step 0} {*t_step must be above zero*}
-    step-long {t_step 200e-12} {*quarter of the RF period*}
-    save {t_save 40e-9} {*t_save must be below t_stop*}
-    hold {c_hold -1e-12} {*c_hold must be above zero*}
-} {
-    test model-reject-$label "a value that makes no sense fails ($label)" -body {
-        model::run $model_folder reject_$label [dict merge $plan $change]
-    } -returnCodes error -match glob -result $message
-}
+test model-pool-limit {a limit below one fails} -body {
+    model::pool [file join $folder pool_limit] {a {sh -c "echo one"}} 0
+} -returnCodes error -match glob -result {*job limit*}
 
 cleanupTests
