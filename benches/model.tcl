@@ -95,13 +95,7 @@ proc block_deck {name params include {control {}} {lines {}}} {
 # A figure that a block deck echoed as 'name = value'.
 proc logged {name figure} {
     global top
-    set channel [open [file join $top $name run.log] r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^$figure = (\\S+)\\s*$" $text -> value] || ![measure::is_number $value]} {
-        error "model: no value of $figure in $name/run.log"
-    }
-    return $value
+    model::figure [file join $top $name run.log] $figure
 }
 
 proc chain_job {band code pav_dbm name} {
@@ -111,13 +105,7 @@ proc chain_job {band code pav_dbm name} {
 
 proc chain_gain {name} {
     global top
-    set channel [open [file join $top jobs $name.log] r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^gain_db = (\S+)$} $text -> gain] || ![measure::is_number $gain]} {
-        error "model: chain run $name printed no gain"
-    }
-    return $gain
+    model::figure [file join $top jobs $name.log] gain_db
 }
 
 # RUNS THAT NEED NO MODEL
@@ -159,14 +147,7 @@ foreach name [concat stack follower [lmap label [dict keys $ranges] {string cat 
 }
 
 # STACK
-set rows {}
-set channel [open [file join $top stack stack.dat] r]
-foreach line [split [read $channel] \n] {
-    set line [string trim $line]
-    if {$line eq "" || ![measure::is_number [lindex $line 0]]} continue
-    lappend rows [lrange $line 1 end]
-}
-close $channel
+set rows [model::stack_rows [file join $top stack stack.dat]]
 set conductance [model::grid $rows $gate_axis $pin_axis $hold_axis $units]
 set c_hold [logged stack c_hold_f]
 if {$c_hold <= 0.0} {

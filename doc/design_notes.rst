@@ -461,3 +461,99 @@ loads in every chain bench.
   and the duty by a hundredth of a point. The rejection's
   worst sample moves most, by 2.4 dB, so on the schematic core the row
   would miss in one of its 20 samples.
+
+Model with pins and block tables
+--------------------------------
+
+The model (model/ssmix.sv) now takes the IP's pins and reads a table for its
+corner (model/params/CORNER.params). The model bench writes the table from
+block runs at the corner and judges it with no parameter fitted: the gate
+waves of every code from a duty run of each range (benches/model_duty.inc),
+the unit stack's conductance over a grid of both gate voltages and both
+channel voltages from DC sweeps, the hold capacitance from an AC run of the
+core with every gate low, and the follower's pole and its transfer from a
+10 MHz run at 0.45 V. The committed tables are those of the bench runs below,
+whose block runs are the ones that ``make model-params`` makes.
+
+Figures from ``signoff sim signoff/mixer.toml model --corner C`` (model
+against the transistor chain with the extracted core, -20 dBm available):
+
+=========  ====  ====  =========  =============  ==========
+corner     LO    code  model dB   transistor dB  error dB
+=========  ====  ====  =========  =============  ==========
+tt         810   0     -1.137     -1.357         0.22
+tt         810   1     -1.443     -1.552         0.11
+tt         302   0     -1.200     -1.182         0.02
+tt         302   1     -1.467     -1.374         0.09
+ss_cold    810   2     -0.540     -2.235         1.69
+ss_cold    810   0     +0.014     -3.533         3.55
+ss_cold    302   0     -0.778     -1.636         0.86
+ss_cold    302   1     -1.229     -2.042         0.81
+ff_hot     810   0     -0.918     -1.514         0.60
+ff_hot     810   1     -1.181     -1.760         0.58
+ff_hot     302   0     -0.498     -0.986         0.49
+ff_hot     302   1     -0.701     -1.164         0.46
+=========  ====  ====  =========  =============  ==========
+
+The first code of each range is the datasheet's best code. The model puts
+code 0 first in both ranges at every corner, also at ss_cold, where the
+datasheet gives code 2 at 810 MHz. At tt the model's gain falls by 0.69 dB
+from -20 to +4 dBm available (code 0, 810 MHz) and the transistors' by
+1.25 dB. The tt figures are from the run before the second code's hold was
+lengthened (see below).
+
+- **vvp crashed reading the table.** A string passed out of a nested
+  automatic task, and an output argument bound to an array element indexed
+  by an automatic variable, made vvp stop with a segmentation fault before
+  the first line of output. The reader now keeps the current word and
+  number in module variables.
+- **Words split at every r.** Icarus reads "\r" in a string literal as a
+  plain r, so the reader took r as white space and read r_source as _sou.
+  The carriage return is written as 8'd13.
+- **Capacitance on the wrong node.** The hold capacitance taken from the
+  current into rf_p with phase 0 on was 1256 fF at tt, because it held the
+  pin side's junctions and gate overlap too. Taken at hold_p with every gate
+  low it is 1099 fF (999 fF at ff_hot, 1199 fF at ss_cold).
+- **Model run of 33 s.** Automatic functions and two passes of the pin
+  solution over the four-dimensional grid took 33 s for one 120 ns run. The
+  gate positions are now found once a step for both pins and the
+  conductance is taken at the pin voltage of the step before, which gives
+  12.7 s and the same gain within 1e-5 dB.
+- **ON time of the second code not settled.** In a run counting the codes
+  up with four LO periods each, the ON time kept rising after each change
+  of code, with about 9 ns, and code 1 read 1.14 ps short at 810 MHz (tt).
+  The model's duty run now holds the best code for 100 ns from start-up and
+  the second code next. With 25 ns the second code read 0.21 ps (810 MHz)
+  and 0.37 ps (302 MHz) short at tt, so it holds for 40 ns, which gives
+  0.007 to 0.041 ps at ss_cold and ff_hot. The best code at ss_cold 302 MHz
+  is 1.65 ps short after 100 ns, so the bias at -40 C settles more slowly
+  than the 10 ns assumed; this is open.
+- **Prediction of the testbench 3.4 dB off at code 8.** The table's own
+  prediction first took the half period from the LO edge, while the waves
+  start 460 ps after it and reach past half the period at 810 MHz. It now
+  integrates over the half period from the wave's start, and lies within
+  0.02 dB of the model at codes 0 and 8 (tests/model_tb.test).
+
+Rows that miss, with the attempt behind each:
+
+- **model_810 and model_810_second at ss_cold (1.69 and 3.55 dB).**
+  Attempt 1 is the model above. Its stack conducts with a per-pulse
+  settling of 0.23 at code 0 (137 ohm a path at the pulse's peak, with the
+  gates reaching 1.04 V and 1.17 V), so it samples nearly as an ideal
+  sampler (+0.01 dB), while the transistors lose 3.53 dB, which needs a
+  settling near 0.04. The table's prediction (model::predict) gives the same
+  as the model, so the loss lies outside what the DC conductance and the
+  gate waves give. The charge of the middle island and of the channel, which
+  the DC grid leaves out, and the gate waves under the RF's kick are not yet
+  in the model. Until then the locked row model_810 misses at ss_cold.
+- **model_compression at tt (0.56 dB against 0.5 dB).** Attempt 1 is the
+  model above: its hold nodes lose 0.43 dB and its follower 0.26 dB from -20
+  to +4 dBm, against 1.25 dB in all on transistors. The same missing charge
+  is signal dependent, so it is a likely cause.
+- **The errors at tt and ff_hot (0.02 to 0.60 dB)** all have the model above
+  the transistors, which points the same way.
+
+The planted fault (dl0 and dl180 swapped on the core instance in the top
+cell) aims at the row model_810_large, the model against the chain at
++4 dBm available at tt. The model's block runs wire the delay lines to the
+core themselves, so only the chain's figure moves.

@@ -208,6 +208,54 @@ proc model::write_log {path text} {
 
 # BLOCK RUN READERS
 
+# The number that a run's log printed as 'name = value'.
+proc model::figure {path name} {
+    if {![file readable $path]} {
+        error "model: no log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^[string map {. \\.} $name] = (\\S+)\\s*$" $text -> value]} {
+        error "model: $path prints no $name"
+    }
+    if {![measure::is_number $value]} {
+        error "model: $path prints $name = $value, which is no number"
+    }
+    return $value
+}
+
+# Rows of the stack sweep as ngspice appends them, a header before each
+# sweep: the scale and five columns, of which the five are returned.
+proc model::stack_rows {path} {
+    if {![file readable $path]} {
+        error "model: no stack sweep at $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [lindex $line 0] eq "v-sweep"} continue
+        if {[llength $line] != 6} {
+            error "model: $path line $number has [llength $line] fields, not 6"
+        }
+        foreach value $line {
+            if {![measure::is_number $value]} {
+                error "model: $path line $number holds $value"
+            }
+        }
+        lappend rows [lrange $line 1 end]
+    }
+    if {[llength $rows] == 0} {
+        error "model: $path holds no rows"
+    }
+    return $rows
+}
+
 # Conductance grid of one stack path from DC rows of gate_rf, gate_hold, pin,
 # hold and the current from pin to hold, times units in parallel. Returns the
 # conductances in the table's order (gate_rf outermost, hold innermost).

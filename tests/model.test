@@ -221,6 +221,42 @@ test model-read-missing {a table that is not there fails} -body {
 
 # READERS OF THE BLOCK RUNS
 
+proc written_text {name text} {
+    global folder
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test model-figure {a figure printed as name = value is read} -body {
+    set path [written_text figure.log "Doing analysis\nc_hold_f = 1.09877E-12\ngain_db = -1.3571\n"]
+    list [model::figure $path c_hold_f] [model::figure $path gain_db]
+} -result {1.09877E-12 -1.3571}
+
+test model-figure-missing {a figure that the log does not print fails} -body {
+    model::figure [written_text figure_missing.log "c_hold_f = \n"] c_hold_f
+} -returnCodes error -match glob -result {*prints no c_hold_f*}
+
+test model-figure-garbled {a figure that is no number fails} -body {
+    model::figure [written_text figure_garbled.log "gain_db = nan\n"] gain_db
+} -returnCodes error -match glob -result {*no number*}
+
+test model-stack-rows {every sweep's rows are read and each header skipped} -body {
+    set header "v-sweep g_rf g_hold v_pin v_hold current\n"
+    set path [written_text stack.dat "$header-0.25 0.3 0.3 -0.25 -0.2 -2e-05\n$header-0.15 0.35 0.3 -0.15 -0.2 1e-05\n"]
+    model::stack_rows $path
+} -result {{0.3 0.3 -0.25 -0.2 -2e-05} {0.35 0.3 -0.15 -0.2 1e-05}}
+
+test model-stack-rows-short {a row with a field left out fails} -body {
+    model::stack_rows [written_text stack_short.dat "v-sweep g_rf g_hold v_pin v_hold current\n-0.25 0.3 0.3 -0.25 -0.2\n"]
+} -returnCodes error -match glob -result {*5 fields, not 6*}
+
+test model-stack-rows-empty {a sweep with no rows fails} -body {
+    model::stack_rows [written_text stack_empty.dat "v-sweep g_rf g_hold v_pin v_hold current\n"]
+} -returnCodes error -match glob -result {*no rows*}
+
 # Rows of a stack whose current is 2 mA/V times (pin - hold), plus 1 mA/V per
 # volt of RF-side gate
 proc stack_rows {} {
