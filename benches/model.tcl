@@ -184,7 +184,7 @@ dict for {label range} $ranges {
 
     # ON time at half the supply and, for the codes read, what is left of its settling
     lassign [measure::intervals $times $gate_hold rise $gate_rf fall $level] lengths - - starts
-    set by_code [measure::by_code $times $bits $level $starts $lengths $keep]
+    set by_code [model::on_by_code $times $bits $level $starts $lengths $keep]
     for {set code 0} {$code < 16} {incr code} {
         set list [dict get $by_code $code]
         dict set on $label ton $code [measure::mean [lrange $list end-1 end]]

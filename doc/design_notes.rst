@@ -524,10 +524,14 @@ lengthened (see below).
   of code, with about 9 ns, and code 1 read 1.14 ps short at 810 MHz (tt).
   The model's duty run now holds the best code for 100 ns from start-up and
   the second code next. With 25 ns the second code read 0.21 ps (810 MHz)
-  and 0.37 ps (302 MHz) short at tt, so it holds for 40 ns, which gives
-  0.007 to 0.041 ps at ss_cold and ff_hot. The best code at ss_cold 302 MHz
-  is 1.65 ps short after 100 ns, so the bias at -40 C settles more slowly
-  than the 10 ns assumed; this is open.
+  and 0.37 ps (302 MHz) short at tt, so it holds for 40 ns, which leaves
+  0.004 to 0.042 ps at ss_cold and ff_hot for the codes read.
+- **An ON interval across a change of code.** The last interval of the best
+  code at ss_cold 302 MHz started just before the trim bits moved and read
+  422.9 ps against 413.8 ps, which showed as a settling remainder of
+  1.65 ps. The reader (model::on_by_code) now leaves out an interval whose
+  code differs at its start and end. The model's waves take whole LO periods
+  of one code and were not affected.
 - **Prediction of the testbench 3.4 dB off at code 8.** The table's own
   prediction first took the half period from the LO edge, while the waves
   start 460 ps after it and reach past half the period at 810 MHz. It now
@@ -545,7 +549,10 @@ Rows that miss, with the attempt behind each:
   as the model, so the loss lies outside what the DC conductance and the
   gate waves give. The charge of the middle island and of the channel, which
   the DC grid leaves out, and the gate waves under the RF's kick are not yet
-  in the model. Until then the locked row model_810 misses at ss_cold.
+  in the model. The ON time's start-up is not the cause: in the model's duty
+  run at ss_cold the best code is 3.3 ps short at 30 ns, where the chain
+  starts to read, and settled by 65 ns. Until then the locked row model_810
+  misses at ss_cold.
 - **model_compression at tt (0.56 dB against 0.5 dB).** Attempt 1 is the
   model above: its hold nodes lose 0.43 dB and its follower 0.26 dB from -20
   to +4 dBm, against 1.25 dB in all on transistors. The same missing charge

@@ -444,6 +444,21 @@ proc model::code_order {best second} {
     return $order
 }
 
+# The last keep ON times of each code, leaving out an interval in which the
+# code changes. Returns a dict of code to ON times in time order.
+proc model::on_by_code {times bits level starts lengths keep} {
+    set kept_starts {}
+    set kept_lengths {}
+    foreach start $starts length $lengths {
+        if {[measure::code_at $times $bits $start $level]
+                == [measure::code_at $times $bits [expr {$start + $length}] $level]} {
+            lappend kept_starts $start
+            lappend kept_lengths $length
+        }
+    }
+    measure::by_code $times $bits $level $kept_starts $kept_lengths $keep
+}
+
 # What remains of an exponential settling with time constant tau at the late
 # reading, from two readings span apart.
 proc model::remainder {late early span tau} {

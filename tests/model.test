@@ -368,6 +368,13 @@ test model-waves-closed {a code whose stack never opens fails} -body {
     model::waves $times $hold $rf $bits 0.6 1e-9 0.0 2e-12 0.3 2
 } -returnCodes error -match glob -result {*code 0 never opens*}
 
+test model-on-by-code {an ON interval in which the code changes is left out} -body {
+    set times {0 1 2 3 4 5 6 7 8 9}
+    set bit {0 0 0 0 0 1 1 1 1 1}
+    set zeros [lrepeat 10 0]
+    model::on_by_code $times [list $bit $zeros $zeros $zeros] 0.5 {0.5 2.5 4.5 6.5} {1.0 1.0 1.0 1.0} 2
+} -result {0 {1.0 1.0} 1 1.0}
+
 test model-remainder {what is left of an exponential from two readings} -body {
     set value [list apply {t {expr {100.0 + 5.0 * exp(-$t / 10e-9)}}}]
     set left [model::remainder [{*}$value 60e-9] [{*}$value 55e-9] 5e-9 10e-9]
