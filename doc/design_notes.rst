@@ -481,10 +481,10 @@ against the transistor chain with the extracted core, -20 dBm available):
 =========  ====  ====  =========  =============  ==========
 corner     LO    code  model dB   transistor dB  error dB
 =========  ====  ====  =========  =============  ==========
-tt         810   0     -1.137     -1.357         0.22
-tt         810   1     -1.443     -1.552         0.11
-tt         302   0     -1.200     -1.182         0.02
-tt         302   1     -1.467     -1.374         0.09
+tt         810   0     -1.140     -1.357         0.22
+tt         810   1     -1.448     -1.552         0.10
+tt         302   0     -1.203     -1.182         0.02
+tt         302   1     -1.471     -1.374         0.10
 ss_cold    810   2     -0.540     -2.235         1.69
 ss_cold    810   0     +0.014     -3.533         3.55
 ss_cold    302   0     -0.778     -1.636         0.86
@@ -497,10 +497,10 @@ ff_hot     302   1     -0.701     -1.164         0.46
 
 The first code of each range is the datasheet's best code. The model puts
 code 0 first in both ranges at every corner, also at ss_cold, where the
-datasheet gives code 2 at 810 MHz. At tt the model's gain falls by 0.69 dB
-from -20 to +4 dBm available (code 0, 810 MHz) and the transistors' by
-1.25 dB. The tt figures are from the run before the second code's hold was
-lengthened (see below).
+datasheet gives code 2 at 810 MHz. At tt and +4 dBm available (code 0,
+810 MHz) the model gives -1.826 dB and the transistors -2.609 dB (0.78 dB
+apart, row model_810_large), so the model's gain falls by 0.69 dB from
+-20 dBm and the transistors' by 1.25 dB (row model_compression).
 
 - **vvp crashed reading the table.** A string passed out of a nested
   automatic task, and an output argument bound to an array element indexed
@@ -555,12 +555,26 @@ Rows that miss, with the attempt behind each:
   misses at ss_cold.
 - **model_compression at tt (0.56 dB against 0.5 dB).** Attempt 1 is the
   model above: its hold nodes lose 0.43 dB and its follower 0.26 dB from -20
-  to +4 dBm, against 1.25 dB in all on transistors. The same missing charge
+  to +4 dBm, against 1.25 dB in all on transistors (0.57 dB apart). The same missing charge
   is signal dependent, so it is a likely cause.
 - **The errors at tt and ff_hot (0.02 to 0.60 dB)** all have the model above
   the transistors, which points the same way.
 
+``make model-sweeps CORNER=tt`` with the tt table gives a 1 dB compression
+point of +4.63 dBm available (code 0, 810 MHz), against +9.4 dBm for the
+model before and +3.19 dBm on transistors. Its gain first rises, from
+-1.14 dB at -20 dBm to -0.32 dB at -4 dBm. The follower's transfer from the
+10 MHz run has a slope of 1.13 from 0.23 to 0.28 V, which a follower cannot
+have statically: the reader averages the rising and falling crossings, and
+the output stage lags more on one of them near its low end. This is open,
+and the compression curve of the datasheet should not be taken from the
+model until it is fixed. The IF response falls by 1.0 dB from 2 to 40 MHz.
+
 The planted fault (dl0 and dl180 swapped on the core instance in the top
 cell) aims at the row model_810_large, the model against the chain at
 +4 dBm available at tt. The model's block runs wire the delay lines to the
-core themselves, so only the chain's figure moves.
+core themselves, so only the chain's figure moves. On a patched copy
+(``signoff sim signoff/mixer.toml model --corner tt``) the chain gave
+-8.33 dB at +4 dBm against the model's unchanged -1.83 dB, so
+gain_error_810_large_db moved from 0.78 to 6.50 dB, and every other model
+row missed too (5.77 dB for model_810, 8.86 dB for model_302).
