@@ -665,3 +665,120 @@ table does not say whether the new core moved the skew against it.
 Note that ``make l-shift`` (review/l_shift.tcl) still names the drivers'
 former instances (xp_a0_1, xn_a0_2 and the rest), which the schematic now
 writes finger by finger, and will stop at the first of them. It was not run.
+
+Model with pins and block tables
+--------------------------------
+
+The model (model/ssmix.sv) now takes the IP's pins and reads a table for its
+corner (model/params/CORNER.params). The model bench writes the table from
+block runs at the corner and judges it with no parameter fitted: the gate
+waves of every code from a duty run of each range (benches/model_duty.inc),
+the unit stack's conductance over a grid of both gate voltages and both
+channel voltages from DC sweeps, the hold capacitance from an AC run of the
+core with every gate low, and the follower's pole and its transfer from a
+10 MHz run at 0.45 V. The committed tables are those of the bench runs below,
+whose block runs are the ones that ``make model-params`` makes.
+
+Figures from ``signoff sim signoff/mixer.toml model --corner C`` (model
+against the transistor chain with the extracted core, -20 dBm available):
+
+=========  ====  ====  =========  =============  ==========
+corner     LO    code  model dB   transistor dB  error dB
+=========  ====  ====  =========  =============  ==========
+tt         810   0     -1.140     -1.357         0.22
+tt         810   1     -1.448     -1.552         0.10
+tt         302   0     -1.203     -1.182         0.02
+tt         302   1     -1.471     -1.374         0.10
+ss_cold    810   2     -0.540     -2.235         1.69
+ss_cold    810   0     +0.014     -3.533         3.55
+ss_cold    302   0     -0.778     -1.636         0.86
+ss_cold    302   1     -1.229     -2.042         0.81
+ff_hot     810   0     -0.918     -1.514         0.60
+ff_hot     810   1     -1.181     -1.760         0.58
+ff_hot     302   0     -0.498     -0.986         0.49
+ff_hot     302   1     -0.701     -1.164         0.46
+=========  ====  ====  =========  =============  ==========
+
+The first code of each range is the datasheet's best code. The model puts
+code 0 first in both ranges at every corner, also at ss_cold, where the
+datasheet gives code 2 at 810 MHz. At tt and +4 dBm available (code 0,
+810 MHz) the model gives -1.826 dB and the transistors -2.609 dB (0.78 dB
+apart, row model_810_large), so the model's gain falls by 0.69 dB from
+-20 dBm and the transistors' by 1.25 dB (row model_compression).
+
+- **vvp crashed reading the table.** A string passed out of a nested
+  automatic task, and an output argument bound to an array element indexed
+  by an automatic variable, made vvp stop with a segmentation fault before
+  the first line of output. The reader now keeps the current word and
+  number in module variables.
+- **Words split at every r.** Icarus reads "\r" in a string literal as a
+  plain r, so the reader took r as white space and read r_source as _sou.
+  The carriage return is written as 8'd13.
+- **Capacitance on the wrong node.** The hold capacitance taken from the
+  current into rf_p with phase 0 on was 1256 fF at tt, because it held the
+  pin side's junctions and gate overlap too. Taken at hold_p with every gate
+  low it is 1099 fF (999 fF at ff_hot, 1199 fF at ss_cold).
+- **Model run of 33 s.** Automatic functions and two passes of the pin
+  solution over the four-dimensional grid took 33 s for one 120 ns run. The
+  gate positions are now found once a step for both pins and the
+  conductance is taken at the pin voltage of the step before, which gives
+  12.7 s and the same gain within 1e-5 dB.
+- **ON time of the second code not settled.** In a run counting the codes
+  up with four LO periods each, the ON time kept rising after each change
+  of code, with about 9 ns, and code 1 read 1.14 ps short at 810 MHz (tt).
+  The model's duty run now holds the best code for 100 ns from start-up and
+  the second code next. With 25 ns the second code read 0.21 ps (810 MHz)
+  and 0.37 ps (302 MHz) short at tt, so it holds for 40 ns, which leaves
+  0.004 to 0.042 ps at ss_cold and ff_hot for the codes read.
+- **An ON interval across a change of code.** The last interval of the best
+  code at ss_cold 302 MHz started just before the trim bits moved and read
+  422.9 ps against 413.8 ps, which showed as a settling remainder of
+  1.65 ps. The reader (model::on_by_code) now leaves out an interval whose
+  code differs at its start and end. The model's waves take whole LO periods
+  of one code and were not affected.
+- **Prediction of the testbench 3.4 dB off at code 8.** The table's own
+  prediction first took the half period from the LO edge, while the waves
+  start 460 ps after it and reach past half the period at 810 MHz. It now
+  integrates over the half period from the wave's start, and lies within
+  0.02 dB of the model at codes 0 and 8 (tests/model_tb.test).
+
+Rows that miss, with the attempt behind each:
+
+- **model_810 and model_810_second at ss_cold (1.69 and 3.55 dB).**
+  Attempt 1 is the model above. Its stack conducts with a per-pulse
+  settling of 0.23 at code 0 (137 ohm a path at the pulse's peak, with the
+  gates reaching 1.04 V and 1.17 V), so it samples nearly as an ideal
+  sampler (+0.01 dB), while the transistors lose 3.53 dB, which needs a
+  settling near 0.04. The table's prediction (model::predict) gives the same
+  as the model, so the loss lies outside what the DC conductance and the
+  gate waves give. The charge of the middle island and of the channel, which
+  the DC grid leaves out, and the gate waves under the RF's kick are not yet
+  in the model. The ON time's start-up is not the cause: in the model's duty
+  run at ss_cold the best code is 3.3 ps short at 30 ns, where the chain
+  starts to read, and settled by 65 ns. Until then the locked row model_810
+  misses at ss_cold.
+- **model_compression at tt (0.56 dB against 0.5 dB).** Attempt 1 is the
+  model above: its hold nodes lose 0.43 dB and its follower 0.26 dB from -20
+  to +4 dBm, against 1.25 dB in all on transistors (0.57 dB apart). The same missing charge
+  is signal dependent, so it is a likely cause.
+- **The errors at tt and ff_hot (0.02 to 0.60 dB)** all have the model above
+  the transistors, which points the same way.
+
+``make model-sweeps CORNER=tt`` with the tt table gives a 1 dB compression
+point of +4.63 dBm available (code 0, 810 MHz), against +9.4 dBm for the
+model before and +3.19 dBm on transistors. Its gain first rises, from
+-1.14 dB at -20 dBm to -0.32 dB at -4 dBm. The follower's transfer from the
+10 MHz run has a slope of 1.13 from 0.23 to 0.28 V, which a follower cannot
+have statically: the reader averages the rising and falling crossings, and
+the output stage lags more on one of them near its low end. This is open,
+and the compression curve of the datasheet should not be taken from the
+model until it is fixed. The IF response falls by 1.0 dB from 2 to 40 MHz.
+
+The planted fault (dl0 and dl180 swapped on the core instance in the top
+cell) aims at the row model_810_large, the model against the chain at
++4 dBm available at tt. The model's block runs wire the delay lines to the
+core themselves, so only the chain's figure moves. On a patched copy
+(``signoff sim signoff/mixer.toml model --corner tt``) the chain gave
+-8.33 dB at +4 dBm against the model's unchanged -1.83 dB, so
+gain_error_810_large_db moved from 0.78 to 6.50 dB, and every other model
+row missed too (5.77 dB for model_810, 8.86 dB for model_302).
