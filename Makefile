@@ -64,6 +64,12 @@ starving:
 restorer-trip:
 	$(SIGNOFF) sim $(REVIEW) restorer_trip --corner tt --samples 20 --out build/design/restorer_trip
 
+.PHONY: settle
+
+# ON time and pulse-end skew for each LO period from start-up, code 0 of range 0
+settle:
+	$(SIGNOFF) sim $(REVIEW) settle --corner tt,ss_cold -j 2 --out build/design/settle
+
 # Code 15 with the starving current moved by 10 % both ways
 starving-shift:
 	$(SIGNOFF) sim $(REVIEW) starving_shift --corner tt --out build/design/starving_shift

@@ -5,13 +5,14 @@ xn_ref iref iref vss vss sg13_lv_nmos w=1u l=2u     ; 0.36 V overdrive at 10 uA,
 
 * STARVING BIAS
 * One diode sets the starving gates of both delay lines, so that their currents
-* differ only by the starving devices' own mismatch. The gates carry no extra
-* capacitor: the node edges move them by some 80 mV peak to peak, and a capacitor
-* would only slow the return of their mean after start-up.
+* differ only by the starving devices' own mismatch. The node edges pump these
+* gates, and their mean settles after start-up with the diode's gm against some
+* 3 pF of starving gates. The diode is therefore five fingers at 189 uA, which
+* gives a time constant near 4 ns. A capacitor on vbs would only slow it.
 xp_sr sref vbp vdd vdd sg13_lv_pmos w=2u l=1u         ; 10 uA copy for a reference of low overdrive
 xn_sr sref sref vss vss sg13_lv_nmos w=8u l=2u        ; 0.15 V overdrive, so its copy keeps headroom under vbs at 1.08 V
-xn_ms vbs sref vss vss sg13_lv_nmos w=60.8u l=2u ng=8 ; 76 uA, so the bias settles within some 20 LO periods
-xp_ds vbs vbs vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2     ; two starving fingers as a diode
+xn_ms vbs sref vss vss sg13_lv_nmos w=151.2u l=2u ng=20 ; 189 uA, so the duty ends keep their margin at the crossings
+xp_ds vbs vbs vdd vdd sg13_lv_pmos w=20u l=1.2u ng=5    ; five starving fingers as a diode
 
 * OP-AMP BIAS
 xn_mo vbo iref vss vss sg13_lv_nmos w=1u l=2u       ; 1:1 copy of the reference

@@ -36,11 +36,13 @@ xn_trim3 bottom3 trim3 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 * BOTTOM-PLATE LEAKERS
 * An off bit's bottom plate would float and keep whatever charge start-up left on it,
 * so the two lines would differ for some tens of LO periods. Each leaker pulls it back
-* to vss with a time constant near 15 ns, long against the ramp.
-xn_leak0 bottom0 vdd vss vss sg13_lv_nmos w=0.15u l=15u ng=1
-xn_leak1 bottom1 vdd vss vss sg13_lv_nmos w=0.3u l=15u ng=1
-xn_leak2 bottom2 vdd vss vss sg13_lv_nmos w=0.6u l=15u ng=1
-xn_leak3 bottom3 vdd vss vss sg13_lv_nmos w=1.2u l=15u ng=1
+* to vss with a time constant near 4 ns, still long against the ramp. The leakers keep
+* the gate area of the earlier 15 um ones, because their channels load the node
+* through the plates at code 0.
+xn_leak0 bottom0 vdd vss vss sg13_lv_nmos w=0.32u l=7u ng=1   ; width follows the bit weight
+xn_leak1 bottom1 vdd vss vss sg13_lv_nmos w=0.64u l=7u ng=1
+xn_leak2 bottom2 vdd vss vss sg13_lv_nmos w=1.29u l=7u ng=1
+xn_leak3 bottom3 vdd vss vss sg13_lv_nmos w=2.57u l=7u ng=1
 
 * RESTORING INVERTERS
 xn_restore1 a node vss vss sg13_lv_nmos w=12u l=0.5u ng=2   ; 6 um2 for the trip point's matching

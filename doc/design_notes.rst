@@ -461,3 +461,80 @@ loads in every chain bench.
   and the duty by a hundredth of a point. The rejection's
   worst sample moves most, by 2.4 dB, so on the schematic core the row
   would miss in one of its 20 samples.
+
+Settling of the LO path
+-----------------------
+
+``make settle`` prints code 0's ON time (ga0 rising to gb0 falling) and the
+pulse-end skew t(gb0 falls) - t(gb180 falls) - T/2 for every LO period from
+start-up, with no mismatch, at 810 MHz and range 0 (``signoff sim
+review/review.toml settle --corner tt,ss_cold``, extracted core). It also fits
+time constants to the period means of vbs, of the reference node of its
+mirror (sref) and of the largest trim plate of each line.
+
+- **Slow starving bias and trim plates.** The node edges pump vbs, whose mean
+  rose from 0.281 to 0.324 V after start-up with a time constant of 9.7 ns,
+  while the trim plates of the line that starts with its node high settled
+  from 0.40 V with 14 to 16 ns. At 30 ns, where every chain bench starts to
+  read, code 0 was 2.4 ps (tt) and 3.3 ps (ss_cold) short of its final
+  145.22 and 117.49 ps, and the skew was still -0.85 ps (tt) and -2.39 ps
+  (ss_cold). The ON time came within 0.2 ps of its final value only after
+  57 and 69 ns.
+- **Fix.** The vbs diode went from two starving fingers at 76 uA to five at
+  189 uA, and each leaker from 15 um to 7 um long at the same gate area (W/L
+  4.6 times larger). The gate area is kept because the leaker's channel is
+  part of the plate's load on the starved node at code 0. The time constants
+  fell to 4.0 ns (vbs) and 3.6 to 3.7 ns (plates) at tt and ss_cold. At
+  30 ns code 0 is now within 0.22 ps (tt) and 0.23 ps (ss_cold) of its final
+  142.49 and 114.04 ps, and the skew is 0.018 and 0.026 ps against a final
+  0.008 and 0.006 ps.
+- **Tried on the way.** Four fingers at 152 uA with 8 um leakers gave 4.9 ns
+  and 4.6 ns, too close to the plan's 5 ns. With five fingers and the 7 um
+  leakers the settled code 0 at tt moved steeply with the diode current:
+  147.33, 144.26, 142.49 and 141.31 ps at 185, 188, 189 and 190 uA. At
+  188 uA code 0 took 13.53 % of the 810 MHz period at ss, 1.32 V, 85 C, short
+  of the plan's 1.5 points inside the 15 % row, and at 190 uA the long end at
+  ff, 1.08 V would have lost its margin, so the diode runs at 189 uA.
+- **Duty after the change.** Code 0 takes 13.38 % at ss, 1.32 V, 85 C and
+  9.23 % at ss_cold (810 MHz), and code 15 26.61 % at ff, 1.08 V and 27.81 %
+  at ff_hot (302 MHz), against 13.41 % and 26.48 % at the crossings before
+  (``signoff sim signoff/mixer.toml duty_810 --corner ss_cold`` and
+  ``duty_302 --corner ff_hot``, extracted core).
+- **Power.** The larger diode and its sink draw 113 uA more. Power at code 0
+  went from 5.81 to 5.95 mW against the specification's 6 mW (``signoff sim
+  signoff/mixer.toml power --corner tt``, extracted core), so little is left
+  for a faster bias.
+- **Remaining slow part.** After the fast settling a tail of about 0.25 ps in
+  the ON time decays with some 20 ns, so code 0 is within 0.2 ps of its
+  final value from 31.5 ns on. The skew does not show it, because both lines
+  share vbs.
+
+Settled rejection bench
+-----------------------
+
+h2_rejection runs both tones in one transient. 1.63 GHz is read from 30 to
+130 ns, and 2.44 GHz from 140 to 240 ns after a change of tone at 130 ns.
+The small tone goes first, so that what is left of the large IF after the
+change is no error on it. The bench also prints the pulse-end skew at the
+stack gates (t(gb0 falls) - t(gb180 falls) - T/2) averaged over the first and
+the last 20 ns of the span that it reads, and the row h2_skew_drift holds
+their difference at 0.1 ps. The arithmetic is in tcl/h2.tcl.
+
+- **Wait after the change of tone.** In one run with no mismatch (``signoff
+  sim signoff/mixer.toml h2_rejection --corner tt --samples 0``, extracted
+  core, diode at 188 uA), the 2.44 GHz gain read from 132, 134, 136, 138 and
+  140 ns gave -1.3607, -1.3596, -1.3588, -1.3583 and -1.3581 dB. function,
+  which reads the same tone from 30 ns after start-up, gave -1.3581 dB on
+  the same circuit. The 10 ns wait is therefore settled to better than
+  0.001 dB.
+- **Figures with no mismatch.** -1.336 dB at 2.44 GHz, -66.783 dB at
+  1.63 GHz and 65.45 dB of rejection. The skew moved from 0.026 ps in the
+  first 20 ns to 0.005 ps in the last (same command, diode at 190 uA).
+- **Run time.** The transient is 240 ns against the chain run's 130 ns. One
+  h2 run took 246 s while a function run took 137 s beside it, so a sample
+  costs 1.8 chain-run units. That is more than the plan's 1.6, because the
+  two 100 ns windows and the 30 ns start alone are 1.77 times the chain
+  run's span. It replaces two chain runs a sample.
+- **KLU.** ``.option klu`` in the same deck took 253 s against 256 s
+  without it (the two run side by side), with every figure the same to the
+  printed digits, so it was not kept.
