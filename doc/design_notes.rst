@@ -493,17 +493,38 @@ mirror (sref) and of the largest trim plate of each line.
   leakers the settled code 0 at tt moved steeply with the diode current:
   147.33, 144.26, 142.49 and 141.31 ps at 185, 188, 189 and 190 uA. At
   188 uA code 0 took 13.53 % of the 810 MHz period at ss, 1.32 V, 85 C, short
-  of the plan's 1.5 points inside the 15 % row, and at 190 uA the long end at
-  ff, 1.08 V would have lost its margin, so the diode runs at 189 uA.
-- **Duty after the change.** Code 0 takes 13.38 % at ss, 1.32 V, 85 C and
-  9.23 % at ss_cold (810 MHz), and code 15 26.61 % at ff, 1.08 V and 27.81 %
-  at ff_hot (302 MHz), against 13.41 % and 26.48 % at the crossings before
+  of the plan's 1.5 points inside the 15 % row. 190 uA shortens every code
+  by about 2 % more, which the long end at ff, 1.08 V (26.84 % at 188 uA,
+  302 MHz) could not spare, so the diode runs at 189 uA. The duty benches
+  were not run at 190 uA.
+- **Duty after the change.** The shortest and longest ON times are below
   (``signoff sim signoff/mixer.toml duty_810 --corner ss_cold`` and
-  ``duty_302 --corner ff_hot``, extracted core).
+  ``duty_302 --corner ss_cold`` and ``--corner ff_hot``, extracted core).
+  Before the change the two crossings that bound the rows gave 13.41 %
+  (810 MHz, ss, 1.32 V, 85 C) and 26.48 % (302 MHz, ff, 1.08 V).
+
+  ====================  ========  ========  ========
+  corner                LO        low       high
+  ====================  ========  ========  ========
+  ss_cold               810 MHz   9.23 %    41.72 %
+  ss, 1.32 V, 85 C      810 MHz   13.38 %
+  ss_cold               302 MHz   12.90 %   40.51 %
+  ss, 1.32 V, -40 C     302 MHz   13.34 %
+  ff_hot                302 MHz   11.84 %   27.81 %
+  ff, 1.08 V, 85 C      302 MHz             26.61 %
+  ====================  ========  ========  ========
+
 - **Power.** The larger diode and its sink draw 113 uA more. Power at code 0
   went from 5.81 to 5.95 mW against the specification's 6 mW (``signoff sim
   signoff/mixer.toml power --corner tt``, extracted core), so little is left
   for a faster bias.
+- **Skew.** Over the 20 committed samples the pulse-end skew went from
+  1.92 ps rms (sigma 1.96 ps, mean -0.23 ps) to 1.97 ps rms (sigma 2.01 ps,
+  mean -0.19 ps), and the starved stage's share from 0.97 to 0.91 ps rms
+  (``make review-r3``, tt, extracted core, before and after the change).
+  Single samples moved by -0.30 to +0.44 ps, the largest on the samples
+  with the largest skew. Since the starved stage gives less, the rise of
+  0.04 ps comes from the other stages, and its cause is not known yet.
 - **Remaining slow part.** After the fast settling a tail of about 0.25 ps in
   the ON time decays with some 20 ns, so code 0 is within 0.2 ps of its
   final value from 31.5 ns on. The skew does not show it, because both lines
