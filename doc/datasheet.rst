@@ -646,12 +646,19 @@ Layout
    mixer_core as drawn by layout/mixer_core.tcl, rendered by
    doc/layout_png.py from build/layout/mixer_core.gds.
 
-The core is 4100 um2 and carries 164 fF of extracted wiring capacitance
-(``signoff run signoff/mixer_core.toml``). Each RF pin has one diffusion
-strip in which the phase-0 and phase-180 units alternate, with a dummy gate
-at each end. The two RF-side gate nets are matched to each other within
-0.3 % (gb0 and gb180 near 20 fF of wiring), and so are the two hold-side
-gate nets (near 25 fF). The hold capacitors are mirrored about the centre.
+The core is 4303 um2 and carries 173.1 fF of extracted wiring capacitance
+and 963 wire resistors (``signoff run signoff/mixer_core.toml --only
+drc,lvs``, extracted with resistance). Each RF pin has one diffusion strip in
+which the phase-0 and phase-180 units alternate finger by finger. The
+diffusion runs on past each end under a vss-tied dummy gate at the normal
+gate spacing, so the end units see the same surroundings as the rest. vdd and
+vss are 2 um M1 rails under 2 um M3 straps, with both pins on the axis of the
+mirror, so each phase-0 driver and its phase-180 mirror see the same
+resistance to the pin within 3 mohm (2.5 to 4.3 ohm to vdd and 7.0 to 8.8 ohm
+to vss, to each device's source). The hold capacitors' bottom plates are
+joined on M5 and tied to vss at one point under the vss pin. The two RF-side
+gate nets are matched within 0.07 fF and the two hold-side gate nets within
+0.2 fF (23.9 and 23.7 fF).
 
 Not yet covered
 ---------------

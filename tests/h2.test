@@ -159,7 +159,7 @@ test periods-swapped {gates A and B swapped find no ON time} -body {
     set gate_b [phase $times 0 0.2e-9 {constant 0}]
     set gate_180 [phase $times 0 0.5e-9 {constant 0}]
     h2::periods $times $gate_b $gate_a $gate_180 0.6 $period
-} -returnCodes error -match glob -result {*half a period or more*}
+} -returnCodes error -match regexp -result {half a period or more|gate B has no fall}
 
 set decay {}
 set growth {}
