@@ -29,16 +29,16 @@ set top [chain::environment SIGNOFF_DIR]
 set script [file normalize [info script]]
 
 # RANGES
-# Each model duty run holds the best code for 100 ns from start-up, ten time
-# constants of the starving bias, and the second code for 40 ns, since a new
-# code moves the ON time by about 2 ps, which settles with near 9 ns. Every
-# other code holds for segment LO periods and is read from its last two.
+# Each model duty run holds the best code for 40 ns from start-up, ten time
+# constants of the starving bias, and the second code for 25 ns, since a new
+# code moves the ON time by about 2 ps. Every other code holds for segment LO
+# periods, enough for one whole period of its gate waves.
 set ranges {
-    810 {band 2g4 flo 810e6 rng 0 lstep 1p segment 4}
-    302 {band 915 flo 302e6 rng 1 lstep 2p segment 4}
+    810 {band 2g4 flo 810e6 rng 0 lstep 1p segment 3}
+    302 {band 915 flo 302e6 rng 1 lstep 2p segment 3}
 }
-set settle_time 100e-9
-set second_time 40e-9
+set settle_time 40e-9
+set second_time 25e-9
 set keep 6
 set pav_dbm -20
 set pav_large_dbm 4
@@ -238,9 +238,12 @@ proc settings {range code pav_dbm} {
         t_stop [expr {$model_settle + 1.0 / [dict get $plan fif]}] t_out 5e-12]
 }
 
+# The model's own best code is looked for among the first model_codes codes,
+# since the gain falls with the ON time beyond the shortest clean pulse.
+set model_codes 8
 set queue {}
 dict for {label range} $ranges {
-    for {set code 0} {$code < 16} {incr code} {
+    for {set code 0} {$code < $model_codes} {incr code} {
         lappend queue ${label}_code_$code [model::command $folder ${label}_code_$code $table_path \
             [settings $range $code $pav_dbm]]
     }
@@ -262,12 +265,19 @@ proc model_gain {name range} {
 # FIGURES
 dict for {label range} $ranges {
     set gains {}
-    for {set code 0} {$code < 16} {incr code} {
+    for {set code 0} {$code < $model_codes} {incr code} {
         lappend gains [model_gain ${label}_code_$code $range]
         puts [format "code_%d_model_gain_%s_db = %.4f" $code $label [lindex $gains end]]
     }
     lassign [dict get $codes_read $label] best second
-    puts "model_best_code_$label = [lindex [measure::extreme max $gains] 0]"
+    if {$best >= $model_codes} {
+        error "model: the best code $best of benches/best_codes.dat lies beyond the model's first $model_codes codes"
+    }
+    set model_best [lindex [measure::extreme max $gains] 0]
+    if {$model_best == $model_codes - 1} {
+        puts "note: the model's gain still rises at code $model_best, the last it ran"
+    }
+    puts "model_best_code_$label = $model_best"
     puts "best_code_$label = $best"
     puts "second_code_$label = $second"
 
