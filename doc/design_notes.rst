@@ -551,6 +551,10 @@ their difference at 0.1 ps. The arithmetic is in tcl/h2.tcl.
 - **Figures with no mismatch.** -1.336 dB at 2.44 GHz, -66.783 dB at
   1.63 GHz and 65.45 dB of rejection. The skew moved from 0.026 ps in the
   first 20 ns to 0.005 ps in the last (same command, diode at 190 uA).
+- **First ten samples.** The committed seeds 1 to 10 gave 30.68 dB at worst
+  (sample 9) and a median of 37.54 dB, and the skew drift was 0.012 ps at
+  most (``signoff sim signoff/mixer.toml h2_rejection --corner tt --samples
+  10``, extracted core). Samples 11 to 20 were not run.
 - **Run time.** The transient is 240 ns against the chain run's 130 ns. One
   h2 run took 246 s while a function run took 137 s beside it, so a sample
   costs 1.8 chain-run units. That is more than the plan's 1.6, because the
