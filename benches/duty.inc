@@ -4,9 +4,9 @@
 .include benches/lo_drive.inc
 
 * TRIM CODE COUNTING UP
-* The bias under the starving gates settles with a time constant near 10 ns after
-* start-up, so code 0 holds for settle periods, and each later code for segment
-* periods, in one run that keeps the bias settled.
+* The bias under the starving gates settles with a time constant near 4 ns after
+* start-up, so code 0 holds for settle periods (about 30 ns), and each later code
+* for segment periods, in one run that keeps the bias settled.
 .param tsettle = {settle / flo} tsegment = {segment / flo} tedge = 50p
 vtrim0 trim0 0 pulse(0 {vdd} {tsettle + 1 * tsegment} {tedge} {tedge} {1 * tsegment - tedge} {2 * tsegment})
 vtrim1 trim1 0 pulse(0 {vdd} {tsettle + 2 * tsegment} {tedge} {tedge} {2 * tsegment - tedge} {4 * tsegment})

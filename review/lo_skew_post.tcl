@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set period [expr {1.0 / 810e6}]
 
-# Measure from period 60 on. The trim bottom-plate leakers settle with a time
-# constant near 15 ns, and an earlier window holds their start-up offset.
+# Measure from period 60 on, well after the starving bias and the trim
+# bottom-plate leakers have settled from start-up (time constants near 4 ns).
 set data [measure::read_columns [file join $folder lo_skew.dat]]
 set data [measure::after $data [expr {60.0 * $period}]]
 set times [measure::column $data time]
