@@ -10,7 +10,7 @@ if {$folder eq ""} {
 }
 
 proc search_log {folder bench corner} {
-    set path [file join $folder spec $bench $corner run.log]
+    set path [file join $folder spec $bench $corner command.log]
     if {![file readable $path]} {
         error "best_codes: no run of $bench at $corner in $path"
     }
