@@ -14,12 +14,17 @@ check: test signoff
 test:
 	tclsh tests/all.tcl
 
-# The core's configuration goes first, because the chain simulates its extraction.
-# Both run even when one fails, so the log holds every verdict.
+# Both configurations run side by side on the built layout, each extracting the
+# core itself, and both run even when one fails, so the log holds every verdict.
 signoff: layout
-	status=0; for config in $(CONFIGS); do \
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	    echo "== signoff $$(basename $$config .toml)"; \
-	    $(SIGNOFF) run $$config || status=1; \
+	    cat build/$$(basename $$config .toml).signoff.log; \
 	done; exit $$status
 
 demo: layout
