@@ -291,29 +291,69 @@ leaves, where the stack conducts. With the fixed logic delay cancelled by the
 replica, the ON time follows C V_trip / I of the starved stage, so the
 shortest code 0 comes at ss_cold and the longest at ff_hot.
 
-.. list-table:: Best trim code, from the trim searches (gain_2g4 and gain_915, extracted core) and from the model bench
+The best trim code of each corner and range is kept in
+benches/best_codes.dat, which gain_2g4 and gain_915 read. ``make
+trim-search`` writes it from a neighbour search at each corner (at most four
+chain runs, climbing from code 0 in steps of two, then the better
+neighbour). The search below ran on the final circuit with the extracted
+core, and gave the same codes as the table before it.
+
+.. list-table:: Neighbour search, chain gain in dB at each code run (``make trim-search``, extracted core)
    :header-rows: 1
 
-   * - range
-     - tt
-     - ss_cold
-     - ff_hot
-   * - 0 (810 MHz LO), trim search
+   * - range and corner
+     - code 0
+     - code 1
+     - code 2
+     - code 3
+     - code 4
+     - best code
+   * - 810 MHz LO, tt
+     - -1.32
+     - -1.53
+     - -1.83
+     -
+     -
      - 0
+   * - 810 MHz LO, ss_cold
+     - -3.77
+     -
+     - -2.23
+     - -2.36
+     - -2.78
      - 2
+   * - 810 MHz LO, ff_hot
+     - -1.48
+     - -1.74
+     - -2.03
+     -
+     -
      - 0
-   * - 0 (810 MHz LO), model
+   * - 302 MHz LO, tt
+     - -1.16
+     - -1.36
+     - -1.65
+     -
+     -
      - 0
-     - 2
+   * - 302 MHz LO, ss_cold
+     - -1.76
+     - -2.14
+     - -2.64
+     -
+     -
      - 0
-   * - 1 (302 MHz LO), trim search
+   * - 302 MHz LO, ff_hot
+     - -0.98
+     - -1.17
+     - -1.40
+     -
+     -
      - 0
-     - 0
-     - 0
-   * - 1 (302 MHz LO), model
-     - 0
-     - 0
-     - 0
+
+At ss_cold code 1 of the 810 MHz range was not run, because the search
+climbs in steps of two and then tries the neighbour on the higher side (code
+3). The model's own best code is given beside these in the model section.
 
 .. figure:: ton.png
 

@@ -168,12 +168,7 @@ proc chain::best_code {corner range {path {}}} {
     if {$path eq {}} {
         set path [file join $root benches best_codes.dat]
     }
-    if {![file readable $path]} {
-        error "chain: no best-code table at $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [measure::read_text $path "best-code table"] \n]
 
     set header {}
     set found {}

@@ -10,15 +10,21 @@ proc measure::is_number {value} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
 }
 
-# Reads a whitespace table with a header line of names, as ngspice writes with
-# wr_singlescale and wr_vecnames. Returns a dict of column name to list.
-proc measure::read_columns {path} {
+# The whole text of a file, failing with what where it can't be read.
+proc measure::read_text {path what} {
     if {![file readable $path]} {
-        error "measure: no readable table at $path"
+        error "measure: no readable $what at $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Reads a whitespace table with a header line of names, as ngspice writes with
+# wr_singlescale and wr_vecnames. Returns a dict of column name to list.
+proc measure::read_columns {path} {
+    set text [read_text $path table]
 
     set lines [lmap line [split $text \n] {
         set line [string trim $line]
@@ -305,12 +311,7 @@ proc measure::level_at {sweep response target} {
 # The value printed as 'name = value' on a line of a run's log. A name that is
 # missing, printed twice or given no number fails.
 proc measure::logged {path name} {
-    if {![file readable $path]} {
-        error "measure: no readable log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path log]
     set found [regexp -all -inline -line "^\\s*[string map {. \.} $name]\\s*=\\s*(\\S+)\\s*$" $text]
     if {[llength $found] == 0} {
         error "measure: $path prints no $name"

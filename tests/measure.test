@@ -421,7 +421,7 @@ test best-code-headless {a table with no header fails} -body {
 
 test best-code-no-file {a missing table fails} -body {
     chain::best_code tt 0 [file join $cases no_such_table.dat]
-} -returnCodes error -match glob -result {chain: no best-code table*}
+} -returnCodes error -match glob -result {measure: no readable best-code table*}
 
 test best-code-committed {the committed table gives every locked corner in both ranges} -body {
     lmap corner {tt ss_cold ff_hot} {

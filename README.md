@@ -94,18 +94,39 @@ make check    # what CI runs: the measurement tests, then the layout and signoff
 DRC, LVS, extraction and its own row) and then on signoff/mixer.toml (every
 row of the specification, with the core's extraction in every chain bench).
 
-`make demo CORNER=ss_cold` runs the chain at another corner. `make layout`
-writes build/layout/mixer_core.gds and `make layout-png` redraws
-doc/mixer_core_layout.png from it. The design runs of the review are
-`make review-r1`, `make duty`, `make review-r3`, `make review-r5`,
-`make starving`, `make starving-shift`, `make l-shift`, `make restorer-trip`
-and `make crossings` (`CROSSINGS="ss_bcs ff_wcs"` runs some of them).
-Their results are in [doc/design_review.rst](doc/design_review.rst).
-`make model-params CORNER=tt` runs the block decks that set the real-number
-model's parameters for all 16 codes at one corner, and `make model-sweeps
-CORNER=tt` runs the model's long sweeps with them (compression, IF response,
-harmonic response and gain against code), whose results are in the
-datasheet.
+`make demo CORNER=ss_cold` runs the chain at another corner, and builds the
+layout first where it is missing. `make layout` writes
+build/layout/mixer_core.gds and `make layout-png` redraws
+doc/mixer_core_layout.png from it. `make test` runs the measurement tests and
+the model's SystemVerilog testbench alone.
+
+The gain rows run the best trim code that benches/best_codes.dat gives for
+the corner and range. `make trim-search` runs the neighbour search at the
+three corners in both ranges and rewrites that table. The other design runs
+are `make settle` (code 0's ON time and the phases' skew for every LO period
+from start-up), `make review-r1`, `make duty`, `make review-r3`, `make
+review-r5`, `make starving`, `make starving-shift`, `make l-shift`, `make
+restorer-trip` and `make crossings` (`CROSSINGS="ss_bcs ff_wcs"` runs some of
+them). Their results are in [doc/design_review.rst](doc/design_review.rst)
+and the datasheet.
+
+## Model
+
+model/ssmix.sv is the mixer's real-number model for Icarus (`iverilog
+-g2012`), pin for pin with the IP. It reads a parameter table for its corner,
+model/params/CORNER.params, given by its TABLE parameter or by
+`+ssmix_table=PATH`. `make model-params CORNER=tt` writes the table from the
+block runs (the duty run's gate waves of every code, the unit stack's DC
+conductance over both gates and both channel voltages, the hold capacitance
+and the follower's pole and 10 MHz transfer), and `make model-sweeps
+CORNER=tt` runs the model's long sweeps with it.
+
+| port | type | function |
+|---|---|---|
+| rf_p, rf_n | real input | EMF of the RF source per side, behind its 50 ohm and the 20 pF DC block; the model forms the pin voltage itself |
+| lo_p, lo_n | logic input | LO pins |
+| trim0 to trim3, range | logic input | trim code and range, as on the IP |
+| out_p, out_n | real output | IF outputs in V, NaN while any logic input is unknown |
 
 ## Pins
 
@@ -125,10 +146,10 @@ datasheet.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top cell ssmix |
 | benches/ | ngspice decks and Tcl command benches, one a row |
-| tcl/ | measurement code (correlation gain, crossings, ON time, picks, compression, trim search) and the model's runner |
-| model/ | the real-number SystemVerilog model of the mixer |
+| tcl/ | measurement code (correlation gain, crossings, ON time, picks, compression, trim search, settling) and the model's table and runner |
+| model/ | the real-number SystemVerilog model of the mixer and its parameter table for each corner |
 | layout/ | the Magic script that draws mixer_core from the kit's device generators |
 | signoff/ | the locked limits, the two sign-off configurations and the pending list |
 | review/ | design runs for the review's findings, the crossings and the corners of the project's own |
-| tests/ | tcltest tests of the measurement code and the model, test inputs and planted faults |
+| tests/ | tcltest tests of the measurement code and the model, the model's SystemVerilog testbench, test inputs and planted faults |
 | doc/ | datasheet, design review, design notes and the plots with their scripts |
