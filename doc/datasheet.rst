@@ -615,68 +615,68 @@ once with each block's shortest bench (``make crossings``, extracted core).
    * - ss, 1.08 V, 85 C, wcs
      - 79.2
      - 0.141
-     - -7.90
-     - 6.16 / 38.30
-     - 12.83 / 37.71
-     - 356.4 / 396.9
+     - -7.87
+     - 5.82 / 38.68
+     - 12.73 / 37.93
+     - 349.6 / 395.3
    * - ff, 1.32 V, -40 C, bcs
      - 72.5
      - 0.048
-     - -1.18
-     - 11.83 / 30.15
-     - 11.04 / 27.39
-     - 196.6 / 187.9
+     - -1.15
+     - 11.64 / 30.44
+     - 11.40 / 27.58
+     - 195.7 / 185.7
    * - ff, 1.08 V, 85 C, bcs
      - 72.0
      - 0.074
-     - -1.32
-     - 10.08 / 27.41
-     - 11.16 / 26.48
-     - 336.0 / 309.7
+     - -1.28
+     - 9.98 / 27.73
+     - 11.08 / 26.61
+     - 334.8 / 307.8
    * - ss, 1.32 V, -40 C, wcs
      - 80.8
      - 0.084
-     - -1.51
-     - 13.12 / 42.62
-     - 12.77 / 38.76
-     - 159.7 / 216.0
+     - -1.48
+     - 13.00 / 43.01
+     - 13.33 / 39.05
+     - 153.1 / 215.3
    * - ss, 1.32 V, 85 C, wcs
      - 78.8
      - 0.135
-     - -1.66
-     - 13.41 / 41.54
-     - 13.22 / 37.80
-     - 195.4 / 264.1
+     - -1.65
+     - 13.36 / 41.91
+     - 13.22 / 38.04
+     - 188.9 / 263.1
    * - ss_bcs (1.32 V, 85 C)
      - 71.8
      - 0.069
-     - -1.47
-     - 13.14 / 35.78
-     - 12.98 / 32.61
-     - 258.8 / 274.4
+     - -1.46
+     - 13.07 / 36.14
+     - 12.98 / 32.81
+     - 254.9 / 272.5
    * - ff_wcs (1.08 V, -40 C)
      - 80.8
      - 0.089
-     - -1.66
-     - 9.98 / 33.62
-     - 10.93 / 31.91
-     - 281.6 / 261.8
+     - -1.65
+     - 9.76 / 34.00
+     - 11.08 / 32.13
+     - 279.1 / 259.5
 
 All figures are from the final circuit with the extracted core, from
 ``make crossings`` (``signoff sim`` of stability, duty_810, duty_302 and
-function at each crossing with both its supply and temperature given). These
-runs came before the duty deck got the RF port at rest, which moves the
-half-supply duty by at most 0.08 points (ss_cold, CI run). The duty rows are
-met at every crossing, with 1.59 points below 15 % at worst (13.41 %, 810 MHz,
-ss, 1.32 V, 85 C) and 1.48 points above 25 % (26.48 %, 302 MHz, ff, 1.08 V,
-85 C), just short of the plan's 1.5. The narrowest gap from the hold-side
-gate falling to the RF-side gate rising is 159.7 ps (810 MHz, ss, 1.32 V,
--40 C), against 15 ps. At ss, 1.08 V, 85 C code 0 conducts for only 2.4 % of
-the 810 MHz period, and the chain gives -7.90 dB there at code 0, below the
--6 dB of the function rows, which run at code 0 at the locked corners only.
-The trim search at that crossing (``signoff sim signoff/mixer.toml gain_2g4
---corner ss_cold --at temp=85``) finds code 4 best with -2.28 dB, so the gain
-after trim is met. The code-0 figure is listed in signoff/pending.
+function at each crossing with both its supply and temperature given). The
+duty rows are met at every
+crossing, with 1.64 points below 15 % at worst (13.36 %, 810 MHz, ss,
+1.32 V, 85 C) and 1.61 points above 25 % (26.61 %, 302 MHz, ff, 1.08 V,
+85 C), so the plan's 1.5 points are kept at both ends. The narrowest gap
+from the hold-side gate falling to the RF-side gate rising is 153.1 ps
+(810 MHz, ss, 1.32 V, -40 C), against 15 ps. At ss, 1.08 V, 85 C code 0
+conducts for only 2.6 % of the 810 MHz period, and the chain gives -7.87 dB
+there at code 0, below the -6 dB of the function rows, which run at code 0
+at the locked corners only. The trim search at that crossing (``signoff sim
+signoff/mixer.toml gain_2g4 --corner ss_cold --at temp=85``, before this
+round's changes) found code 4 best with -2.28 dB, so the gain after trim is
+met. The code-0 figure is listed in signoff/pending.
 
 Layout
 ------

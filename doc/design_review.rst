@@ -435,6 +435,71 @@ came out at 3 to 74 ps, largest where the gates have least overdrive.
 DRC is clean, and core_gain_2g4 is -2.12 dB at worst (ss_cold) on the
 extracted core alone.
 
+Third round
+~~~~~~~~~~~
+
+The figures below come from the ``.ci/run`` on a clean clone at commit
+@@COMMIT@@ unless a paragraph names another run.
+
+**R16, R27 and R28** (``make settle``, 810 MHz, code 0, no mismatch,
+extracted core before its repair). The starving bias's diode now takes 189 uA in five fingers
+(76 uA in two before), and the trim leakers are 7 um long at the same gate
+area, so vbs settles with 3.97 ns (9.73 ns before) and the trim plates with
+3.6 ns (14.1 ns) at tt, and 3.93 and 3.7 ns at ss_cold. Code 0's ON time
+comes within 0.2 ps of its final value from 31.5 ns at tt (57.4 ns before)
+and 31.6 ns at ss_cold (68.7 ns), and the skew between the phases within
+0.1 ps from 17.9 and 21.8 ns (52.5 and 82.3 ns). A tail of about 0.25 ps
+decays over some 20 ns more, so code 0 is 0.22 ps short at 30 ns, which the
+skew does not show because both lines share vbs. Every bench therefore keeps
+its 30 ns start. h2_rejection reads 1.63 GHz from 30 to 130 ns and 2.44 GHz
+from 140 to 240 ns in one transient, the small tone first; reading the large
+tone from 132 to 140 ns moved its gain by less than 0.003 dB, and it matched a
+separate run of the chain. The skew at the stack gates drifts by at most
+@@DRIFT@@ ps between the first and the last 20 ns that the bench reads
+(row h2_skew_drift, 0.1 ps). On the committed seeds the worst of 20 is
+@@H2_WORST@@ dB and the median @@H2_MEDIAN@@ dB. With ``--seed 2`` (``signoff
+sim signoff/mixer.toml h2_rejection --corner tt --seed 2``, final circuit)
+they are 31.25 and 39.24 dB, with a drift of at most 0.016 ps.
+
+**R32.** The pass still rests on the seeds. A set that the project does not
+use gave 28.6 dB, and the pulse-end skew is 2.05 ps rms on the final circuit
+(``make review-r3``, 20 samples, tt, extracted core; starved stage 0.94 ps),
+against 1.92 ps before this round and the plan's 1.2 ps. The rule that no
+change of this round may raise the skew is therefore not met. With the old
+core, the faster starving bias alone took it from 1.92 to 1.97 ps. The
+repaired core adds devices (dummies) and writes its drivers finger by
+finger, so the same seeds draw other values for many devices, and a 20-sample
+rms has a spread of about 16 %. Both are listed under lo_skew_budget in
+signoff/pending.
+
+**R21, R22, R24 and R31** (``signoff sim signoff/mixer_core.toml core_gain
+--corner C``, extracted with resistance, no mismatch). The rejection of the
+core alone with its gates driven from sources is 64.01, 69.00 and 64.05 dB
+at tt, ss_cold and ff_hot, against the row's 55 dB, and the core gain
+-1.45, -2.41 and -1.51 dB. The first layout of the repaired rails gave only
+53.8 dB at tt, because the phase-0 hold paths reached 6.8 um less trunk than
+the phase-180 paths; swapping the rf_n strip's hold buses evened the sums.
+With the old single rails and capacitance only, the same bench gave 67.8 dB,
+so resistance is what the row watches. DRC and LVS are clean with the
+dummies in both views.
+
+**R23** (``signoff sim review/review.toml lo_skew --corner tt --samples 20``,
+with and without ``--schematic``, repaired core, before the bias change).
+The skew's rms is 2.15 ps on the schematic and 2.02 ps on the extracted core,
+with the per-sample values correlated at 0.91, and 2.03 ps on the extracted
+core with its MOS at pre_layout = 1. The overlap capacitance shortens the ON
+time by 6.4 ps and moves the skew by 0.01 ps.
+
+**R25.** The rising-map check (duty::falls), the stability bench's worst pick
+(benches/stability_post.tcl), the rejection difference and skew drift
+(tcl/h2.tcl), icp1db's level schedule (measure::compression_levels) and the
+model's readers and grid (tcl/model.tcl) have tests in ``make test``. An ON
+time over half the period and a fall missing between two rises both fail.
+
+**R26** (``power`` in the CI run). Code 0 draws @@P0@@ mW against the 6 mW row,
+and code 15 @@P15@@ mW, which misses the 6 mW of the row of the project's own
+and is listed. The faster starving bias added 0.14 mW at code 0.
+
 Crossings
 ~~~~~~~~~
 
