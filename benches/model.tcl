@@ -159,8 +159,8 @@ set follower_pole [logged follower follower_pole_hz]
 set follower_vcm [logged follower vcm_v]
 set data [measure::read_columns [file join $top follower follower.dat]]
 set follower_in [lmap k [lsearch -all [lrepeat 17 x] x] {format %.4f [expr {$follower_vcm - 0.4 + 0.05 * $k}]}]
-set follower_out [lmap v [model::transfer [measure::column $data time] [measure::column $data input] \
-    [measure::column $data output] $follower_pole $follower_in] {format %.5f $v}]
+set follower_out [lmap v [model::transfer [measure::column $data input] [measure::column $data output] \
+    $follower_in] {format %.5f $v}]
 
 # DUTY RUNS
 set waves [dict create]

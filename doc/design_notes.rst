@@ -675,12 +675,14 @@ block runs at the corner and judges it with no parameter fitted: the gate
 waves of every code from a duty run of each range (benches/model_duty.inc),
 the unit stack's conductance over a grid of both gate voltages and both
 channel voltages from DC sweeps, the hold capacitance from an AC run of the
-core with every gate low, and the follower's pole and its transfer from a
-10 MHz run at 0.45 V. The committed tables are those of the bench runs below,
-whose block runs are the ones that ``make model-params`` makes.
+core with every gate low, the follower's pole from an AC run and its static
+transfer from a DC sweep of 0.45 V either side of vcm (attempt 2 below).
+The committed tables are those of the block runs that ``make model-params``
+makes.
 
-Figures from ``signoff sim signoff/mixer.toml model --corner C`` (model
-against the transistor chain with the extracted core, -20 dBm available):
+Figures of attempt 1 from ``signoff sim signoff/mixer.toml model --corner C``
+(model against the transistor chain with the extracted core as drawn before
+the current layout, -20 dBm available):
 
 =========  ====  ====  =========  =============  ===
 corner     LO    code  model dB   transistor dB  error dB
@@ -782,7 +784,156 @@ core themselves, so only the chain's figure moves. On a patched copy
 -8.33 dB at +4 dBm against the model's unchanged -1.83 dB, so
 gain_error_810_large_db moved from 0.78 to 6.50 dB, and every other model
 row missed too (5.77 dB for model_810, 8.86 dB for model_302).
-=======
+
+Attempts 2 and 3
+~~~~~~~~~~~~~~~~
+
+With the current layout, attempt 1 gives at ss_cold (``MODEL_JOBS=1 signoff
+sim signoff/mixer.toml model --corner ss_cold``, model against the chain with
+the extracted core):
+
+=====  ====  =========  =============  ==========
+LO     code  model dB   transistor dB  error dB
+=====  ====  =========  =============  ==========
+810    2     -0.491     -2.227         1.74
+810    0     +0.055     -3.768         3.82
+302    0     -0.835     -1.757         0.92
+302    1     -1.322     -2.136         0.81
+=====  ====  =========  =============  ==========
+
+Before the attempts, the loss at ss_cold was split with design runs of the
+chain and the core at 810 MHz, code 0 (ngspice on decks under build/, with the
+bench's header and extracted core):
+
+- **Sampler or follower.** The transistors lose 3.67 dB from the RF pins to
+  the hold nodes and 0.09 dB in the followers. The model loses 0.44 dB to
+  the hold nodes and gains 0.48 dB in its follower, because the follower
+  transfer read from the 10 MHz run has a slope of 1.057 at vcm.
+- **Not the pins.** With ideal sources on the RF pins in place of the 50 ohm
+  source, the chain still loses 3.87 dB to the hold nodes.
+- **Not the stack's conduction.** The unit stack driven by the recorded gate
+  waves, with its pins held at vcm +- 20 mV, carries 5.2e-14 C/V per pulse
+  against 4.4e-14 from the DC grid. The core in its LO path with both pins
+  and hold nodes on sources carries 3.9e-13 C/V per pulse and path at DC,
+  and 3.7e-13 at 2.43 GHz, against 3.5e-13 and 3.4e-13 from the table.
+- **Pumped charge.** With the pins and hold nodes at vcm, the core takes
+  45 fC from each hold node every LO period, which is not conduction. Left
+  free, the hold nodes settle 60 mV below the pins (0.239 V in the chain
+  run), where DC current flows across every stack. There, the charge per
+  period moves by 1.15e-12 C/V with the hold voltage and by 0.35e-12 C/V
+  with one pin, because the conductance rises as its low side falls. The
+  stack then passes less than half of the pin's swing to the node.
+
+**Attempt 2: the follower's static transfer from a DC sweep.** The 10 MHz
+run was replaced by a DC sweep of the follower's input over 0.45 V either
+side of vcm (benches/model_follower.inc, read by model::transfer). Its
+slope at vcm is 0.999 at ss_cold. The ss_cold figures come from the bench's
+block and chain runs (``MODEL_JOBS=2 signoff sim signoff/mixer.toml model
+--corner ss_cold``). The bench's own model stage failed, because the model
+source was changed during the run, and its 16 model runs were repeated with
+the bench's table and settings.
+
+=====  ====  =========  =============  ==========
+LO     code  model dB   transistor dB  error dB
+=====  ====  =========  =============  ==========
+810    2     -1.039     -2.227         1.19
+810    0     -0.496     -3.768         3.27
+302    0     -1.380     -1.757         0.38
+302    1     -1.865     -2.136         0.27
+=====  ====  =========  =============  ==========
+
+It helped every row but does not close model_810, so attempt 3 was made on
+top of it.
+
+**Attempt 3: the pumped charge.** A block run for each range
+(benches/model_pump.inc) holds the core in its LO path at the range's best
+code, with the RF pins on sources that follow vcm and both hold nodes on one
+source stepped from 0.10 to 0.40 V in 50 mV steps, each held for two LO
+periods after 20 ns of start-up. The charge that each hold node takes over
+the second period of each step, less the DC conduction that the table's own
+stacks give at that hold voltage and the run's pin voltage
+(model::conduction_charge), is the pump (pump_axis, pump_0 and pump_1 in the
+table). The model puts half of it into each hold node at every LO edge. At
+ss_cold the pump is -38 to -62 fC per period (810 MHz, code 2) and -25 to
+-69 fC (302 MHz, code 0). The pins were first left at rest behind the 50 ohm
+source, as in the duty run, but the hold sources then pulled vcm down to
+0.14 to 0.25 V. The two pump runs cost 35 and 60 ns of the LO path, less than
+one chain run.
+
+The pump holds the model's hold nodes near 0.25 V, and the gain falls
+through the conductance's dependence on the channel voltages that the DC
+grid already holds. For this attempt the table's prediction
+(model::predict) linearized the stack at that level, with the pin and hold
+sides' own slopes, and put the pump at the LO edge. At ss_cold, 810 MHz, it gives -5.10 dB (code 0) and
+-3.28 dB (code 2) against the model's -4.62 and -3.13 dB.
+
+ss_cold figures, from the same block and chain runs as attempt 2 and the two
+pump runs of benches/model_pump.inc, with the model stage run as in attempt 2
+(table with the pump added):
+
+=====  ====  =========  =============  ==========
+LO     code  model dB   transistor dB  error dB
+=====  ====  =========  =============  ==========
+810    2     -3.125     -2.227         0.90
+810    0     -4.622     -3.768         0.85
+302    0     -2.232     -1.757         0.48
+302    1     -2.615     -2.136         0.48
+=====  ====  =========  =============  ==========
+
+At tt (``MODEL_JOBS=2 signoff sim signoff/mixer.toml model --corner tt``,
+the whole bench) the pump is -53.7 fC (810 MHz) and -51.4 fC (302 MHz) at
+0.25 V. model_compression is met at last, with a drop of 1.280 dB against
+1.392 dB on transistors (0.11 dB). However, the model now lies below the
+transistors at 810 MHz, and model_810 misses at tt:
+
+=====  ======  =========  =============  ==========
+LO     code    model dB   transistor dB  error dB
+=====  ======  =========  =============  ==========
+810    0       -2.474     -1.323         1.15
+810    1       -2.587     -1.528         1.06
+302    0       -1.519     -1.161         0.36
+302    1       -1.777     -1.361         0.42
+810    0, +4   -3.754     -2.714         1.04
+=====  ======  =========  =============  ==========
+
+Attempt 3 moves the right way at ss_cold and for compression, but it takes
+too much at tt, so its code was reverted and the committed model is
+attempt 2. The ff_hot bench was not run with it. What it leaves out, and
+what should come next:
+
+- The pump is taken at the best code and used for every code, while the
+  design runs at ss_cold show it steeper at code 0 than at code 2.
+- The pump run holds the hold nodes at DC, whereas in the chain they kick by
+  about 10 mV at each LO edge. In a design run with free hold nodes and the
+  pins on sources, a 20 mV step on one pin moved its hold node by 8.8 mV,
+  where the held run's slopes give 6.1 mV.
+- The model puts the pump in at the LO edge as a step, while the core takes
+  it across the gate edges, inside the pulse.
+- The table's prediction still differs from the model by 0.15 to 0.5 dB with
+  the pump, so tests/model_tb.test would need a closer prediction first.
+
+Attempt 2 at tt (``MODEL_JOBS=2 signoff sim signoff/mixer.toml model
+--corner tt``, the whole bench, model against the chain with the extracted
+core):
+
+=====  ======  =========  =============  ==========
+LO     code    model dB   transistor dB  error dB
+=====  ======  =========  =============  ==========
+810    0       -1.002     -1.323         0.32
+810    1       -1.303     -1.528         0.22
+302    0       -1.089     -1.161         0.07
+302    1       -1.354     -1.361         0.01
+=====  ======  =========  =============  ==========
+
+model_810_large is met (0.92 dB), and model_compression still misses: the
+model's gain drops 0.789 dB from -20 to +4 dBm against 1.392 dB on
+transistors (0.60 dB). The committed tables of tt and ss_cold are those of
+the two attempt 2 bench runs above, and the ff_hot table is still that of
+attempt 1, with the follower transfer from the 10 MHz run. The ff_hot bench was not run with
+attempt 2, so ff_hot is not yet shown to hold, and model_810 at ss_cold and
+model_compression at tt stay open. The pumped charge of attempt 3 is the
+likely cause of both.
+
 Settling of the LO path
 -----------------------
 

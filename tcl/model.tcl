@@ -294,45 +294,29 @@ proc model::grid {rows gate_axis pin_axis hold_axis units} {
     return $result
 }
 
-# Static transfer of a follower from a large-signal run: the output at each
-# axis point of the input after the follower's pole, averaged over every
-# crossing of that point. The axis must lie inside what the input reached.
-proc model::transfer {times input output pole axis} {
-    if {[llength $times] != [llength $input] || [llength $times] != [llength $output] || [llength $times] < 2} {
-        error "model: the follower run needs two or more rows of time, input and output"
+# Static transfer of a follower from a DC sweep of its input: the output at
+# each axis point, linear between the sweep's points. The sweep must rise and
+# cover the axis.
+proc model::transfer {input output axis} {
+    if {[llength $input] != [llength $output] || [llength $input] < 2} {
+        error "model: the follower sweep needs two or more rows of input and output"
     }
-    if {$pole <= 0.0} {
-        error "model: the follower's pole must be above zero"
-    }
-    set tau [expr {1.0 / (2.0 * acos(-1.0) * $pole)}]
-    set filtered {}
-    set x [lindex $input 0]
-    set previous_t [lindex $times 0]
-    set previous_u $x
-    foreach t $times u $input {
-        set h [expr {$t - $previous_t}]
-        if {$h > 0.0} {
-            # exact for an input that moves linearly over the step
-            set decay [expr {exp(-$h / $tau)}]
-            set slope [expr {($u - $previous_u) / $h}]
-            set x [expr {$u - $slope * $tau + ($x - $previous_u + $slope * $tau) * $decay}]
+    foreach value [concat $input $output $axis] {
+        if {![measure::is_number $value]} {
+            error "model: the follower sweep holds $value"
         }
-        lappend filtered $x
-        set previous_t $t
-        set previous_u $u
+    }
+    for {set k 1} {$k < [llength $input]} {incr k} {
+        if {[lindex $input $k] <= [lindex $input $k-1]} {
+            error "model: the follower sweep's input does not rise at row $k"
+        }
     }
     set result {}
     foreach point $axis {
-        set values {}
-        foreach edge {rise fall} {
-            foreach t [measure::crossings $times $filtered $point $edge] {
-                lappend values [measure::value_at $times $output $t]
-            }
+        if {$point < [lindex $input 0] || $point > [lindex $input end]} {
+            error "model: the follower sweep does not reach $point"
         }
-        if {[llength $values] == 0} {
-            error "model: the follower's input never crossed $point"
-        }
-        lappend result [measure::mean $values]
+        lappend result [measure::value_at $input $output $point]
     }
     return $result
 }

@@ -291,43 +291,42 @@ test model-grid-equal {a point with the pin at the hold voltage fails} -body {
     model::grid [stack_rows] {0.5 1.0} {0.0 0.2} {0.0 0.25} 8
 } -returnCodes error -match glob -result {*}
 
-# A follower that clips at 0.1 V, behind a pole at 50 MHz, driven at 10 MHz
-proc follower_run {} {
-    set pi [expr {acos(-1.0)}]
-    set tau [expr {1.0 / (2.0 * $pi * 50e6)}]
-    set times {}
+# A follower of gain 0.9 that clips at 0.1 V, swept from 0 to 1 V in 50 mV steps
+proc follower_sweep {} {
     set input {}
     set output {}
-    set x 0.3
-    for {set k 0} {$k <= 4000} {incr k} {
-        set t [expr {$k * 50e-12}]
-        set u [expr {0.3 + 0.4 * sin(2.0 * $pi * 10e6 * $t)}]
-        if {$k > 0} {
-            set x [expr {$x + ($u - $x) * (1.0 - exp(-50e-12 / $tau))}]
-        }
-        lappend times $t
+    for {set k 0} {$k <= 20} {incr k} {
+        set u [expr {0.05 * $k}]
         lappend input $u
-        lappend output [expr {max(0.1, $x)}]
+        lappend output [expr {max(0.1, 0.9 * $u + 0.02)}]
     }
-    return [list $times $input $output]
+    return [list $input $output]
 }
 
-test model-transfer {the transfer of a clipping follower is its clip} -body {
-    lassign [follower_run] times input output
-    set result [model::transfer $times $input $output 50e6 {0.0 0.2 0.4}]
-    lmap value $result {format %.3f $value}
-} -result {0.100 0.200 0.400}
+test model-transfer {the transfer of a clipping follower is its sweep, clip included} -body {
+    lassign [follower_sweep] input output
+    lmap value [model::transfer $input $output {0.0 0.26 0.55 1.0}] {format %.4f $value}
+} -result {0.1000 0.2540 0.5150 0.9200}
 
-test model-transfer-pole {a transfer read with no pole shows the lag} -body {
-    lassign [follower_run] times input output
-    set lagged [lindex [model::transfer $times $input $output 50e9 {0.0 0.2 0.4}] 1]
-    expr {abs($lagged - 0.2) > 0.002}
-} -result 1
+test model-transfer-falling {a sweep whose input falls fails} -body {
+    lassign [follower_sweep] input output
+    model::transfer [lreverse $input] [lreverse $output] {0.2 0.4}
+} -returnCodes error -match glob -result {*does not rise*}
 
-test model-transfer-outside {an axis point that the input never reached fails} -body {
-    lassign [follower_run] times input output
-    model::transfer $times $input $output 50e6 {0.0 0.8}
-} -returnCodes error -match glob -result {*never crossed 0.8*}
+test model-transfer-outside {an axis point beyond the sweep fails} -body {
+    lassign [follower_sweep] input output
+    model::transfer $input $output {0.2 1.2}
+} -returnCodes error -match glob -result {*does not reach 1.2*}
+
+test model-transfer-garbled {a sweep with a word among its numbers fails} -body {
+    lassign [follower_sweep] input output
+    model::transfer $input [lreplace $output 3 3 nan] {0.2 0.4}
+} -returnCodes error -match glob -result {*holds nan*}
+
+test model-transfer-short {a sweep whose columns differ in length fails} -body {
+    lassign [follower_sweep] input output
+    model::transfer $input [lrange $output 0 end-1] {0.2 0.4}
+} -returnCodes error -match glob -result {*two or more rows*}
 
 # Gates of a 1 ns LO: the hold side high from 0.101 to 0.6 ns, the RF side low
 # from 0.101 ns + length to 0.7 ns, the code 0 for 3 periods, then 1 for 3
