@@ -928,8 +928,9 @@ LO     code    model dB   transistor dB  error dB
 model_810_large is met (0.92 dB), and model_compression still misses: the
 model's gain drops 0.789 dB from -20 to +4 dBm against 1.392 dB on
 transistors (0.60 dB). The committed tables of tt and ss_cold are those of
-the two attempt 2 bench runs above, and the ff_hot table is still that of
-attempt 1, with the follower transfer from the 10 MHz run. The ff_hot bench was not run with
+the two attempt 2 bench runs above, and the ff_hot table comes from the
+block runs alone (``signoff sim review/review.toml model_params --corner
+ff_hot``). The ff_hot bench was not run with
 attempt 2, so ff_hot is not yet shown to hold, and model_810 at ss_cold and
 model_compression at tt stay open. The pumped charge of attempt 3 is the
 likely cause of both.
