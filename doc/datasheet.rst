@@ -368,232 +368,77 @@ code in ``benches/typical.inc``, used by icp1db, h2_rejection and power, is 0.
 Real-number model
 -----------------
 
-model/ssmix.sv is a real-number SystemVerilog model of the mixer from the RF
-pins to the IF outputs, for Icarus (``iverilog -g2012``). It forms each pin's
-voltage from the 50 ohm source and the 50 ohm termination, opens a window at
-each LO edge, and inside it lets each hold node follow its pin through the
-switch path (dv/dt = (v_pin - v) / tau_h, scaled by the conduction profile).
-Between windows the hold nodes hold. Both phases write each hold node through
-the crossed paths, and a one-pole follower takes each hold node to its
-output. The model puts the switch load on the pin and reports gain against
-the loaded pin, as the chain benches do. The conductance falls with the
-switch's source voltage above vcm, so the model compresses.
+model/ssmix.sv is a real-number SystemVerilog model of the mixer for Icarus
+(``iverilog -g2012``), pin for pin with the IP. Its RF inputs are the source's
+EMF per side, behind 50 ohm and the 20 pF DC block, and it forms the pin
+voltage through the source and the 50 ohm termination itself, with the
+current that the stacks draw. At each LO edge it plays back both stack
+gates' waveforms for the code and range, as the model's duty run recorded
+them with the extracted core as load. Each hold node follows
+dv/dt = g(v_gate_rf, v_gate_hold, v_pin, v) (v_pin - v) / C_H, where g is the
+unit stack's DC conductance over a grid of both gate voltages and both
+channel voltages, times the eight units of a path. Between pulses the node
+holds. Each output is the hold node through the follower's DC transfer and
+one pole. Nothing in it is fitted at the code and plan on which it is judged.
 
-Its parameters come from block runs at the corner being judged, in the
-command bench benches/model.tcl:
+The parameter table for each corner (model/params/CORNER.params) is written
+by the block runs of benches/model.tcl (``make model-params CORNER=...``):
 
 .. list-table::
    :header-rows: 1
 
    * - parameter
      - block run
-   * - window (T_on at the conduction threshold) and conduction profile of each code
-     - the duty deck (LO path with the core as load), with the unit switch's
-       current against gate voltage at the vcm that the run leaves
-   * - hold time constant and hold capacitance
-     - AC run of the extracted core with phase 0 held on
-   * - edge correction, added to every window
-     - transient run of the extracted core alone at the chain's frequency plan,
-       driven through 50 ohm, fitted so that the model's hold nodes give its gain
-   * - follower gain and pole
-     - AC run of one follower with its IF load
-   * - overdrive of the switch
-     - the supply less the conduction threshold
+   * - gate waveforms of every code in both ranges
+     - the model's duty run, LO path with the extracted core as load, the
+       best code held 40 ns from start-up and the second code 25 ns
+   * - stack conductance against both gates and both channel voltages
+     - DC sweeps of one unit stack at the corner
+   * - hold capacitance
+     - AC run of the extracted core at hold_p with every gate low
+   * - follower DC transfer and pole
+     - DC sweep and AC run of one follower with its IF load
+   * - vcm
+     - the end of the 810 MHz duty run
 
-The bench runs the model at codes 0 to 3. It fits the edge correction on a
-core run at the code where the uncorrected model converts best, runs the core
-again where the corrected model puts another code first (at most once), and
-runs one transistor chain per range at the code of the last fit. Where no
-window length reaches the core's gain, it scales the switch conductance down
-instead. A failed simulation, compile or model run ends the bench with an
-error. tests/model.test checks the model on known answers (an ideal sampler
-at 3 f_LO, cancellation at 2 f_LO, the follower's pole, a 20 % window against
-the closed form of a track-and-hold, the phase of the IF, the pin's load, the
-conduction table) and on broken parameter files.
+The model bench runs the model at codes 0 to 7 in both ranges and prints its
+own best code, and runs the transistor chain at the best code of
+benches/best_codes.dat and at a second code (code 0, or code 1 where 0 is
+best). At tt it also runs the chain at +4 dBm available. The locked rows
+model_810 and model_302 hold the best code, and rows of the project's own
+hold the second code, the gain at +4 dBm and the gain drop from -20 to
++4 dBm (within 0.5 dB). tests/model_tb.sv instantiates the model by its pins
+at codes 0 and 8 with the tt table and checks the gain against the table's
+own prediction within 0.2 dB; an unknown logic input fails it.
+
+The model lies above the transistors at every corner. At ss_cold the
+810 MHz range misses: the core takes some 45 fC a period from each hold node
+that is not conduction, and the model leaves it out. Three attempts are in
+doc/design_notes.rst; a pumped-charge term met ss_cold but missed at tt and
+was not kept. model_810, model_810_second and model_compression are listed in
+signoff/pending.
+
+@@MODEL_TABLE@@
 
 The planted fault tests/faults/core_port_order.patch swaps dl0 and dl180 on
 the core instance in the top cell. The model's block runs wire the blocks
-themselves, so the model keeps its windows while the chain loses them, and
-the CI run caught it with the model_810 row (8.67 dB at ff_hot).
-
-.. list-table:: Model against transistors (bench model of the CI run, extracted core)
-   :header-rows: 1
-
-   * - corner
-     - range
-     - code
-     - model (dB)
-     - transistors (dB)
-     - difference (dB)
-   * - tt
-     - 810 MHz
-     - 0
-     - -1.40
-     - -1.36
-     - 0.05
-   * - tt
-     - 302 MHz
-     - 0
-     - -1.13
-     - -1.18
-     - 0.06
-   * - ss_cold
-     - 810 MHz
-     - 2
-     - -2.21
-     - -2.24
-     - 0.02
-   * - ss_cold
-     - 302 MHz
-     - 0
-     - -1.56
-     - -1.64
-     - 0.08
-   * - ff_hot
-     - 810 MHz
-     - 0
-     - -1.61
-     - -1.51
-     - 0.10
-   * - ff_hot
-     - 302 MHz
-     - 0
-     - -1.05
-     - -0.99
-     - 0.07
-
-The parameters that the CI run's model bench took are below. The edge
-correction grows where the gates have little overdrive, as the stack starts
-to conduct below the threshold that the unit switch's DC current defines and
-keeps conducting a little after it. At ss_cold the 810 MHz correction was
-fitted at code 2, because the model corrected at code 0 put code 2 first. At
-no corner did the window fall short of the core run, so no conductance scale
-was needed (1.00 everywhere).
-
-.. list-table:: Model parameters, CI run (810 / 302 MHz LO)
-   :header-rows: 1
-
-   * - parameter
-     - tt
-     - ss_cold
-     - ff_hot
-   * - vcm at the end of the duty deck (V)
-     - 0.296 / 0.298
-     - 0.303 / 0.300
-     - 0.272 / 0.284
-   * - switch threshold (V)
-     - 0.759
-     - 0.853
-     - 0.649
-   * - hold time constant, switches fully on (ps)
-     - 98.0 / 98.3
-     - 182.9 / 179.3
-     - 75.2 / 76.1
-   * - hold capacitance (fF)
-     - 1326
-     - 1422
-     - 1231
-   * - edge correction (ps)
-     - 29.6 / 6.2
-     - 74.4 / 48.6
-     - 12.0 / 3.0
-   * - follower gain and pole (MHz)
-     - 0.9974, 79.2
-     - 0.9990, 78.8
-     - 0.9971, 82.4
-
-The model bench took 47 CPU minutes for the three corners in the CI run (14
-to 19 minutes a corner), against the 12 minutes that were aimed at. A corner
-spends 5 to 6 minutes in its two chain runs, 3 to 4 in the two duty decks, 2
-to 3 in the core runs and 2 to 4 in the model's own runs in Icarus. This is
-listed with the CPU time of CI in signoff/pending.
+themselves, so only the chain's figure moves: gain_error_810_large_db went
+from 0.78 to 6.50 dB on a patched copy at tt (model as of its first
+attempt, ``signoff sim signoff/mixer.toml model --corner tt``).
 
 Records from the model
 ----------------------
 
-These sweeps are too long for CI. ``make model-params CORNER=...`` runs the
-model's block decks for all 16 codes at one corner, and ``make model-sweeps
-CORNER=...`` runs the model with those parameters (review/model_sweeps.tcl).
-Every figure below is from the model, at the corner named, with -20 dBm
-available unless a level is given.
-
-.. figure:: gain_code.png
-
-   Gain against trim code at the three corners. Lines are the model (``make
-   model-sweeps``), dots the transistor points of the CI run's trim searches
-   (gain_2g4 and gain_915, extracted core). Drawn by ``tclsh doc/plots.tcl``.
-
-The model fits its correction at one code, the one it compares with the
-transistors. At tt and ff_hot that is code 0 and the curves follow the trim
-searches. At ss_cold the 810 MHz correction is fitted at code 2, and the
-model then overstates codes 0 and 1, which conduct only weakly at 0.23 V of
-overdrive. The model's curve there is not a guide to the best code, and the
-trim search's is.
-
-.. figure:: compression.png
-
-   Gain against available power at 2.44 GHz, tt, code 0. The line is the
-   model (``make model-sweeps CORNER=tt``), the dots are the icp1db bench's
-   transistor points from the CI run (extracted core). Drawn by ``tclsh
-   doc/plots.tcl``.
-
-The model compresses only through the switches' overdrive falling with the
-signal, and loses 1 dB near +9 dBm, where the transistors lose it at
-+3.19 dBm. The transistors also lose the window's start and end as the
-signal moves the conduction threshold, and the followers run into their
-range, which the model leaves out. The model's compression curve is
-therefore optimistic by about 5 dB and is not used for the icp1db row.
-
-.. figure:: if_response.png
-
-   Gain against IF at code 0, tt, both ranges, from the model (``make
-   model-sweeps CORNER=tt``). Drawn by ``tclsh doc/plots.tcl``.
-
-From 0.1 to 3 MHz the gain is flat (-1.33 dB at 2.44 GHz and -1.06 dB at
-915 MHz). It falls by 0.08 dB at 10 MHz, 0.62 dB at 30 MHz and 1.30 dB at
-45 MHz at 2.44 GHz, from the followers' pole (79 MHz at tt) and the hold
-nodes' own tracking bandwidth.
-
-.. figure:: harmonics.png
-
-   Conversion from n f_LO plus and minus the IF into the IF, n = 1 to 7, at
-   code 0, tt, from the model (``make model-sweeps CORNER=tt``). Drawn by
-   ``tclsh doc/plots.tcl``.
-
-.. list-table:: Conversion from n f_LO +/- IF, model, tt, code 0 (dB)
-   :header-rows: 1
-
-   * - n
-     - 810 MHz LO, upper / lower
-     - 302 MHz LO, upper / lower
-   * - 1
-     - -0.24 / -0.23
-     - -0.20 / -0.18
-   * - 2
-     - below -87
-     - below -54
-   * - 3
-     - -1.40 / -1.40
-     - -1.12 / -1.12
-   * - 4
-     - below -88
-     - below -57
-   * - 5
-     - -3.98 / -3.98
-     - -2.98 / -3.02
-   * - 6
-     - below -127
-     - below -58
-   * - 7
-     - -8.32 / -8.32
-     - -5.51 / -5.54
-
-The odd harmonics convert as the sampler's window response falls with n, so
-a signal at the LO itself (n = 1) converts about 1.2 dB more strongly than
-the wanted third harmonic and must be filtered ahead of the mixer. The even
-harmonics cancel in the crossed paths. The model has no mismatch, so its
-even-harmonic figures are a numerical floor; h2_rejection gives the
-mismatched figure on transistors.
+The model's long sweeps (compression, IF response, gain against code) are
+``make model-sweeps CORNER=...``, with the committed table of the corner.
+They were not rerun on the final model of this round, so no plot of them is
+given here, and the earlier plots, drawn from a model without pins, were
+removed. The last sweep at tt, with the model of the first attempt, gave a
+1 dB compression point of +4.63 dBm available (code 0, 810 MHz), against
++2.65 dBm on transistors (icp1db bench), with a gain that first rose by
+0.8 dB from the follower transfer that the second attempt replaced. Until
+the sweeps are rerun, the transistor figures of this datasheet are the
+record of compression.
 
 Crossings
 ---------

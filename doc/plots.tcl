@@ -1,14 +1,9 @@
-# Arguments: the folder of a signoff run of signoff/mixer.toml and the folder
-# of the runs of make model-params and model-sweeps. Every plot carries a line
-# that says it is generated and from what.
+# Argument: the folder of a signoff run of signoff/mixer.toml. Every plot
+# carries a line that says it is generated and from what.
 
 set top [lindex $argv 0]
 if {$top eq ""} {
     set top build/signoff/mixer
-}
-set design [lindex $argv 1]
-if {$design eq ""} {
-    set design build/design
 }
 set here [file dirname [file normalize [info script]]]
 set work [file join [file normalize $top] plots]
@@ -84,69 +79,6 @@ foreach {bench title low high} {
 }
 lappend lines "unset multiplot"
 gnuplot ton $lines
-
-# GAIN AGAINST CODE
-# Model curves at each corner with the transistor points of the trim searches.
-foreach label {810 302} bench {gain_2g4 gain_915} {
-    foreach corner $corners {
-        file copy -force [file join $design model_$corner sweeps codes_$label.txt] \
-            [file join $work codes_${label}_$corner.txt]
-        set log [slurp [file join $top spec $bench $corner command.log]]
-        set rows {}
-        foreach {- code gain} [regexp -all -inline -line {^code_(\d+)_gain_db = (\S+)$} $log] {
-            lappend rows [list $code $gain]
-        }
-        if {[llength $rows] == 0} {
-            error "plots: no trim search points in $bench at $corner"
-        }
-        write_rows [file join $work search_${label}_$corner.txt] [lsort -integer -index 0 $rows]
-    }
-}
-set lines [list "set multiplot layout 1,2" [source_label "make model-sweeps (model) and the trim searches of the CI run (extracted core)"] \
-    "set xlabel \"trim code\"" "set ylabel \"gain (dB)\"" "set key bottom left" "set xrange \[0:15\]"]
-foreach label {810 302} title {"2.44 GHz RF, 810 MHz LO" "915 MHz RF, 302 MHz LO"} {
-    set plot {}
-    foreach corner $corners color {"#1f77b4" "#d62728" "#2ca02c"} {
-        set name [string map {_ \\\\_} $corner]
-        lappend plot "\"[file join $work codes_${label}_$corner.txt]\" using 1:3 every ::1 with lines lc rgb \"$color\" title \"$name model\""
-        lappend plot "\"[file join $work search_${label}_$corner.txt]\" using 1:2 with points pt 7 lc rgb \"$color\" title \"$name transistors\""
-    }
-    lappend lines "set title \"$title\"" "plot [join $plot ", "]" "unset label 99"
-}
-lappend lines "unset multiplot"
-gnuplot gain_code $lines
-
-# COMPRESSION
-set log [slurp [file join $top spec icp1db tt command.log]]
-set rows {}
-foreach {- sign level gain} [regexp -all -inline -line {^level_(m?)(\d+)_gain_db = (\S+)$} $log] {
-    lappend rows [list [expr {$sign eq "m" ? -$level : $level}] $gain]
-}
-write_rows [file join $work icp1db.txt] [lsort -real -index 0 $rows]
-gnuplot compression [list [source_label "make model-sweeps CORNER=tt (model) and icp1db of the CI run (extracted core), tt"] \
-    "set title \"2.44 GHz RF, 10 MHz IF, tt, best code\"" \
-    "set xlabel \"available RF power (dBm)\"" "set ylabel \"gain (dB)\"" "set key bottom left" \
-    "plot \"[file join $design model_tt sweeps compression.txt]\" using 1:2 every ::1 with linespoints title \"model\", \"[file join $work icp1db.txt]\" using 1:2 with points pt 7 ps 1.5 title \"transistors\""]
-
-# HARMONIC RESPONSE
-set lines [list "set multiplot layout 1,2" [source_label "make model-sweeps CORNER=tt (model), tt"] \
-    "set xlabel \"LO harmonic n\"" "set ylabel \"conversion (dB)\"" "set key below" "set bmargin 8" \
-    "set xrange \[0.5:7.5\]" "set yrange \[-80:5\]" "set style fill solid 0.6" "set boxwidth 0.35"]
-foreach label {810 302} title {"810 MHz LO, RF at n f_LO +/- 10 MHz" "302 MHz LO, RF at n f_LO +/- 9 MHz"} {
-    set data [file join $design model_tt sweeps harmonics_$label.txt]
-    lappend lines "set title \"$title\"" \
-        "plot \"$data\" using (\$1 - 0.18):(\$2 < -80 ? -80 : \$2) every ::1 with boxes title \"n f_LO + IF\", \"\" using (\$1 + 0.18):(\$3 < -80 ? -80 : \$3) every ::1 with boxes title \"n f_LO - IF\"" \
-        "unset label 99"
-}
-lappend lines "unset multiplot"
-gnuplot harmonics $lines
-
-# GAIN AGAINST IF
-set lines [list [source_label "make model-sweeps CORNER=tt (model), tt"] \
-    "set title \"Gain against IF at the best code, tt\"" "set logscale x" \
-    "set xlabel \"IF (MHz)\"" "set ylabel \"gain (dB)\"" "set key bottom left"]
-lappend lines "plot \"[file join $design model_tt sweeps if_810.txt]\" using 1:2 every ::1 with linespoints title \"2.44 GHz, 810 MHz LO\", \"[file join $design model_tt sweeps if_302.txt]\" using 1:2 every ::1 with linespoints title \"915 MHz, 302 MHz LO\""
-gnuplot if_response $lines
 
 # SECOND-HARMONIC REJECTION OVER THE MISMATCH SAMPLES
 set rows {}

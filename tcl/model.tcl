@@ -210,19 +210,7 @@ proc model::write_log {path text} {
 
 # The number that a run's log printed as 'name = value'.
 proc model::figure {path name} {
-    if {![file readable $path]} {
-        error "model: no log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^[string map {. \\.} $name] = (\\S+)\\s*$" $text -> value]} {
-        error "model: $path prints no $name"
-    }
-    if {![measure::is_number $value]} {
-        error "model: $path prints $name = $value, which is no number"
-    }
-    return $value
+    measure::logged $path $name
 }
 
 # Rows of the stack sweep as ngspice appends them, a header before each

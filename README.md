@@ -118,7 +118,7 @@ model/params/CORNER.params, given by its TABLE parameter or by
 `+ssmix_table=PATH`. `make model-params CORNER=tt` writes the table from the
 block runs (the duty run's gate waves of every code, the unit stack's DC
 conductance over both gates and both channel voltages, the hold capacitance
-and the follower's pole and 10 MHz transfer), and `make model-sweeps
+and the follower's pole and DC transfer), and `make model-sweeps
 CORNER=tt` runs the model's long sweeps with it.
 
 | port | type | function |
