@@ -2,10 +2,8 @@
 
 * INPUT STAGE
 * Shared by the starved path and the replica, so its delay is common to both gates.
-xn_in_1 x in vss vss sg13_lv_nmos w=4u l=0.13u             ; 2 x 4 um, one instance a finger; releases the node and starts the replica edge
-xn_in_2 x in vss vss sg13_lv_nmos w=4u l=0.13u
-xp_in_1 x in vdd vdd sg13_lv_pmos w=6u l=0.25u             ; 2 x 6 um, one instance a finger; reset edge
-xp_in_2 x in vdd vdd sg13_lv_pmos w=6u l=0.25u
+xn_in x in vss vss sg13_lv_nmos w=8u l=0.13u ng=2        ; releases the node and starts the replica edge
+xp_in x in vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2       ; reset edge
 
 * RANGE SELECT
 xn_rinv range_b range vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -22,7 +20,7 @@ xp_slow node vbs vdd vdd sg13_lv_pmos w=40u l=1.2u ng=10  ; 10 fingers of the bi
 xp_fast node vbx vdd vdd sg13_lv_pmos w=56u l=1.2u ng=14  ; 14 fingers more with range low
 
 * STARVED NODE
-xn_reset node x vss vss sg13_lv_nmos w=20u l=0.13u ng=5   ; holds the node near vss against the starving current, shared drains for less node capacitance
+xn_reset node x vss vss sg13_lv_nmos w=20u l=0.13u ng=5   ; holds the node near vss against the starving current
 
 * TRIM BANK
 * Bottom-plate switches keep their gate drive at the full supply over the whole ramp.
@@ -47,44 +45,24 @@ xn_leak2 bottom2 vdd vss vss sg13_lv_nmos w=1.29u l=7u ng=1
 xn_leak3 bottom3 vdd vss vss sg13_lv_nmos w=2.57u l=7u ng=1
 
 * RESTORING INVERTERS
-* Devices that carry an edge are written one instance a finger, as a layout
-* draws them, so that each finger draws its own L error.
-xn_restore1_1 a node vss vss sg13_lv_nmos w=6u l=0.5u         ; 2 x 6 um, one instance a finger; 6 um2 for the trip point's matching
-xn_restore1_2 a node vss vss sg13_lv_nmos w=6u l=0.5u
+xn_restore1 a node vss vss sg13_lv_nmos w=12u l=0.5u ng=2   ; 6 um2 for the trip point's matching
 xp_restore1 a node vdd vdd sg13_lv_pmos w=6u l=0.4u ng=1    ; trip near 0.4 V, strong enough to reset a fully between ramps
-xp_restore2_1 b a vdd vdd sg13_lv_pmos w=4u l=0.4u            ; 4 x 4 um, one instance a finger; pulse-ending edge on a slow input, L 0.4 um against L mismatch
-xp_restore2_2 b a vdd vdd sg13_lv_pmos w=4u l=0.4u
-xp_restore2_3 b a vdd vdd sg13_lv_pmos w=4u l=0.4u
-xp_restore2_4 b a vdd vdd sg13_lv_pmos w=4u l=0.4u
-xn_restore2_1 b a vss vss sg13_lv_nmos w=3u l=0.13u           ; 2 x 3 um, one instance a finger; reset edge, as strong as the PMOS
-xn_restore2_2 b a vss vss sg13_lv_nmos w=3u l=0.13u
-xn_restore3_1 out b vss vss sg13_lv_nmos w=4u l=0.13u         ; 2 x 4 um, one instance a finger; ends the pulse into the core driver
-xn_restore3_2 out b vss vss sg13_lv_nmos w=4u l=0.13u
-xp_restore3_1 out b vdd vdd sg13_lv_pmos w=4u l=0.25u         ; 4 x 4 um, one instance a finger; as strong as the NMOS
-xp_restore3_2 out b vdd vdd sg13_lv_pmos w=4u l=0.25u
-xp_restore3_3 out b vdd vdd sg13_lv_pmos w=4u l=0.25u
-xp_restore3_4 out b vdd vdd sg13_lv_pmos w=4u l=0.25u
+xp_restore2 b a vdd vdd sg13_lv_pmos w=16u l=0.4u ng=4      ; pulse-ending edge on a slow input, L 0.4 um against L mismatch
+xn_restore2 b a vss vss sg13_lv_nmos w=6u l=0.13u ng=2      ; reset edge, as strong as the PMOS
+xn_restore3 out b vss vss sg13_lv_nmos w=8u l=0.13u ng=2    ; ends the pulse into the core driver
+xp_restore3 out b vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4   ; as strong as the NMOS
 
 * REPLICA
 * Copies of the restorers, driven from the input stage. Each stage's rising edge
 * stands in for the restorer's falling one. The first stands in for the first
 * restorer's slow response to the ramp, so its width sets the pulse length
 * against the second stage's gate load.
-xp_replica1_1 r1 x vdd vdd sg13_lv_pmos w=3.75u l=0.25u  ; 2 x 3.75 um, one instance a finger
-xp_replica1_2 r1 x vdd vdd sg13_lv_pmos w=3.75u l=0.25u
+xp_replica1 r1 x vdd vdd sg13_lv_pmos w=7.5u l=0.25u ng=2
 xn_replica1 r1 x vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xn_replica2_1 r2 r1 vss vss sg13_lv_nmos w=3u l=0.13u  ; 2 x 3 um, one instance a finger
-xn_replica2_2 r2 r1 vss vss sg13_lv_nmos w=3u l=0.13u
-xp_replica2_1 r2 r1 vdd vdd sg13_lv_pmos w=4u l=0.4u  ; 4 x 4 um, one instance a finger
-xp_replica2_2 r2 r1 vdd vdd sg13_lv_pmos w=4u l=0.4u
-xp_replica2_3 r2 r1 vdd vdd sg13_lv_pmos w=4u l=0.4u
-xp_replica2_4 r2 r1 vdd vdd sg13_lv_pmos w=4u l=0.4u
-xp_replica3_1 ref r2 vdd vdd sg13_lv_pmos w=4u l=0.25u  ; 4 x 4 um, one instance a finger
-xp_replica3_2 ref r2 vdd vdd sg13_lv_pmos w=4u l=0.25u
-xp_replica3_3 ref r2 vdd vdd sg13_lv_pmos w=4u l=0.25u
-xp_replica3_4 ref r2 vdd vdd sg13_lv_pmos w=4u l=0.25u
-xn_replica3_1 ref r2 vss vss sg13_lv_nmos w=4u l=0.13u  ; 2 x 4 um, one instance a finger
-xn_replica3_2 ref r2 vss vss sg13_lv_nmos w=4u l=0.13u
+xn_replica2 r2 r1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xp_replica2 r2 r1 vdd vdd sg13_lv_pmos w=16u l=0.4u ng=4
+xp_replica3 ref r2 vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
+xn_replica3 ref r2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * WIRE LOADS
 cw_node node vss 5f                                       ; 50 um across the trim bank

@@ -283,7 +283,8 @@ Trim
 The switch ON time runs from the hold-side gate rising to the RF-side gate
 falling, both at half the supply (benches duty_810 and duty_302). Each bench
 runs every code in one transient with the RF port at rest: code 0 holds for
-36 LO periods at 810 MHz (12 at 302 MHz) while the starving bias settles,
+25 LO periods at 810 MHz (10 at 302 MHz), about 30 ns, while the starving
+bias settles,
 the code then counts up every four periods, and each code's figure is the
 mean of its last two pulses. The benches also give the ON time between the
 crossings of the switch's conduction threshold, found at the vcm that the run
@@ -295,8 +296,9 @@ The best trim code of each corner and range is kept in
 benches/best_codes.dat, which gain_2g4 and gain_915 read. ``make
 trim-search`` writes it from a neighbour search at each corner (at most four
 chain runs, climbing from code 0 in steps of two, then the better
-neighbour). The search below ran on the final circuit with the extracted
-core, and gave the same codes as the table before it.
+neighbour). The search below ran with the repaired core and the faster
+starving bias, before the LO path's edge devices were written one instance
+a finger, and gave the same codes as the table before it.
 
 .. list-table:: Neighbour search, chain gain in dB at each code run (``make trim-search``, extracted core)
    :header-rows: 1
@@ -361,9 +363,10 @@ climbs in steps of two and then tries the neighbour on the higher side (code
    the extracted core as load, from the duty benches of the CI run. Drawn by
    ``tclsh doc/plots.tcl``.
 
-At ss_cold code 0 of range 0 conducts for only 68.8 ps above the switch's
-threshold, so codes 2 and 3 convert 1.3 and 1.2 dB better there. The typical
-code in ``benches/typical.inc``, used by icp1db, h2_rejection and power, is 0.
+At ss_cold code 0 of range 0 conducts for only @@VT_SS@@ ps above the switch's
+threshold, so codes 2 and 3 convert 1.5 and 1.4 dB better there. The typical
+code in ``benches/typical.inc``, used by icp1db and h2_rejection, is 0. The
+power bench runs code 0 and code 15.
 
 Real-number model
 -----------------

@@ -684,7 +684,7 @@ Figures of attempt 1 from ``signoff sim signoff/mixer.toml model --corner C``
 (model against the transistor chain with the extracted core as drawn before
 the current layout, -20 dBm available):
 
-=========  ====  ====  =========  =============  ===
+=========  ====  ====  =========  =============  ==========
 corner     LO    code  model dB   transistor dB  error dB
 =========  ====  ====  =========  =============  ==========
 tt         810   0     -1.140     -1.357         0.22
@@ -1036,3 +1036,33 @@ their difference at 0.1 ps. The arithmetic is in tcl/h2.tcl.
 - **KLU.** ``.option klu`` in the same deck took 253 s against 256 s
   without it (the two run side by side), with every figure the same to the
   printed digits, so it was not kept.
+
+Settled rejection on the repaired core
+--------------------------------------
+
+- **The settled row missed on the committed seeds.** With the faster
+  starving bias, the repaired core and both tones in one settled transient,
+  h2_rejection gave 28.52 dB at worst (sample 9) and 36.67 dB at the median
+  over the committed seeds (``signoff sim signoff/mixer.toml h2_rejection
+  --corner tt``, extracted core), where the CI run before this round gave
+  30.98 dB. The skew drift stayed at 0.014 ps or less, so the window is
+  settled and the miss is the skew itself: the pulse-end skew is 2.05 ps rms
+  (``make review-r3``, 20 samples, tt, extracted core, same circuit),
+  against 1.92 ps before this round and the plan's 1.2 ps. The repaired core
+  adds dummies and writes its drivers finger by finger, so the same seeds
+  draw other values for many devices.
+- **Edge devices one instance a finger (tried, not kept).** The LO buffer
+  and the delay line write their multi-finger devices (xp_p2, xp_restore2,
+  xp_restore3, the replica and others) as one instance, which draws one L
+  error for all fingers. Written one instance a finger, as the core's drivers
+  are, h2_rejection gave 29.72 dB at worst (sample 16) and 38.20 dB at the
+  median (same command), but the change redrew most samples (sample 9 went
+  to 43.3 dB and sample 16 from 32.2 to 29.7 dB), so the worst of 20 still
+  rested on the seeds. The separate drains of the fingers also raised power
+  at code 0 to 6.13 mW and at code 15 to 6.38 mW (``.ci/run`` on a clean
+  clone at commit 5bfaafe), above the 6 mW row, so the change was reverted.
+  The row keeps its 28.52 dB and is listed.
+- **Open.** The row is listed in signoff/pending. Only a smaller skew fixes
+  it for any seed set: the starved stage's 0.94 ps against its 0.5 ps and
+  the first restorers' matching are the largest known parts (restorer_matching
+  and lo_skew_budget).

@@ -17,14 +17,14 @@ set period [expr {1.0 / $flo}]
 
 # DEVICES ON THE PHASE-0 PATH
 # The delay line is instantiated twice, so its devices are shifted in a copy of
-# the cell that only the phase-0 line uses. Edge devices are written finger by
-# finger, and each finger draws its own L, so one finger of each device is
-# shifted and counted as many times as the device has fingers.
+# the cell that only the phase-0 line uses. The core's drivers are written
+# finger by finger, and each finger draws its own L, so one finger of each
+# driver is shifted and counted as many times as the driver has fingers.
 set devices {
-    lo_buffer {xn_p1 1 xp_p1_1 2 xn_p2_1 2 xp_p2_1 4}
-    delay_line {xn_in_1 2 xp_in_1 2 xp_slow 1 xp_fast 1 xn_reset 1 xn_restore1_1 2 xp_restore1 1
-        xp_restore2_1 4 xn_restore2_1 2 xn_restore3_1 2 xp_restore3_1 4
-        xp_replica1_1 2 xn_replica1 1 xn_replica2_1 2 xp_replica2_1 4 xp_replica3_1 4 xn_replica3_1 2}
+    lo_buffer {xn_p1 1 xp_p1 1 xn_p2 1 xp_p2 1}
+    delay_line {xn_in 1 xp_in 1 xp_slow 1 xp_fast 1 xn_reset 1 xn_restore1 1 xp_restore1 1
+        xp_restore2 1 xn_restore2 1 xn_restore3 1 xp_restore3 1
+        xp_replica1 1 xn_replica1 1 xn_replica2 1 xp_replica2 1 xp_replica3 1 xn_replica3 1}
     mixer_core {xn_a0_1 1 xp_a0_1_1 4 xn_a0_2_1 4 xp_a0_2_1 8
         xn_b0_1 1 xp_b0_1_1 4 xn_b0_2_1 4 xp_b0_2_1 8}
 }
