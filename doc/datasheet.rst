@@ -80,6 +80,11 @@ Gains are the IF fundamental of out_p minus out_n over the RF fundamental of
 rf_p minus rf_n, correlated over one whole IF period after 30 ns, with
 -20 dBm available from the 100 ohm source. "Extracted" means the drawn
 core's extraction in the chain, "schematic" a block that is not drawn.
+"Final" runs are ``signoff sim`` of the row's bench, or the make target
+named, on the committed circuit. The last clean-clone ``.ci/run`` (commit
+5bfaafe) also wrote the LO buffer's and delay line's multi-finger devices
+one instance a finger, which raised power above its row and was reverted,
+so its figures ("CI 5bfaafe") are given only where no final run exists.
 
 .. list-table::
    :header-rows: 1
@@ -88,111 +93,114 @@ core's extraction in the chain, "schematic" a block that is not drawn.
      - limit
      - worst figure
      - corner
-     - margin
-     - source and bench
+     - run and source
+     - status
    * - function_tt, chain gain at code 0, 2.44 GHz
      - at least -6 dB
-     - -1.36 dB
+     - -1.32 dB
      - tt
-     - 4.64 dB
-     - extracted, function
+     - ``make trim-search`` (final), extracted
+     - met
    * - function, the same at every corner
      - at least -6 dB
-     - -3.53 dB
+     - -3.77 dB
      - ss_cold
-     - 2.47 dB
-     - extracted, function
+     - ``make trim-search`` (final), extracted
+     - met
    * - gain_2g4, gain at the best code, 2.44 GHz
      - at least -6 dB
-     - -2.24 dB (code 2)
+     - -2.23 dB (code 2)
      - ss_cold
-     - 3.76 dB
-     - extracted, gain_2g4
+     - ``make trim-search`` (final), extracted
+     - met
    * - gain_915, gain at the best code, 915 MHz
      - at least -6 dB
-     - -1.64 dB (code 0)
+     - -1.76 dB (code 0)
      - ss_cold
-     - 4.36 dB
-     - extracted, gain_915
+     - ``make trim-search`` (final), extracted
+     - met
    * - duty_810_low, shortest ON time, 810 MHz LO
      - at most 15 %
-     - 12.84 %
+     - 12.91 %
      - ff_hot
-     - 2.16 points
-     - extracted core as load, duty_810
+     - CI 5bfaafe, extracted core as load
+     - met
    * - duty_810_high, longest ON time, 810 MHz LO
      - at least 25 %
-     - 30.70 %
+     - 31.41 %
      - ff_hot
-     - 5.70 points
-     - extracted core as load, duty_810
+     - CI 5bfaafe, extracted core as load
+     - met
    * - duty_302_low, shortest ON time, 302 MHz LO
      - at most 15 %
-     - 12.49 %
+     - 13.11 %
      - ss_cold
-     - 2.51 points
-     - extracted core as load, duty_302
+     - CI 5bfaafe, extracted core as load
+     - met
    * - duty_302_high, longest ON time, 302 MHz LO
      - at least 25 %
-     - 27.66 %
+     - 28.22 %
      - ff_hot
-     - 2.66 points
-     - extracted core as load, duty_302
+     - CI 5bfaafe, extracted core as load
+     - met
    * - icp1db, input 1 dB compression, 2.44 GHz
      - at least -2 dBm
-     - +3.19 dBm
+     - +2.09 dBm
      - tt
-     - 5.19 dB
-     - extracted, icp1db
-   * - h2_rejection, 1.63 GHz below 2.44 GHz, worst of 20
+     - CI 5bfaafe, extracted
+     - met
+   * - h2_rejection, 1.63 GHz below 2.44 GHz, worst of 20, settled
      - at least 30 dB
-     - 30.98 dB (median 37.89 dB)
+     - 28.52 dB (median 36.67 dB)
      - tt
-     - 0.98 dB
-     - extracted, h2_rejection
-   * - power, total with the 810 MHz LO
+     - final, extracted
+     - missed, listed
+   * - power, total at code 0, 810 MHz LO
      - at most 6 mW
-     - 5.81 mW
+     - 5.95 mW
      - tt
-     - 0.19 mW
-     - extracted, power
+     - final, extracted
+     - met
    * - follower_phase_margin
      - at least 60 deg
      - 71.8 deg
      - ff_hot
-     - 11.8 deg
-     - schematic, stability
+     - CI 5bfaafe, schematic
+     - met
    * - core_gain_2g4, core alone, 2.44 GHz to the hold nodes
      - at least -6 dB
-     - -2.12 dB
+     - -2.41 dB
      - ss_cold
-     - 3.88 dB
-     - extracted, core_gain (signoff/mixer_core.toml)
+     - CI 5bfaafe, extracted with resistance
+     - met
    * - model_810, model against transistors at the best code, 810 MHz LO
      - at most 1 dB
-     - 0.10 dB
-     - ff_hot
-     - 0.90 dB
-     - model against extracted, model
+     - 1.19 dB
+     - ss_cold
+     - final model bench (tt, ss_cold), model against extracted
+     - missed, listed
    * - model_302, the same, 302 MHz LO
      - at most 1 dB
-     - 0.08 dB
+     - 0.38 dB
      - ss_cold
-     - 0.92 dB
-     - model against extracted, model
+     - final model bench (tt, ss_cold), model against extracted
+     - met
    * - nf_ssb (stretch), SSB noise figure estimate
      - at most 18 dB
      - 21.9 dB
      - ss_cold
+     - CI 5bfaafe, extracted core (an estimate)
      - missed by 3.9 dB (18.5 dB at tt)
-     - extracted core, noise (an estimate)
 
 The rows of the project's own hold the duty at the conduction threshold, the
 gap between the gates on the other LO edge, the starved node's reset, a
-rising trim map, the duty at the crossings that bound it and the follower at
-fast and cold. They are all met in the same run. The smallest gap in that
-run is 228 ps (302 MHz, ff_hot), and 159.7 ps over the crossings (810 MHz,
-ss, 1.32 V, -40 C), against at least 15 ps.
+rising trim map, the duty at the crossings that bound it, the follower at
+fast and cold, the skew drift of the rejection bench (0.014 ps at most,
+final), the core's rejection with no mismatch (64.0 dB at worst, CI
+5bfaafe, extracted with resistance) and the model at its second code, at
++4 dBm and in compression. Those that miss (power at code 15, 6.20 mW, and
+the model's second code at ss_cold and its compression) are listed in
+signoff/pending with their attempts.
 
 Per corner
 ----------
@@ -204,62 +212,62 @@ Per corner
      - tt
      - ss_cold
      - ff_hot
-     - bench
+     - run
    * - gain at code 0, 2.44 GHz to 10 MHz (dB)
-     - -1.36
-     - -3.53
-     - -1.51
-     - function
+     - -1.32
+     - -3.77
+     - -1.48
+     - ``make trim-search`` (final)
    * - gain at the best code, 2.44 GHz (dB)
-     - -1.36 (0)
-     - -2.24 (2)
-     - -1.51 (0)
-     - gain_2g4
+     - -1.32 (0)
+     - -2.23 (2)
+     - -1.48 (0)
+     - ``make trim-search`` (final)
    * - gain at the best code, 915 MHz to 9 MHz (dB)
-     - -1.18 (0)
-     - -1.64 (0)
-     - -0.99 (0)
-     - gain_915
+     - -1.16 (0)
+     - -1.76 (0)
+     - -0.98 (0)
+     - ``make trim-search`` (final)
    * - ON time at code 0 and 15, 810 MHz, half supply (ps)
-     - 145 / 431
-     - 117 / 508
-     - 159 / 379
-     - duty_810
-   * - the same at the conduction threshold (ps)
-     - 129 / 416
-     - 69 / 461
-     - 159 / 380
-     - duty_810
+     - 141 / 441
+     - 104 / 520
+     - 159 / 388
+     - duty_810, CI 5bfaafe
+   * - the same at the conduction threshold, code 0 (ps)
+     - 127
+     - 55
+     - 162
+     - duty_810, CI 5bfaafe
    * - ON time at code 0 and 15, 302 MHz, half supply (ps)
-     - 397 / 1071
-     - 414 / 1332
-     - 391 / 916
-     - duty_302
-   * - model against transistors, 810 / 302 MHz (dB)
-     - 0.05 / 0.06
-     - 0.02 / 0.08
-     - 0.10 / 0.07
-     - model
+     - 405 / 1093
+     - 434 / 1357
+     - 400 / 934
+     - duty_302, CI 5bfaafe
    * - follower phase margin (deg)
      - 76.1
      - 81.4
      - 71.8
-     - stability
+     - stability, CI 5bfaafe
    * - follower unity-gain frequency (MHz)
      - 62.8
      - 68.9
      - 59.6
-     - stability
+     - stability, CI 5bfaafe
    * - follower loss at 10 MHz (dB)
      - 0.09
      - 0.08
-     - 0.08
-     - stability
+     - 0.07
+     - stability, CI 5bfaafe
+   * - core alone: gain (dB) and rejection with no mismatch (dB)
+     - -1.46 / 64.0
+     - -2.41 / 69.0
+     - -1.51 / 64.1
+     - core_gain, CI 5bfaafe, extracted with resistance
    * - SSB noise figure, estimate (dB)
      - 18.5
      - 21.9
      - 17.8
-     - noise
+     - noise, CI 5bfaafe
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench holds the phase-0 stacks ON, integrates the hold-node noise from
@@ -267,15 +275,14 @@ the bench holds the phase-0 stacks ON, integrates the hold-node noise from
 sampling rate) and divides it by the source's own noise at the RF frequency
 at the same nodes.
 
-.. figure:: h2.png
-
-   Rejection of the 1.63 GHz input (2 f_LO + IF) against the wanted 2.44 GHz
-   input over the 20 fixed-seed mismatch samples of the CI run's h2_rejection
-   bench, tt, code 0, extracted core. Drawn by ``tclsh doc/plots.tcl``.
-
-The worst sample (9) keeps 0.98 dB above the 30 dB row and the median is
-37.89 dB. The spread comes from the pulse-end skew between the two phases
-(see doc/design_review.rst, R3).
+The rejection bench reads 1.63 GHz from 30 to 130 ns and then 2.44 GHz from
+140 to 240 ns in one transient, after the LO path has settled. Settled, the
+worst of the 20 committed samples is 28.52 dB (sample 9) and the median
+36.67 dB, so the row is missed and listed. Its pass before this round rested
+on the seeds drawn: with ``--seed 2`` the worst is 31.25 dB (median
+39.24 dB), and a seed set that the project does not use gave 28.6 dB. The
+cause is the pulse-end skew between the phases, 2.05 ps rms (``make
+review-r3``, final) against the plan's 1.2 ps.
 
 Trim
 ----
@@ -360,11 +367,13 @@ climbs in steps of two and then tries the neighbour on the higher side (code
 .. figure:: ton.png
 
    ON time at half the supply against trim code at the three corners, with
-   the extracted core as load, from the duty benches of the CI run. Drawn by
-   ``tclsh doc/plots.tcl``.
+   the extracted core as load, from the duty benches of the CI run at commit
+   b91e94e, before this round's faster starving bias (which moves code 0 by
+   under 3 ps). Drawn by ``tclsh doc/plots.tcl``.
 
-At ss_cold code 0 of range 0 conducts for only @@VT_SS@@ ps above the switch's
-threshold, so codes 2 and 3 convert 1.5 and 1.4 dB better there. The typical
+At ss_cold code 0 of range 0 conducts for only 55 ps above the switch's
+threshold (duty_810 of the CI run at 5bfaafe), so codes 2 and 3 convert 1.5
+and 1.4 dB better there (``make trim-search``, final). The typical
 code in ``benches/typical.inc``, used by icp1db and h2_rejection, is 0. The
 power bench runs code 0 and code 15.
 
@@ -421,7 +430,52 @@ doc/design_notes.rst; a pumped-charge term met ss_cold but missed at tt and
 was not kept. model_810, model_810_second and model_compression are listed in
 signoff/pending.
 
-@@MODEL_TABLE@@
+.. list-table:: Model against transistors (final model bench, ``signoff sim signoff/mixer.toml model --corner C``, -20 dBm, extracted core)
+   :header-rows: 1
+
+   * - corner
+     - LO
+     - code
+     - model (dB)
+     - transistors (dB)
+     - error (dB)
+   * - tt
+     - 810 MHz
+     - 0 (best), 1
+     -
+     -
+     - 0.32, 0.22
+   * - tt
+     - 302 MHz
+     - 0 (best), 1
+     -
+     -
+     - 0.07, 0.01
+   * - ss_cold
+     - 810 MHz
+     - 2 (best)
+     - -1.04
+     - -2.23
+     - 1.19 (missed)
+   * - ss_cold
+     - 810 MHz
+     - 0
+     - -0.50
+     - -3.77
+     - 3.27 (missed)
+   * - ss_cold
+     - 302 MHz
+     - 0 (best), 1
+     - -1.38, -1.87
+     - -1.76, -2.14
+     - 0.38, 0.27
+
+At tt the model's gain at +4 dBm lies 0.92 dB from the chain's (row
+model_810_large, met), and its drop from -20 to +4 dBm is 0.79 dB against
+1.39 dB on transistors (row model_compression, 0.60 dB, missed). The model
+puts code 0 first in both ranges at every corner; the trim search puts
+code 2 first at ss_cold, 810 MHz. ff_hot was not run with the final model;
+the CI run at 5bfaafe gave @@MODEL_FF@@.
 
 The planted fault tests/faults/core_port_order.patch swaps dl0 and dl180 on
 the core instance in the top cell. The model's block runs wire the blocks
@@ -552,8 +606,9 @@ Not yet covered
 ---------------
 
 Only mixer_core is drawn. The start-up search for the best trim code is later
-work, so the trim code is a static pin. The open items, with the plan's
-targets that are still missed (pulse-end skew, the first restorers' matching,
-the 3.5 mW power budget, the CPU time of CI and the review's 2 % for the
-starving current) and the code-0 gain at ss, 1.08 V, 85 C, are listed in
-``signoff/pending``.
+work, so the trim code is a static pin. The settled h2_rejection row, the
+model at ss_cold (810 MHz) and in compression, power at code 15 and the
+code-0 gain at ss, 1.08 V, 85 C are not met, and the plan's targets for the
+pulse-end skew, the first restorers' matching, the 3.5 mW power budget, the
+CPU time of CI and the review's 2 % for the starving current are missed.
+Each is listed in ``signoff/pending`` with its figure and reason.

@@ -438,8 +438,10 @@ extracted core alone.
 Third round
 ~~~~~~~~~~~
 
-The figures below come from the ``.ci/run`` on a clean clone at commit
-@@COMMIT@@ unless a paragraph names another run.
+Each paragraph names its run. "Final" means ``signoff sim`` of the bench on
+the committed circuit. The last clean-clone ``.ci/run`` (commit 5bfaafe)
+also had the LO path's multi-finger devices written one instance a finger,
+which was reverted (see the design notes).
 
 **R16, R27 and R28** (``make settle``, 810 MHz, code 0, no mismatch,
 extracted core before its repair). The starving bias's diode now takes 189 uA in five fingers
@@ -455,9 +457,11 @@ its 30 ns start. h2_rejection reads 1.63 GHz from 30 to 130 ns and 2.44 GHz
 from 140 to 240 ns in one transient, the small tone first; reading the large
 tone from 132 to 140 ns moved its gain by less than 0.003 dB, and it matched a
 separate run of the chain. The skew at the stack gates drifts by at most
-@@DRIFT@@ ps between the first and the last 20 ns that the bench reads
+0.014 ps between the first and the last 20 ns that the bench reads
 (row h2_skew_drift, 0.1 ps). On the committed seeds the worst of 20 is
-@@H2_WORST@@ dB and the median @@H2_MEDIAN@@ dB. With ``--seed 2`` (``signoff
+28.52 dB (sample 9) and the median 36.67 dB (``signoff sim
+signoff/mixer.toml h2_rejection --corner tt``, final), so the settled row
+misses and is listed in signoff/pending. With ``--seed 2`` (``signoff
 sim signoff/mixer.toml h2_rejection --corner tt --seed 2``, final circuit)
 they are 31.25 and 39.24 dB, with a drift of at most 0.016 ps.
 
@@ -496,8 +500,9 @@ time by 6.4 ps and moves the skew by 0.01 ps.
 model's readers and grid (tcl/model.tcl) have tests in ``make test``. An ON
 time over half the period and a fall missing between two rises both fail.
 
-**R26** (``power`` in the CI run). Code 0 draws @@P0@@ mW against the 6 mW row,
-and code 15 @@P15@@ mW, which misses the 6 mW of the row of the project's own
+**R26** (``signoff sim signoff/mixer.toml power --corner tt``, final). Code 0
+draws 5.95 mW against the 6 mW row, and code 15 6.20 mW, which misses the
+6 mW of the row of the project's own
 and is listed. The faster starving bias added 0.14 mW at code 0.
 
 Crossings

@@ -28,45 +28,55 @@ extraction.
 
 ## Results
 
-Every figure comes from the `signoff run` of both configurations that
-`.ci/run` made on a clean clone, with every bench at the corners its rows
-name. The chain figures simulate the drawn core's extraction (capacitance
-only) with the other blocks as schematics with estimated wire loads. The
-worst corner is given. signoff's own table calls these rows "met on the
-schematic", because the blocks around the core are not drawn. The model rows
-compare the real-number model (model/ssmix.sv), whose parameters come from
-block runs at the same corner, with one transistor chain per range.
+The chain figures simulate the drawn core's extraction (capacitance only)
+with the other blocks as schematics with estimated wire loads; signoff's own
+table calls these rows "met on the schematic", because the blocks around the
+core are not drawn. Each row names its run. "Final" runs are `signoff sim`
+of the row's bench on the committed circuit. The last clean-clone `.ci/run`
+(commit 5bfaafe) also wrote the LO buffer's and delay line's multi-finger
+devices one instance a finger, which raised power above its row and was
+reverted, so its figures are given only where no final run exists, and
+marked "CI 5bfaafe". The worst corner is given.
 
-| row | limit | figure | where | source | status |
+| row | limit | figure | where | run and source | status |
 |---|---|---|---|---|---|
-| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.36 dB | tt | extracted core | met |
-| function: the same at every corner | at least -6 dB | -3.53 dB | ss_cold | extracted core | met |
-| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.24 dB (code 2) | ss_cold | extracted core | met |
-| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.64 dB (code 0) | ss_cold | extracted core | met |
-| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 12.84 % | ff_hot | extracted core as load | met |
-| duty_810_high: longest ON time, 810 MHz | at least 25 % | 30.70 % | ff_hot | extracted core as load | met |
-| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 12.49 % | ss_cold | extracted core as load | met |
-| duty_302_high: longest ON time, 302 MHz | at least 25 % | 27.66 % | ff_hot | extracted core as load | met |
-| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +3.19 dBm | tt | extracted core | met |
-| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20 | at least 30 dB | 30.98 dB (median 37.89 dB) | tt | extracted core | met |
-| power: total, 810 MHz LO | at most 6 mW | 5.81 mW | tt | extracted core | met |
-| follower_phase_margin | at least 60 deg | 71.8 deg | ff_hot | schematic | met |
-| core_gain_2g4: core alone (signoff/mixer_core.toml) | at least -6 dB | -2.12 dB | ss_cold | extracted core | met |
-| model_810: model against transistors at the best code | at most 1 dB | 0.10 dB | ff_hot | model against extracted core | met |
-| model_302: the same, 302 MHz LO | at most 1 dB | 0.08 dB | ss_cold | model against extracted core | met |
-| nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | extracted core | missed (18.5 dB at tt) |
+| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.32 dB | tt | `make trim-search` (final), extracted core | met |
+| function: the same at every corner | at least -6 dB | -3.77 dB | ss_cold | `make trim-search` (final), extracted core | met |
+| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.23 dB (code 2) | ss_cold | `make trim-search` (final), extracted core | met |
+| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.76 dB (code 0) | ss_cold | `make trim-search` (final), extracted core | met |
+| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 12.91 % | ff_hot | CI 5bfaafe, extracted core as load | met |
+| duty_810_high: longest ON time, 810 MHz | at least 25 % | 31.41 % | ff_hot | CI 5bfaafe, extracted core as load | met |
+| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 13.11 % | ss_cold | CI 5bfaafe, extracted core as load | met |
+| duty_302_high: longest ON time, 302 MHz | at least 25 % | 28.22 % | ff_hot | CI 5bfaafe, extracted core as load | met |
+| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +2.09 dBm | tt | CI 5bfaafe, extracted core | met |
+| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20, settled | at least 30 dB | 28.52 dB (median 36.67 dB) | tt | final, extracted core | missed, listed |
+| power: total at code 0, 810 MHz LO | at most 6 mW | 5.95 mW | tt | final, extracted core | met |
+| follower_phase_margin | at least 60 deg | 71.8 deg | ff_hot | CI 5bfaafe, schematic | met |
+| core_gain_2g4: core alone (signoff/mixer_core.toml) | at least -6 dB | -2.41 dB | ss_cold | CI 5bfaafe, extracted with resistance | met |
+| model_810: model against transistors at the best code | at most 1 dB | 1.19 dB | ss_cold | final model bench, model against extracted core | missed, listed |
+| model_302: the same, 302 MHz LO | at most 1 dB | 0.38 dB | ss_cold | final model bench at tt and ss_cold, model against extracted core | met |
+| nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | CI 5bfaafe, extracted core | missed (18.5 dB at tt) |
+
+The settled h2_rejection misses on the committed seeds (28.52 dB at sample 9,
+`signoff sim signoff/mixer.toml h2_rejection --corner tt`), and its pass
+before this round rested on the seeds drawn: with `--seed 2` the worst of
+20 is 31.25 dB, and a set that the project does not use gave 28.6 dB. The
+pulse-end skew is 2.05 ps rms (`make review-r3`) against the plan's 1.2 ps,
+and only a smaller skew fixes the row. The skew at the stack gates drifts by
+at most 0.014 ps over the window that the bench reads, so the figure is
+settled.
 
 The drawn core passes DRC and LVS and ends `SIGNOFF PASS` in its own
-configuration, and signoff/mixer.toml ends `SIGNOFF PASS` with its two planted
-faults caught (CI at commit b91e94e: 119 passed, 0 failed). The rows of the project's own (duty at the switch's
-conduction threshold, the gap between the gates, the starved node's reset,
-a rising trim map, the duty at the crossings that bound it, and the follower
-at fast and cold) are met in the same run. Everything that is not met yet,
-including the plan's targets for skew, power and CPU time, is listed in
-[signoff/pending](signoff/pending) with its figure and reason. The datasheet
-in [doc/datasheet.rst](doc/datasheet.rst) gives every corner, the ON time of
-every code, the best trim codes, the model's records (compression, IF and
-harmonic response, gain against code) and the crossings.
+configuration, with its rejection at 64.0 dB or more with no mismatch (a row
+of the project's own at 55 dB). signoff/mixer.toml ends `SIGNOFF OPEN`,
+because h2_rejection, model_810 and rows of the project's own (the model's
+second code and compression, and power at code 15) are listed in
+[signoff/pending](signoff/pending) with their figures and attempts. The CI
+run at 5bfaafe gave @@CI_COUNTS@@. The datasheet in
+[doc/datasheet.rst](doc/datasheet.rst) gives every corner, the ON time of
+every code, the best trim codes, the model and the crossings, and
+[doc/design_review.rst](doc/design_review.rst) the review's findings with
+the runs that cover them.
 
 ## Set-up
 
