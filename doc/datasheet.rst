@@ -475,7 +475,8 @@ model_810_large, met), and its drop from -20 to +4 dBm is 0.79 dB against
 1.39 dB on transistors (row model_compression, 0.60 dB, missed). The model
 puts code 0 first in both ranges at every corner; the trim search puts
 code 2 first at ss_cold, 810 MHz. ff_hot was not run with the final model;
-the CI run at 5bfaafe gave @@MODEL_FF@@.
+the CI run at 5bfaafe gave errors of 0.05 and 0.03 dB at 810 MHz and 0.05
+and 0.07 dB at 302 MHz there (best and second code).
 
 The planted fault tests/faults/core_port_order.patch swaps dl0 and dl180 on
 the core instance in the top cell. The model's block runs wire the blocks

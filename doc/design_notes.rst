@@ -1066,3 +1066,33 @@ Settled rejection on the repaired core
   it for any seed set: the starved stage's 0.94 ps against its 0.5 ps and
   the first restorers' matching are the largest known parts (restorer_matching
   and lo_skew_budget).
+
+CI time in chain-run units
+--------------------------
+
+The budget is kept in chain-run units: one 130 ns chain run at tt with the
+extracted core, timed in the same CI run (review/run_times.tcl, printed by
+``.ci/run``). The clean-clone run before this round took about 115 units.
+
+- **Attempt 1, fewer runs.** gain_2g4 and gain_915 run the best code of
+  benches/best_codes.dat (6 runs, against 19 for the searches), icp1db runs
+  three levels side by side, the model bench holds its codes for less time
+  with the faster bias and runs the model at codes 0 to 7 only, and the duty
+  benches hold code 0 for about 30 ns. Both configurations run side by side.
+  The ``.ci/run`` at commit 5bfaafe took 93.4 units in all and 11.4 units of
+  wall time (40 minutes on 8 cores), with 26.4 for h2_rejection, 26.2 for
+  the model bench and 4.9 for its fault.
+- **Attempt 2, KLU.** In the core bench with wire resistance (about a
+  thousand nodes) KLU took a tt run from 9.0 to 4.0 minutes with the same
+  figures, and is kept there. In the h2 deck it took 253 s against 256 s
+  with the same figures, so it was not kept in the chain decks.
+- **Attempt 3, both tones in one transient.** h2_rejection reads 1.63 GHz
+  and then 2.44 GHz after one start-up, 1.8 units a sample against 2.0 for
+  two runs. The plan's 1.6 is out of reach, because the two 100 ns windows
+  and the 30 ns start alone are 1.77 times a chain run's length.
+- **Open.** The total misses 90 units by 3.4 and is listed as cpu_budget.
+  The unit itself took 3.50 minutes in that run, against 2.2 minutes on an
+  idle machine, because both configurations and the model bench's own
+  runs shared the cores, so the units are a ratio under load. The model
+  bench and h2_rejection are the next places to look: the model bench
+  starts late among the benches and is the longest serial chain of the run.

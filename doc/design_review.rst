@@ -589,67 +589,61 @@ The trim search at that crossing (``signoff sim signoff/mixer.toml gain_2g4
 --corner ss_cold --at temp=85``) finds code 4 best with -2.28 dB, so the gain
 after trim is met. The code-0 figure is listed in signoff/pending.
 
-**R4 and R14** (``.ci/run`` on a clean clone at commit b91e94e, 8 cores,
-with other design runs sharing the machine for its first 30 minutes). The
-whole CI run took 73 minutes and about 380 CPU minutes, against the plan's
-180, so the budget is missed and listed in signoff/pending. Each bench's time
-below is the span of its one-thread runs, from ``review/run_times.tcl``,
-which ``.ci/run`` prints after the sign-off. A chain run takes about 3 to 3.5
-minutes. h2_rejection alone makes 40 of them. The duty benches now run every
-code in one settled transient and took 48 minutes together, against 99
-before. The model bench adds 47 minutes and its fault, which runs the model
-bench again at the three corners, 52. At this rate a two-core machine would
-need about 190 minutes for the CI run, beyond its 120-minute limit. Three
-attempts at a faster chain run are in the design notes.
+**R4, R14, R17 and R29** (``.ci/run`` on a clean clone at commit 5bfaafe,
+8 cores, no other runs sharing the machine). The whole run took 40 minutes
+of wall time, 11.4 units against the budget's 14, and 93.4 units in all
+against its 90, so cpu_budget stays listed. The unit, one 130 ns chain run
+at tt timed in the same run, took 3.50 minutes, against 2.2 minutes on an
+idle machine, because both configurations and the model bench's own runs
+shared the cores. The excess over the specification's 30-minute aim is
+10 minutes, and comes from h2_rejection and the model bench. The CI run
+before this round took about 115 units and 73 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - configuration and bench
      - runs
-     - CPU minutes
+     - units
    * - mixer, h2_rejection
      - 20
-     - 138.4
-   * - mixer, fault core_port_order (model bench at three corners)
-     - 3
-     - 52.2
+     - 26.43
    * - mixer, model
-     - 3
-     - 47.4
-   * - mixer, gain_2g4
-     - 3
-     - 32.6
+     - 25
+     - 26.22
    * - mixer, duty_302
      - 6
-     - 28.8
-   * - mixer, gain_915
-     - 3
-     - 26.2
+     - 10.59
    * - mixer, duty_810
      - 6
-     - 19.6
+     - 6.10
+   * - mixer_core, core_gain (extracted with resistance)
+     - 3
+     - 5.48
+   * - mixer, fault core_port_order (model bench at tt)
+     - 9
+     - 4.90
    * - mixer, icp1db
-     - 1
-     - 16.8
+     - 3
+     - 3.09
    * - mixer, function
      - 3
-     - 8.3
-   * - mixer, fault delay_polarity
-     - 1
-     - 3.1
+     - 3.02
+   * - mixer, gain_2g4 and gain_915
+     - 6
+     - 6.00
    * - mixer, power
      - 1
-     - 1.8
+     - 0.85
+   * - mixer, fault delay_polarity
+     - 1
+     - 0.66
    * - mixer, stability and noise
      - 7
-     - 0.2
-   * - mixer_core, core_gain
-     - 3
-     - 4.2
+     - 0.02
    * - mixer_core, DRC, LVS, extraction and the layout fault
      -
-     - under 0.5
+     - under 0.1
    * - total
      -
-     - 380
+     - 93.37

@@ -72,7 +72,13 @@ of the project's own at 55 dB). signoff/mixer.toml ends `SIGNOFF OPEN`,
 because h2_rejection, model_810 and rows of the project's own (the model's
 second code and compression, and power at code 15) are listed in
 [signoff/pending](signoff/pending) with their figures and attempts. The CI
-run at 5bfaafe gave @@CI_COUNTS@@. The datasheet in
+run at 5bfaafe ended 212 passed, 1 failed: mixer_core ended `SIGNOFF PASS`
+with its layout fault caught, and mixer `SIGNOFF FAIL` on the power row alone
+(6.13 mW), with both planted faults caught. The revert that followed brings
+power at code 0 back to 5.95 mW (final run); the whole CI was not run again
+on the final commit. It took 40 minutes on 8 cores, 11.4 chain-run units of
+wall time and 93.4 in all, against the plan's 14 and 90 (cpu_budget is
+listed). The datasheet in
 [doc/datasheet.rst](doc/datasheet.rst) gives every corner, the ON time of
 every code, the best trim codes, the model and the crossings, and
 [doc/design_review.rst](doc/design_review.rst) the review's findings with
