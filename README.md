@@ -68,10 +68,11 @@ settled.
 
 The drawn core passes DRC and LVS and ends `SIGNOFF PASS` in its own
 configuration, with its rejection at 64.0 dB or more with no mismatch (a row
-of the project's own at 55 dB). signoff/mixer.toml ends `SIGNOFF OPEN`,
-because h2_rejection, model_810 and rows of the project's own (the model's
-second code and compression, and power at code 15) are listed in
-[signoff/pending](signoff/pending) with their figures and attempts. The CI
+of the project's own at 55 dB). signoff/mixer.toml cannot end `SIGNOFF
+PASS` yet: h2_rejection, model_810 and rows of the project's own (the
+model's second code and compression, and power at code 15) miss and are
+listed in [signoff/pending](signoff/pending) with their figures and
+attempts, so its best verdict is `SIGNOFF OPEN`. The CI
 run at 5bfaafe ended 212 passed, 1 failed: mixer_core ended `SIGNOFF PASS`
 with its layout fault caught, and mixer `SIGNOFF FAIL` on the power row alone
 (6.13 mW), with both planted faults caught. The revert that followed brings
