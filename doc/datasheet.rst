@@ -121,33 +121,33 @@ so its figures ("CI 5bfaafe") are given only where no final run exists.
      - met
    * - duty_810_low, shortest ON time, 810 MHz LO
      - at most 15 %
-     - 12.91 %
+     - 12.72 %
      - ff_hot
-     - CI 5bfaafe, extracted core as load
+     - final, extracted core as load
      - met
    * - duty_810_high, longest ON time, 810 MHz LO
      - at least 25 %
-     - 31.41 %
+     - 30.95 %
      - ff_hot
-     - CI 5bfaafe, extracted core as load
+     - final, extracted core as load
      - met
    * - duty_302_low, shortest ON time, 302 MHz LO
      - at most 15 %
-     - 13.11 %
+     - 12.89 %
      - ss_cold
-     - CI 5bfaafe, extracted core as load
+     - final, extracted core as load
      - met
    * - duty_302_high, longest ON time, 302 MHz LO
      - at least 25 %
-     - 28.22 %
+     - 27.81 %
      - ff_hot
-     - CI 5bfaafe, extracted core as load
+     - final, extracted core as load
      - met
    * - icp1db, input 1 dB compression, 2.44 GHz
      - at least -2 dBm
-     - +2.09 dBm
+     - +2.15 dBm
      - tt
-     - CI 5bfaafe, extracted
+     - final, extracted
      - met
    * - h2_rejection, 1.63 GHz below 2.44 GHz, worst of 20, settled
      - at least 30 dB
@@ -229,20 +229,20 @@ Per corner
      - -0.98 (0)
      - ``make trim-search`` (final)
    * - ON time at code 0 and 15, 810 MHz, half supply (ps)
-     - 141 / 441
-     - 104 / 520
-     - 159 / 388
-     - duty_810, CI 5bfaafe
+     - 142 / 436
+     - 114 / 515
+     - 157 / 382
+     - duty_810, final
    * - the same at the conduction threshold, code 0 (ps)
-     - 127
-     - 55
-     - 162
-     - duty_810, CI 5bfaafe
+     - 128
+     - 65
+     - 160
+     - duty_810, final
    * - ON time at code 0 and 15, 302 MHz, half supply (ps)
-     - 405 / 1093
-     - 434 / 1357
-     - 400 / 934
-     - duty_302, CI 5bfaafe
+     - 397 / 1078
+     - 427 / 1341
+     - 392 / 921
+     - duty_302, final
    * - follower phase margin (deg)
      - 76.1
      - 81.4
@@ -371,8 +371,8 @@ climbs in steps of two and then tries the neighbour on the higher side (code
    b91e94e, before this round's faster starving bias (which moves code 0 by
    under 3 ps). Drawn by ``tclsh doc/plots.tcl``.
 
-At ss_cold code 0 of range 0 conducts for only 55 ps above the switch's
-threshold (duty_810 of the CI run at 5bfaafe), so codes 2 and 3 convert 1.5
+At ss_cold code 0 of range 0 conducts for only 65 ps above the switch's
+threshold (duty_810, final), so codes 2 and 3 convert 1.5
 and 1.4 dB better there (``make trim-search``, final). The typical
 code in ``benches/typical.inc``, used by icp1db and h2_rejection, is 0. The
 power bench runs code 0 and code 15.

@@ -44,11 +44,11 @@ marked "CI 5bfaafe". The worst corner is given.
 | function: the same at every corner | at least -6 dB | -3.77 dB | ss_cold | `make trim-search` (final), extracted core | met |
 | gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.23 dB (code 2) | ss_cold | `make trim-search` (final), extracted core | met |
 | gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.76 dB (code 0) | ss_cold | `make trim-search` (final), extracted core | met |
-| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 12.91 % | ff_hot | CI 5bfaafe, extracted core as load | met |
-| duty_810_high: longest ON time, 810 MHz | at least 25 % | 31.41 % | ff_hot | CI 5bfaafe, extracted core as load | met |
-| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 13.11 % | ss_cold | CI 5bfaafe, extracted core as load | met |
-| duty_302_high: longest ON time, 302 MHz | at least 25 % | 28.22 % | ff_hot | CI 5bfaafe, extracted core as load | met |
-| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +2.09 dBm | tt | CI 5bfaafe, extracted core | met |
+| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 12.72 % | ff_hot | final, extracted core as load | met |
+| duty_810_high: longest ON time, 810 MHz | at least 25 % | 30.95 % | ff_hot | final, extracted core as load | met |
+| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 12.89 % | ss_cold | final, extracted core as load | met |
+| duty_302_high: longest ON time, 302 MHz | at least 25 % | 27.81 % | ff_hot | final, extracted core as load | met |
+| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +2.15 dBm | tt | final, extracted core | met |
 | h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20, settled | at least 30 dB | 28.52 dB (median 36.67 dB) | tt | final, extracted core | missed, listed |
 | power: total at code 0, 810 MHz LO | at most 6 mW | 5.95 mW | tt | final, extracted core | met |
 | follower_phase_margin | at least 60 deg | 71.8 deg | ff_hot | CI 5bfaafe, schematic | met |
