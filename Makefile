@@ -5,9 +5,10 @@ CONFIG := signoff/mixer.toml
 CONFIGS := signoff/mixer_core.toml signoff/mixer.toml
 REVIEW := review/review.toml
 CORNER ?= tt
+SHARE_JOBS ?= 4
 
 .PHONY: check test signoff demo duty stability review-r1 review-r3 review-r5 layout layout-png clean
-.PHONY: starving starving-shift l-shift restorer-trip model-params model-sweeps trim-search
+.PHONY: starving starving-shift skew-shares restorer-trip model-params model-sweeps trim-search
 
 check: test signoff
 
@@ -86,9 +87,10 @@ settle:
 starving-shift:
 	$(SIGNOFF) sim $(REVIEW) starving_shift --corner tt --out build/design/starving_shift
 
-# Pulse-end shift for 2 nm more L on each device of the phase-0 path
-l-shift:
-	$(SIGNOFF) sim $(REVIEW) l_shift --corner tt --schematic --out build/design/l_shift
+# Each phase-0 device's share of the pulse-end skew, from one-sigma moves of its
+# L and its threshold, and the starved stage's share
+skew-shares:
+	SHARE_JOBS=$(SHARE_JOBS) $(SIGNOFF) sim $(REVIEW) skew_shares --corner tt --schematic --out build/design/skew_shares
 
 # The model's parameter table for one corner from its block runs, committed as
 # model/params/CORNER.params, and the model's long sweeps with that table

@@ -113,6 +113,7 @@ set queue {}
 lappend queue {*}[block_deck stack [dict create pin_low [lindex $pin_axis 0] pin_high [lindex $pin_axis end] \
     hold_low [lindex $hold_axis 0] hold_high [lindex $hold_axis end] channel_step 0.1] \
     model_core.inc "set gate_list = ( $gate_axis )"]
+lappend queue {*}[block_deck hold {} model_hold.inc]
 lappend queue {*}[block_deck follower {swing 0.45} model_follower.inc]
 set codes_read [dict create]
 set vdd [chain::environment SIGNOFF_VDD]
@@ -142,14 +143,14 @@ if {$mode eq "bench"} {
     }
 }
 model::pool [file join $top jobs] $queue $jobs
-foreach name [concat stack follower [lmap label [dict keys $ranges] {string cat duty_ $label}]] {
+foreach name [concat stack hold follower [lmap label [dict keys $ranges] {string cat duty_ $label}]] {
     model::check_log [file join $top $name run.log]
 }
 
 # STACK
 set rows [model::stack_rows [file join $top stack stack.dat]]
 set conductance [model::grid $rows $gate_axis $pin_axis $hold_axis $units]
-set c_hold [logged stack c_hold_f]
+set c_hold [logged hold c_hold_f]
 if {$c_hold <= 0.0} {
     error "model: hold capacitance $c_hold"
 }

@@ -1,5 +1,7 @@
 * Parameters from the deck that includes this: gate_list (a control list of
 * gate voltages), pin_low, pin_high, hold_low, hold_high and channel_step.
+* The unit stack is alone in this deck, so that each point of the grid solves
+* two devices; the core's hold capacitance is read in benches/model_hold.inc.
 
 vdd vdd 0 {vdd}
 
@@ -13,21 +15,6 @@ vgate_hold gate_hold 0 0
 xunit_rf pin gate_rf middle 0 sg13_lv_nmos w=5u l=0.13u ng=1
 xunit_hold middle gate_hold hold 0 sg13_lv_nmos w=5u l=0.13u ng=1
 
-* CORE HOLDING
-* Every gate input low, so the current into hold_p at 10 MHz gives the
-* capacitance that the hold node carries between pulses.
-vref0 ref0 0 0
-vdl0 dl0 0 0
-vref180 ref180 0 0
-vdl180 dl180 0 0
-vrf_p rf_p 0 0.3
-vrf_n rf_n 0 0.3
-vhold_p hold_p 0 dc 0.3 ac 1
-vhold_n hold_n 0 dc 0.3
-xcore rf_p rf_n hold_p hold_n ref0 ref180 dl0 dl180 vdd 0 mixer_core
-cin_p hold_p 0 16f                       ; follower input and its route, as in benches/core_gain.sp
-cin_n hold_n 0 16f
-
 .csparam pin_low = {pin_low}
 .csparam pin_high = {pin_high}
 .csparam hold_low = {hold_low}
@@ -38,11 +25,6 @@ cin_n hold_n 0 16f
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-
-* HOLD CAPACITANCE
-ac lin 1 10meg 10meg
-let c_hold = imag(-i(vhold_p)) / (2 * pi * 10e6)
-echo "c_hold_f = $&c_hold"
 
 * STACK CURRENT OVER THE GATES AND CHANNEL VOLTAGES
 * The pin and hold grids are offset by half a step, so that no point has the

@@ -1,9 +1,14 @@
 .subckt delay_line in out ref trim0 trim1 trim2 trim3 range vbs vdd vss
 
+* Multi-finger devices on the pulse-ending path are written as instances of two
+* fingers, which share their drain as drawn fingers do. The kit draws one L
+* error for each instance, and the extraction of a drawn device gives each
+* finger its own, so one instance for all fingers would overstate the skew.
+
 * INPUT STAGE
 * Shared by the starved path and the replica, so its delay is common to both gates.
 xn_in x in vss vss sg13_lv_nmos w=8u l=0.13u ng=2        ; releases the node and starts the replica edge
-xp_in x in vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2       ; reset edge
+xp_in x in vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2       ; reset edge; at 8 um node a had no time to recover at ss_cold
 
 * RANGE SELECT
 xn_rinv range_b range vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -16,11 +21,24 @@ xp_roff vbx range_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; extra fingers off
 * The starving devices sit on the node with their sources on vdd and never switch,
 * so nothing but the node moves on them. The reset device holds the node against
 * their current between ramps.
-xp_slow node vbs vdd vdd sg13_lv_pmos w=40u l=1.2u ng=10  ; 10 fingers of the bias diode, range 1
-xp_fast node vbx vdd vdd sg13_lv_pmos w=56u l=1.2u ng=14  ; 14 fingers more with range low
+xp_slow_1 node vbs vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2  ; 10 fingers of the bias diode, range 1, as five instances
+xp_slow_2 node vbs vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
+xp_slow_3 node vbs vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
+xp_slow_4 node vbs vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
+xp_slow_5 node vbs vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
+xp_fast_1 node vbx vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2  ; 14 fingers more with range low, as seven instances
+xp_fast_2 node vbx vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
+xp_fast_3 node vbx vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
+xp_fast_4 node vbx vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
+xp_fast_5 node vbx vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
+xp_fast_6 node vbx vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
+xp_fast_7 node vbx vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
 
 * STARVED NODE
-xn_reset node x vss vss sg13_lv_nmos w=20u l=0.13u ng=5   ; holds the node near vss against the starving current
+xn_reset_1 node x vss vss sg13_lv_nmos w=5u l=0.13u ng=2  ; 4 x 5 um hold the node near vss against the starving current
+xn_reset_2 node x vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xn_reset_3 node x vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xn_reset_4 node x vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 
 * TRIM BANK
 * Bottom-plate switches keep their gate drive at the full supply over the whole ramp.
@@ -45,19 +63,28 @@ xn_leak2 bottom2 vdd vss vss sg13_lv_nmos w=1.29u l=7u ng=1
 xn_leak3 bottom3 vdd vss vss sg13_lv_nmos w=2.57u l=7u ng=1
 
 * RESTORING INVERTERS
-xn_restore1 a node vss vss sg13_lv_nmos w=12u l=0.5u ng=2   ; 6 um2 for the trip point's matching
+xn_restore1_1 a node vss vss sg13_lv_nmos w=4u l=0.5u ng=2   ; 3 x 4 um, 6 um2 for the trip point's matching
+xn_restore1_2 a node vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+xn_restore1_3 a node vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 xp_restore1 a node vdd vdd sg13_lv_pmos w=6u l=0.4u ng=1    ; trip near 0.4 V, strong enough to reset a fully between ramps
-xp_restore2 b a vdd vdd sg13_lv_pmos w=16u l=0.4u ng=4      ; pulse-ending edge on a slow input, L 0.4 um against L mismatch
+xp_restore2_1 b a vdd vdd sg13_lv_pmos w=4u l=0.4u ng=2    ; 4 x 4 um: pulse-ending edge on a slow input, L 0.4 um and four L errors against L mismatch
+xp_restore2_2 b a vdd vdd sg13_lv_pmos w=4u l=0.4u ng=2
+xp_restore2_3 b a vdd vdd sg13_lv_pmos w=4u l=0.4u ng=2
+xp_restore2_4 b a vdd vdd sg13_lv_pmos w=4u l=0.4u ng=2
 xn_restore2 b a vss vss sg13_lv_nmos w=6u l=0.13u ng=2      ; reset edge, as strong as the PMOS
-xn_restore3 out b vss vss sg13_lv_nmos w=8u l=0.13u ng=2    ; ends the pulse into the core driver
-xp_restore3 out b vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4   ; as strong as the NMOS
+xn_restore3_1 out b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 2 x 4 um end the pulse into the core driver
+xn_restore3_2 out b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xp_restore3_1 out b vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2 ; 4 x 4 um, as strong as the NMOS
+xp_restore3_2 out b vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
+xp_restore3_3 out b vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
+xp_restore3_4 out b vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
 
 * REPLICA
 * Copies of the restorers, driven from the input stage. Each stage's rising edge
 * stands in for the restorer's falling one. The first stands in for the first
 * restorer's slow response to the ramp, so its width sets the pulse length
 * against the second stage's gate load.
-xp_replica1 r1 x vdd vdd sg13_lv_pmos w=7.5u l=0.25u ng=2
+xp_replica1 r1 x vdd vdd sg13_lv_pmos w=7u l=0.25u ng=2   ; 7 um puts code 0 near 145 ps at tt with the restorers written as two-finger instances
 xn_replica1 r1 x vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xn_replica2 r2 r1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 xp_replica2 r2 r1 vdd vdd sg13_lv_pmos w=16u l=0.4u ng=4

@@ -205,8 +205,9 @@ The skew is the spread over 20 fixed-seed samples of the phase-180 pulse end
 less the phase-0 pulse end less half a period (``make review-r3``, tt). The
 kit draws one L error of 2 nm for each device instance, whatever its area or
 fingers, so a PMOS on a slow input edge turns it into time through its
-threshold roll-off. ``make l-shift`` moves each device's L by 2 nm alone and
-prints the shift of the pulse end.
+threshold roll-off. ``make l-shift`` moved each device's L by 2 nm alone and
+printed the shift of the pulse end (now ``make skew-shares``, which moves
+the threshold as well).
 
 - **Attempt 1, first cut of the replica line.** 3.65 ps standard deviation
   with a mean of 2.7 ps (schematic core).
@@ -662,9 +663,10 @@ The skew is still above the plan's 1.2 ps (lo_skew_budget). These runs used
 the new core only. The landed core was not rerun on this LO path, so the
 table does not say whether the new core moved the skew against it.
 
-Note that ``make l-shift`` (review/l_shift.tcl) still names the drivers'
-former instances (xp_a0_1, xn_a0_2 and the rest), which the schematic now
-writes finger by finger, and will stop at the first of them. It was not run.
+``make l-shift`` (review/l_shift.tcl) named the drivers' former instances
+and was replaced by ``make skew-shares`` (review/skew_shares.tcl), which
+finds each cell's instances in the netlist (see Device shares and two-finger
+instances).
 
 Model with pins and block tables
 --------------------------------
@@ -1090,6 +1092,22 @@ extracted core, timed in the same CI run (review/run_times.tcl, printed by
   and then 2.44 GHz after one start-up, 1.8 units a sample against 2.0 for
   two runs. The plan's 1.6 is out of reach, because the two 100 ns windows
   and the 30 ns start alone are 1.77 times a chain run's length.
+- **Attempt 4, the model's stack grid alone and shorter codes at 302 MHz.**
+  The model bench's grid of unit-stack currents (196 DC sweeps) ran in the
+  same deck as the whole extracted core, which it needs only for the hold
+  capacitance, so every point solved the core too. That took about 2.5
+  minutes a corner in the CI run at 5bfaafe. The grid now runs with the unit
+  stack alone (benches/model_core.inc) and the hold capacitance in a deck of
+  its own (benches/model_hold.inc). In ``make model-params CORNER=tt`` the
+  grid took seconds, and the table's hold capacitance, conductance grid and
+  follower lines came out the same to the printed digits as the committed
+  ones. duty_302 holds each code after the first for 3 LO periods instead
+  of 4 (9.9 ns), which shortens its run by a fifth. On the same circuit at tt
+  and its three crossing settings (``signoff sim signoff/mixer.toml
+  duty_302 --corner tt``, segment 4 and segment 3 side by side) every figure
+  moved by 0.003 points or less and the reset level by 0.03 mV. duty_810
+  keeps 4 periods, since 3 periods there are 3.7 ns, less than the leakers'
+  time constant, and it was not tried.
 - **Open.** The total misses 90 units by 3.4 and is listed as cpu_budget.
   The unit itself took 3.50 minutes in that run, against 2.2 minutes on an
   idle machine, because both configurations and the model bench's own

@@ -118,8 +118,9 @@ exist in this project.
      - serious
      - Every PMOS that carries an edge of either gate has L of at least
        0.25 um. Skew budget 1.2 ps rms, aim 0.9 ps.
-     - ``make review-r3`` (20 samples); ``make l-shift`` (each device's L
-       moved by 2 nm, one at a time); h2_rejection over 20 samples. Skew
+     - ``make review-r3`` (20 samples); ``make skew-shares`` (each device's
+       L and threshold moved by one sigma, one at a time; it was ``make
+       l-shift``, L alone); h2_rejection over 20 samples. Skew
        missed at 1.98 ps rms (listed); h2_rejection met at 30.98 dB worst.
    * - R11
      - The follower's phase margin was 60.1 degrees at ff, 1.32 V, -40 C,
@@ -371,7 +372,8 @@ since). The skew between the two phases' pulse ends, less half a period, is
 stage alone gives 1.08 ps rms against its 0.5 ps. The first circuit had
 2.93 ps. The run now measures from period 60, because the trim leakers
 settle with a time constant near 15 ns (see the design notes).
-``make l-shift`` moves each device's L by 2 nm on the schematic core, one
+``make l-shift`` (since replaced by ``make skew-shares``, which moves the
+threshold too) moved each device's L by 2 nm on the schematic core, one
 at a time. On the final circuit the largest shifts of the phase-0 pulse end
 are 0.67 ps (the core's xp_b0_1), 0.63 ps (xp_restore2), 0.43 ps (the LO
 buffer's xp_p2), 0.39 ps (xp_restore3), 0.35 ps (the core's xp_b0_2) and

@@ -122,7 +122,7 @@ the corner and range. `make trim-search` runs the neighbour search at the
 three corners in both ranges and rewrites that table. The other design runs
 are `make settle` (code 0's ON time and the phases' skew for every LO period
 from start-up), `make review-r1`, `make duty`, `make review-r3`, `make
-review-r5`, `make starving`, `make starving-shift`, `make l-shift`, `make
+review-r5`, `make starving`, `make starving-shift`, `make skew-shares`, `make
 restorer-trip` and `make crossings` (`CROSSINGS="ss_bcs ff_wcs"` runs some of
 them). Their results are in [doc/design_review.rst](doc/design_review.rst)
 and the datasheet.
