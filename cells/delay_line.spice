@@ -1,6 +1,6 @@
 .subckt delay_line in out ref trim0 trim1 trim2 trim3 range vbs vdd vss
 
-* Multi-finger devices on the pulse-ending path are written as instances of two
+* Multi-finger devices on both gates' paths are written as instances of two
 * fingers, which share their drain as drawn fingers do. The kit draws one L
 * error for each instance, and the extraction of a drawn device gives each
 * finger its own, so one instance for all fingers would overstate the skew.
@@ -84,11 +84,18 @@ xp_restore3_4 out b vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
 * stands in for the restorer's falling one. The first stands in for the first
 * restorer's slow response to the ramp, so its width sets the pulse length
 * against the second stage's gate load.
-xp_replica1 r1 x vdd vdd sg13_lv_pmos w=7u l=0.25u ng=2   ; 7 um puts code 0 near 145 ps at tt with the restorers written as two-finger instances
+xp_replica1_1 r1 x vdd vdd sg13_lv_pmos w=3.3u l=0.25u ng=2 ; 2 x 3.3 um: sets code 0 at 143 ps at tt against the second stage's gate load
+xp_replica1_2 r1 x vdd vdd sg13_lv_pmos w=3.3u l=0.25u ng=2
 xn_replica1 r1 x vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xn_replica2 r2 r1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-xp_replica2 r2 r1 vdd vdd sg13_lv_pmos w=16u l=0.4u ng=4
-xp_replica3 ref r2 vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
+xp_replica2_1 r2 r1 vdd vdd sg13_lv_pmos w=4u l=0.4u ng=2  ; copy of xp_restore2, four instances
+xp_replica2_2 r2 r1 vdd vdd sg13_lv_pmos w=4u l=0.4u ng=2
+xp_replica2_3 r2 r1 vdd vdd sg13_lv_pmos w=4u l=0.4u ng=2
+xp_replica2_4 r2 r1 vdd vdd sg13_lv_pmos w=4u l=0.4u ng=2
+xp_replica3_1 ref r2 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2 ; 4 x 4 um, its rise starts the pulse, as xp_restore3 is written
+xp_replica3_2 ref r2 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
+xp_replica3_3 ref r2 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
+xp_replica3_4 ref r2 vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2
 xn_replica3 ref r2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * WIRE LOADS
