@@ -1069,6 +1069,76 @@ Settled rejection on the repaired core
   the first restorers' matching are the largest known parts (restorer_matching
   and lo_skew_budget).
 
+Device shares and two-finger instances
+--------------------------------------
+
+``make skew-shares`` (review/skew_shares.tcl, which replaces ``make
+l-shift``) moves each device on the phase-0 path by one sigma of the kit's
+mismatch, one device at a time: by 2 nm of L on one instance, counted once
+for each instance, and by its threshold sigma, 3.9 mV um (NMOS) or
+2.2 mV um (PMOS) over the square root of its whole area, through a source in
+series with its gate. It prints each device's share of the phase-to-phase
+skew of the pulse ends (sqrt(2) times the root sum of squares of its two
+shifts), the starved stage's share, and each device's share of the skew of
+the pulse starts. The runs are on the schematic core at tt, code 0 (``make
+skew-shares``).
+
+- **Shares before this change.** Pulse ends 2.14 ps in all, 1.54 ps from L
+  and 1.49 ps from thresholds; pulse starts 2.83 ps. The largest shares of
+  the ends: xp_restore2 0.94 ps (L: 0.64 ps a phase for 2 nm at 0.4 um,
+  through the slow edge of node a), the LO buffer's xn_p1 0.92 ps
+  (threshold: 4 um at 0.13 um has 5.4 mV), xn_restore1 0.79 ps (the
+  restorer's trip), xn_restore3 0.71 ps (threshold), the LO buffer's xp_p2
+  0.67 ps (L), xp_restore3 0.56 ps (L), the core's xp_b0_1 0.54 ps and
+  xn_b0_2 0.39 ps, and xn_in 0.35 ps. The starved stage gave 0.96 ps.
+- **Attempt 3 on the settled rejection, kept: two-finger instances and a
+  larger first LO-buffer NMOS.** The LO buffer's and the delay line's
+  multi-finger devices on both gates' paths are written as instances of two
+  fingers, which share their drain as drawn fingers do, so the junctions
+  stay those of one multi-finger instance while the L errors average over
+  the instances (xp_p2 six instances; xp_restore2, xp_restore3,
+  xp_replica2, xp_replica3 and xn_reset four; xn_restore1 three; xp_slow
+  five; xp_fast seven; xn_restore3 and xp_replica1 two). The LO buffer's
+  first NMOS went from 4 um at 0.13 um to 3 x 4 um at 0.26 um (2.2 mV); its
+  gate load falls on the LO source, not on the supply. The narrower fingers
+  lengthened code 0, and xp_replica1 went from 7.5 um to 2 x 3.3 um, which
+  puts code 0 at 142.9 ps at tt (``signoff sim review/review.toml lo_skew
+  --corner tt``, extracted core; 142.2 ps before). The duty benches give the
+  other corners.
+
+  The shares are now 1.54 ps for the pulse ends (0.88 ps from L, 1.27 ps
+  from thresholds) and 2.18 ps for the starts. The 20-sample skew of the
+  pulse ends is 1.47 ps rms (mean -0.14 ps, standard deviation 1.51 ps;
+  starved stage 0.99 ps) against 2.05 ps before (``make review-r3``,
+  extracted core). New instances draw the later devices' mismatch afresh, so
+  20 samples give the rms within about 16 %; the shares are the steadier
+  figure. h2_rejection gives 33.07 dB at worst (sample 14) and 42.10 dB
+  median on the committed seeds, with the skew drift at 0.011 ps or less
+  (``signoff sim signoff/mixer.toml h2_rejection --corner tt``, extracted
+  core), so the row is met. Power at code 0 is 5.95 mW and at code 15
+  6.24 mW (``signoff sim signoff/mixer.toml power --corner tt``).
+- **Left.** The largest shares of the ends are now the restorers'
+  thresholds: xn_restore3 0.75 ps and xn_restore1 0.74 ps, then the core's
+  xp_b0_1 0.55 ps. Of the starts: xp_replica1 1.29 ps, the core's xn_a0_1
+  1.00 ps and xn_replica2 0.99 ps, all short NMOS or the replica's slow
+  first stage. A larger xn_restore3 costs supply power on node b (below),
+  and the core's drivers are drawn.
+- **Tried on the way, not kept.** xn_in and xn_restore3 at 3 x 4 um and
+  0.2 um (2.5 mV) brought the end shares to 1.38 ps and the 20-sample skew
+  to 1.28 ps rms, and h2_rejection to 31.18 dB at worst (sample 7) on the
+  committed seeds, with the replica as it was. But power at code 0 rose to
+  6.03 mW, over the 6 mW row, and xn_restore3 at 0.2 um shortened code 0 at
+  ss_cold from 113.0 to 97.6 ps. xp_in at 8 um brought power back to
+  5.91 mW, because the node is reset later and holds the starving current
+  for less of the period, but at ss_cold node a then had no time to recover
+  between the reset and the next ramp, and code 0 formed no pulse (``signoff
+  sim review/review.toml lo_skew --corner ss_cold``). xp_restore3 at
+  2 x 4 um saved 0.08 mW but shortened code 0 at tt by 24 ps. With
+  xn_restore3 at 2 x 4 um and 0.13 um and the replica still one instance a
+  device, the skew was 1.40 ps rms and h2_rejection 32.24 dB at worst
+  (sample 9), 41.39 dB median; writing the replica as two-finger instances
+  took the starts' shares from 2.66 to 2.18 ps and the worst to 33.07 dB.
+
 CI time in chain-run units
 --------------------------
 
