@@ -35,10 +35,8 @@ xp_fast_6 node vbx vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
 xp_fast_7 node vbx vdd vdd sg13_lv_pmos w=8u l=1.2u ng=2
 
 * STARVED NODE
-xn_reset_1 node x vss vss sg13_lv_nmos w=5u l=0.13u ng=2  ; 4 x 5 um hold the node near vss against the starving current
-xn_reset_2 node x vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-xn_reset_3 node x vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-xn_reset_4 node x vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xn_reset_1 node x vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; 2 x 10 um hold the node near vss against the starving current; 5 um fingers, since 2.5 um ones let it rise to 51 mV at ss_cold
+xn_reset_2 node x vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * TRIM BANK
 * Bottom-plate switches keep their gate drive at the full supply over the whole ramp.

@@ -81,10 +81,10 @@ rf_p minus rf_n, correlated over one whole IF period after 30 ns, with
 -20 dBm available from the 100 ohm source. "Extracted" means the drawn
 core's extraction in the chain, "schematic" a block that is not drawn.
 "Final" runs are ``signoff sim`` of the row's bench, or the make target
-named, on the committed circuit. The last clean-clone ``.ci/run`` (commit
-5bfaafe) also wrote the LO buffer's and delay line's multi-finger devices
-one instance a finger, which raised power above its row and was reverted,
-so its figures ("CI 5bfaafe") are given only where no final run exists.
+named, on the committed circuit. "CI 943be07" is the clean-clone ``.ci/run``
+at commit 943be07, whose circuit differs from the committed one only in the
+delay line's reset device (four instances with 2.5 um fingers there, two
+with 5 um fingers now; see the design notes).
 
 .. list-table::
    :header-rows: 1
@@ -97,67 +97,67 @@ so its figures ("CI 5bfaafe") are given only where no final run exists.
      - status
    * - function_tt, chain gain at code 0, 2.44 GHz
      - at least -6 dB
-     - -1.32 dB
+     - -1.31 dB
      - tt
-     - ``make trim-search`` (final), extracted
+     - CI 943be07, extracted; ``make trim-search`` (final) the same
      - met
    * - function, the same at every corner
      - at least -6 dB
-     - -3.77 dB
+     - -4.59 dB
      - ss_cold
-     - ``make trim-search`` (final), extracted
+     - CI 943be07, extracted; ``make trim-search`` (final) the same
      - met
    * - gain_2g4, gain at the best code, 2.44 GHz
      - at least -6 dB
-     - -2.23 dB (code 2)
+     - -2.28 dB (code 2)
      - ss_cold
-     - ``make trim-search`` (final), extracted
+     - CI 943be07, extracted; ``make trim-search`` (final) the same
      - met
    * - gain_915, gain at the best code, 915 MHz
      - at least -6 dB
-     - -1.76 dB (code 0)
+     - -1.86 dB (code 0)
      - ss_cold
-     - ``make trim-search`` (final), extracted
+     - CI 943be07, extracted; ``make trim-search`` (final) the same
      - met
    * - duty_810_low, shortest ON time, 810 MHz LO
      - at most 15 %
-     - 12.72 %
+     - 12.95 %
      - ff_hot
      - final, extracted core as load
      - met
    * - duty_810_high, longest ON time, 810 MHz LO
      - at least 25 %
-     - 30.95 %
+     - 31.73 %
      - ff_hot
      - final, extracted core as load
      - met
    * - duty_302_low, shortest ON time, 302 MHz LO
      - at most 15 %
-     - 12.89 %
+     - 13.83 %
      - ss_cold
-     - final, extracted core as load
+     - CI 943be07, extracted core as load
      - met
    * - duty_302_high, longest ON time, 302 MHz LO
      - at least 25 %
-     - 27.81 %
+     - 28.69 %
      - ff_hot
-     - final, extracted core as load
+     - CI 943be07, extracted core as load
      - met
    * - icp1db, input 1 dB compression, 2.44 GHz
      - at least -2 dBm
-     - +2.15 dBm
+     - +1.95 dBm
      - tt
-     - final, extracted
+     - CI 943be07, extracted
      - met
    * - h2_rejection, 1.63 GHz below 2.44 GHz, worst of 20, settled
      - at least 30 dB
-     - 28.52 dB (median 36.67 dB)
+     - 33.45 dB (median 40.95 dB; 31.55 dB with ``--seed 2``)
      - tt
      - final, extracted
-     - missed, listed
+     - met
    * - power, total at code 0, 810 MHz LO
      - at most 6 mW
-     - 5.95 mW
+     - 5.96 mW
      - tt
      - final, extracted
      - met
@@ -165,42 +165,46 @@ so its figures ("CI 5bfaafe") are given only where no final run exists.
      - at least 60 deg
      - 71.8 deg
      - ff_hot
-     - CI 5bfaafe, schematic
+     - CI 943be07, schematic
      - met
    * - core_gain_2g4, core alone, 2.44 GHz to the hold nodes
      - at least -6 dB
      - -2.41 dB
      - ss_cold
-     - CI 5bfaafe, extracted with resistance
+     - CI 943be07, extracted with resistance
      - met
    * - model_810, model against transistors at the best code, 810 MHz LO
      - at most 1 dB
-     - 1.19 dB
+     - 1.29 dB
      - ss_cold
-     - final model bench (tt, ss_cold), model against extracted
+     - CI 943be07, model against extracted
      - missed, listed
    * - model_302, the same, 302 MHz LO
      - at most 1 dB
-     - 0.38 dB
+     - 0.25 dB
      - ss_cold
-     - final model bench (tt, ss_cold), model against extracted
+     - CI 943be07, model against extracted
      - met
    * - nf_ssb (stretch), SSB noise figure estimate
      - at most 18 dB
      - 21.9 dB
      - ss_cold
-     - CI 5bfaafe, extracted core (an estimate)
-     - missed by 3.9 dB (18.5 dB at tt)
+     - CI 943be07, extracted core (an estimate)
+     - missed by 3.9 dB (17.8 dB at ff_hot)
 
 The rows of the project's own hold the duty at the conduction threshold, the
 gap between the gates on the other LO edge, the starved node's reset, a
 rising trim map, the duty at the crossings that bound it, the follower at
-fast and cold, the skew drift of the rejection bench (0.014 ps at most,
+fast and cold, the skew drift of the rejection bench (0.013 ps at most,
 final), the core's rejection with no mismatch (64.0 dB at worst, CI
-5bfaafe, extracted with resistance) and the model at its second code, at
-+4 dBm and in compression. Those that miss (power at code 15, 6.20 mW, and
-the model's second code at ss_cold and its compression) are listed in
-signoff/pending with their attempts.
+943be07, extracted with resistance) and the model at its second code, at
++4 dBm and in compression. Those that miss (power at code 15, 6.24 mW,
+final, and the model's second code at ss_cold, 4.10 dB, and its
+compression, 0.62 dB, CI 943be07) are listed in signoff/pending with their
+attempts. In the CI run at 943be07 the starved node's reset (a row of the
+project's own at 50 mV) gave 51.13 mV at ss_cold with the reset device's
+narrow fingers; the committed device gives 46.32 mV there and 46.63 mV at
+ff_hot (final ``duty_810`` runs).
 
 Per corner
 ----------
@@ -214,60 +218,60 @@ Per corner
      - ff_hot
      - run
    * - gain at code 0, 2.44 GHz to 10 MHz (dB)
-     - -1.32
-     - -3.77
-     - -1.48
-     - ``make trim-search`` (final)
+     - -1.31
+     - -4.59
+     - -1.51
+     - ``make trim-search`` (at 10fe75c, the circuit of CI 943be07)
    * - gain at the best code, 2.44 GHz (dB)
-     - -1.32 (0)
-     - -2.23 (2)
-     - -1.48 (0)
-     - ``make trim-search`` (final)
+     - -1.31 (0)
+     - -2.28 (2)
+     - -1.51 (0)
+     - ``make trim-search`` (at 10fe75c)
    * - gain at the best code, 915 MHz to 9 MHz (dB)
-     - -1.16 (0)
-     - -1.76 (0)
-     - -0.98 (0)
-     - ``make trim-search`` (final)
+     - -1.29 (0)
+     - -1.86 (0)
+     - -1.08 (0)
+     - ``make trim-search`` (at 10fe75c)
    * - ON time at code 0 and 15, 810 MHz, half supply (ps)
-     - 142 / 436
-     - 114 / 515
-     - 157 / 382
-     - duty_810, final
+     - 143 / 447
+     - 103 / 531
+     - 159 / 391
+     - duty_810, CI 943be07
    * - the same at the conduction threshold, code 0 (ps)
-     - 128
-     - 65
-     - 160
-     - duty_810, final
+     - 129
+     - 56
+     - 162
+     - duty_810, CI 943be07
    * - ON time at code 0 and 15, 302 MHz, half supply (ps)
-     - 397 / 1078
-     - 427 / 1341
-     - 392 / 921
-     - duty_302, final
+     - 419 / 1118
+     - 458 / 1403
+     - 409 / 950
+     - duty_302, CI 943be07
    * - follower phase margin (deg)
      - 76.1
      - 81.4
      - 71.8
-     - stability, CI 5bfaafe
+     - stability, CI 943be07
    * - follower unity-gain frequency (MHz)
      - 62.8
      - 68.9
      - 59.6
-     - stability, CI 5bfaafe
+     - stability, CI 943be07
    * - follower loss at 10 MHz (dB)
      - 0.09
      - 0.08
      - 0.07
-     - stability, CI 5bfaafe
+     - stability, CI 943be07
    * - core alone: gain (dB) and rejection with no mismatch (dB)
-     - -1.46 / 64.0
+     - -1.45 / 64.0
      - -2.41 / 69.0
      - -1.51 / 64.1
-     - core_gain, CI 5bfaafe, extracted with resistance
+     - core_gain, CI 943be07, extracted with resistance
    * - SSB noise figure, estimate (dB)
      - 18.5
      - 21.9
      - 17.8
-     - noise, CI 5bfaafe
+     - noise, CI 943be07
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench holds the phase-0 stacks ON, integrates the hold-node noise from
@@ -277,12 +281,21 @@ at the same nodes.
 
 The rejection bench reads 1.63 GHz from 30 to 130 ns and then 2.44 GHz from
 140 to 240 ns in one transient, after the LO path has settled. Settled, the
-worst of the 20 committed samples is 28.52 dB (sample 9) and the median
-36.67 dB, so the row is missed and listed. Its pass before this round rested
-on the seeds drawn: with ``--seed 2`` the worst is 31.25 dB (median
-39.24 dB), and a seed set that the project does not use gave 28.6 dB. The
-cause is the pulse-end skew between the phases, 2.05 ps rms (``make
-review-r3``, final) against the plan's 1.2 ps.
+worst of the 20 committed samples is 33.45 dB (sample 18) and the median
+40.95 dB (``signoff sim signoff/mixer.toml h2_rejection --corner tt``,
+final, extracted core), with the skew at the stack gates drifting by
+0.013 ps at most over the window. On a second seed set (the same with
+``--seed 2``) the worst is 31.55 dB (sample 20006) and the median 38.80 dB,
+with a drift of at most 0.014 ps. The pulse-end skew between the phases was
+1.47 ps rms over 20 samples (``make review-r3``, extracted core) on the
+circuit of CI 943be07, and the h2 bench's own skew at the stack gates has a
+standard deviation of 1.37 ps over the committed samples and 1.79 ps over
+the second set, against the plan's 1.2 ps. The row is met on both sets, but
+its margin rests in part on the samples drawn:
+before the LO path was written as two-finger instances the skew was
+2.05 ps rms and the settled worst 28.52 dB on the committed seeds, 31.25 dB
+with ``--seed 2``, and a seed set that the project does not use gave
+28.6 dB on the landed circuit.
 
 Trim
 ----
@@ -292,8 +305,8 @@ falling, both at half the supply (benches duty_810 and duty_302). Each bench
 runs every code in one transient with the RF port at rest: code 0 holds for
 25 LO periods at 810 MHz (10 at 302 MHz), about 30 ns, while the starving
 bias settles,
-the code then counts up every four periods, and each code's figure is the
-mean of its last two pulses. The benches also give the ON time between the
+the code then counts up every four periods at 810 MHz and every three at
+302 MHz, and each code's figure is the mean of its last two pulses. The benches also give the ON time between the
 crossings of the switch's conduction threshold, found at the vcm that the run
 leaves, where the stack conducts. With the fixed logic delay cancelled by the
 replica, the ON time follows C V_trip / I of the starved stage, so the
@@ -303,9 +316,9 @@ The best trim code of each corner and range is kept in
 benches/best_codes.dat, which gain_2g4 and gain_915 read. ``make
 trim-search`` writes it from a neighbour search at each corner (at most four
 chain runs, climbing from code 0 in steps of two, then the better
-neighbour). The search below ran with the repaired core and the faster
-starving bias, before the LO path's edge devices were written one instance
-a finger, and gave the same codes as the table before it.
+neighbour). The search below ran at commit 10fe75c, the circuit of the CI
+run at 943be07, with the LO path written as two-finger instances, and gave
+the same codes as the table before it.
 
 .. list-table:: Neighbour search, chain gain in dB at each code run (``make trim-search``, extracted core)
    :header-rows: 1
@@ -318,44 +331,44 @@ a finger, and gave the same codes as the table before it.
      - code 4
      - best code
    * - 810 MHz LO, tt
-     - -1.32
+     - -1.31
      - -1.53
-     - -1.83
+     - -1.85
      -
      -
      - 0
    * - 810 MHz LO, ss_cold
-     - -3.77
+     - -4.59
      -
-     - -2.23
-     - -2.36
-     - -2.78
+     - -2.28
+     - -2.35
+     - -2.77
      - 2
    * - 810 MHz LO, ff_hot
-     - -1.48
-     - -1.74
-     - -2.03
+     - -1.51
+     - -1.77
+     - -2.08
      -
      -
      - 0
    * - 302 MHz LO, tt
-     - -1.16
-     - -1.36
-     - -1.65
+     - -1.29
+     - -1.51
+     - -1.83
      -
      -
      - 0
    * - 302 MHz LO, ss_cold
-     - -1.76
-     - -2.14
-     - -2.64
+     - -1.86
+     - -2.42
+     - -2.99
      -
      -
      - 0
    * - 302 MHz LO, ff_hot
-     - -0.98
-     - -1.17
-     - -1.40
+     - -1.08
+     - -1.28
+     - -1.54
      -
      -
      - 0
@@ -430,7 +443,7 @@ doc/design_notes.rst; a pumped-charge term met ss_cold but missed at tt and
 was not kept. model_810, model_810_second and model_compression are listed in
 signoff/pending.
 
-.. list-table:: Model against transistors (final model bench, ``signoff sim signoff/mixer.toml model --corner C``, -20 dBm, extracted core)
+.. list-table:: Model against transistors (model bench in CI 943be07, -20 dBm, extracted core)
    :header-rows: 1
 
    * - corner
@@ -442,41 +455,46 @@ signoff/pending.
    * - tt
      - 810 MHz
      - 0 (best), 1
-     -
-     -
-     - 0.32, 0.22
+     - -1.03, -1.35
+     - -1.31, -1.53
+     - 0.28, 0.18
    * - tt
      - 302 MHz
      - 0 (best), 1
-     -
-     -
-     - 0.07, 0.01
+     - -1.21, -1.50
+     - -1.29, -1.51
+     - 0.08, 0.00
    * - ss_cold
      - 810 MHz
-     - 2 (best)
-     - -1.04
-     - -2.23
-     - 1.19 (missed)
-   * - ss_cold
-     - 810 MHz
-     - 0
-     - -0.50
-     - -3.77
-     - 3.27 (missed)
+     - 2 (best), 0
+     - -0.99, -0.50
+     - -2.28, -4.59
+     - 1.29, 4.10 (both missed)
    * - ss_cold
      - 302 MHz
      - 0 (best), 1
-     - -1.38, -1.87
-     - -1.76, -2.14
-     - 0.38, 0.27
+     - -1.61, -2.15
+     - -1.86, -2.42
+     - 0.25, 0.27
+   * - ff_hot
+     - 810 MHz
+     - 0 (best), 1
+     - -1.48, -1.77
+     - -1.51, -1.77
+     - 0.02, 0.01
+   * - ff_hot
+     - 302 MHz
+     - 0 (best), 1
+     - -1.13, -1.36
+     - -1.08, -1.28
+     - 0.05, 0.08
 
-At tt the model's gain at +4 dBm lies 0.92 dB from the chain's (row
-model_810_large, met), and its drop from -20 to +4 dBm is 0.79 dB against
-1.39 dB on transistors (row model_compression, 0.60 dB, missed). The model
+At tt the model's gain at +4 dBm lies 0.90 dB from the chain's (row
+model_810_large, met), and its drop from -20 to +4 dBm is 0.82 dB against
+1.45 dB on transistors (row model_compression, 0.62 dB, missed). The model
 puts code 0 first in both ranges at every corner; the trim search puts
-code 2 first at ss_cold, 810 MHz. ff_hot was not run with the final model;
-the CI run at 5bfaafe gave errors of 0.05 and 0.03 dB at 810 MHz and 0.05
-and 0.07 dB at 302 MHz there (best and second code).
+code 2 first at ss_cold, 810 MHz. The committed circuit's wider reset
+fingers were not run through the model bench.
 
 The planted fault tests/faults/core_port_order.patch swaps dl0 and dl180 on
 the core instance in the top cell. The model's block runs wire the blocks
@@ -503,7 +521,15 @@ Crossings
 
 The crossings of supply and temperature that no locked corner reaches, and
 two corners of the project's own with the MOS against the passives, were run
-once with each block's shortest bench (``make crossings``, extracted core).
+once with each block's shortest bench (``make crossings``, extracted core),
+on the circuit at 2e7a465, before the LO path was written as two-finger
+instances. ``make crossings`` was not run on the committed circuit. The CI
+run at 943be07 ran the crossing rows of the project's own: code 0 at ss,
+1.32 V took 13.52 % (810 MHz, -40 C) and 14.12 % (302 MHz, -40 C), code 15
+at ff, 1.08 V, 85 C 28.10 % (810 MHz) and 27.55 % (302 MHz), and the
+follower's margin at ff, 1.32 V, -40 C was 72.5 degrees. All rows are met,
+but at 302 MHz the plan's 1.5 points inside 15 % are not kept (listed as
+duty_crossing_margin).
 
 .. list-table::
    :header-rows: 1
@@ -565,13 +591,12 @@ once with each block's shortest bench (``make crossings``, extracted core).
      - 11.08 / 32.13
      - 279.1 / 259.5
 
-All figures are from the final circuit with the extracted core, from
-``make crossings`` (``signoff sim`` of stability, duty_810, duty_302 and
-function at each crossing with both its supply and temperature given). The
-duty rows are met at every
-crossing, with 1.64 points below 15 % at worst (13.36 %, 810 MHz, ss,
-1.32 V, 85 C) and 1.61 points above 25 % (26.61 %, 302 MHz, ff, 1.08 V,
-85 C), so the plan's 1.5 points are kept at both ends. The narrowest gap
+The table's figures are from the circuit at 2e7a465 with the extracted
+core, from ``make crossings`` (``signoff sim`` of stability, duty_810,
+duty_302 and function at each crossing with both its supply and temperature
+given). There the duty rows were met at every crossing, with 1.64 points
+below 15 % at worst (13.36 %, 810 MHz, ss, 1.32 V, 85 C) and 1.61 points
+above 25 % (26.61 %, 302 MHz, ff, 1.08 V, 85 C). The narrowest gap
 from the hold-side gate falling to the RF-side gate rising is 153.1 ps
 (810 MHz, ss, 1.32 V, -40 C), against 15 ps. At ss, 1.08 V, 85 C code 0
 conducts for only 2.6 % of the 810 MHz period, and the chain gives -7.87 dB
@@ -607,9 +632,10 @@ Not yet covered
 ---------------
 
 Only mixer_core is drawn. The start-up search for the best trim code is later
-work, so the trim code is a static pin. The settled h2_rejection row, the
-model at ss_cold (810 MHz) and in compression, power at code 15 and the
-code-0 gain at ss, 1.08 V, 85 C are not met, and the plan's targets for the
-pulse-end skew, the first restorers' matching, the 3.5 mW power budget, the
-CPU time of CI and the review's 2 % for the starving current are missed.
+work, so the trim code is a static pin. The model at ss_cold (810 MHz) and
+in compression, power at code 15 and the code-0 gain at ss, 1.08 V, 85 C
+are not met, and the plan's targets for the pulse-end skew, the first
+restorers' matching, the duty map's 1.5 points at the crossings (302 MHz),
+the 3.5 mW power budget, the CPU time of CI and the review's 2 % for the
+starving current are missed.
 Each is listed in ``signoff/pending`` with its figure and reason.

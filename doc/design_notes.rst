@@ -1138,6 +1138,48 @@ skew-shares``).
   device, the skew was 1.40 ps rms and h2_rejection 32.24 dB at worst
   (sample 9), 41.39 dB median; writing the replica as two-finger instances
   took the starts' shares from 2.66 to 2.18 ps and the worst to 33.07 dB.
+- **Final figures.** With the reset device at two instances of 10 um (see
+  the next section), which draws the samples anew, h2_rejection gives
+  33.45 dB at worst (sample 18) and 40.95 dB median on the committed seeds,
+  and 31.55 dB (sample 20006) and 38.80 dB with ``--seed 2``, with the skew
+  drift at 0.014 ps or less (``signoff sim signoff/mixer.toml h2_rejection
+  --corner tt``, with and without ``--seed 2``, extracted core).
+
+Reset device and the delay line's fault after the two-finger instances
+----------------------------------------------------------------------
+
+- **The starved node's reset rose above its row.** In the clean-clone CI run
+  at 943be07 the node stood 51.13 mV above vss at a ramp-starting edge at
+  ss_cold, against the 50 mV of the row duty_810_reset. The reset device was
+  then four instances of 5 um in two 2.5 um fingers. Run at ss_cold with the
+  same 20 um (``signoff sim signoff/mixer.toml duty_810 --corner ss_cold``),
+  one instance of five 4 um fingers, as before, gave 47.34 mV, two instances
+  of two 5 um fingers 46.32 mV, and four instances of 6 um 39.33 mV; the
+  narrow fingers hold the node less firmly. The last moved code 0 at ss,
+  1.32 V, 85 C from 13.45 to 13.97 % of the period, since it loads the
+  node more, so the reset device is now two instances of 10 um in 5 um
+  fingers. It gives 46.32 mV at ss_cold and 46.63 mV at ff_hot (``signoff sim
+  signoff/mixer.toml duty_810 --corner ss_cold`` and ``--corner ff_hot``,
+  extracted core as load); tt was not run again, where the CI run gave
+  46.83 mV with the narrow fingers. Power at code 0 is 5.96 mW (``signoff
+  sim signoff/mixer.toml power --corner tt``).
+- **The planted delay-line fault stopped applying.** tests/faults/
+  delay_polarity.patch named the last restorer's former one-instance
+  devices, so in the same CI run its patch failed and the fault was an
+  error. The patch now moves the gates of all six instances of the last
+  restorer from node b to node a. On a patched copy of the committed
+  circuit the chain gives -10.36 dB at tt (``signoff sim signoff/mixer.toml
+  function --corner tt``), so function_tt fails as the fault expects. The
+  whole fault check was not run again.
+- **The duty map's margin at the crossings shrank.** In the same CI run code
+  0 at 302 MHz took 14.12 % at ss, 1.32 V, -40 C and 13.83 % at ss_cold,
+  and at 810 MHz 13.52 % at ss, 1.32 V, -40 C, against 13.34, 12.89 and
+  13.41 % before, so the plan's 1.5 points inside the 15 % rows are missed
+  at 302 MHz. The first restorer's NMOS now has 2 um fingers instead of
+  6 um ones, which raise its trip point, and range 1's slower ramp turns
+  that into more time. The replica was trimmed for range 0's code 0 at tt.
+  It is listed as duty_crossing_margin. Going back to wide fingers for that
+  device gives up part of its L averaging; this was not tried.
 
 CI time in chain-run units
 --------------------------
@@ -1178,7 +1220,16 @@ extracted core, timed in the same CI run (review/run_times.tcl, printed by
   moved by 0.003 points or less and the reset level by 0.03 mV. duty_810
   keeps 4 periods, since 3 periods there are 3.7 ns, less than the leakers'
   time constant, and it was not tried.
-- **Open.** The total misses 90 units by 3.4 and is listed as cpu_budget.
+  The clean-clone ``.ci/run`` at 943be07 took 96.8 units in all and 11.7
+  units of wall time (48.7 minutes), with the unit at 4.15 minutes against
+  3.50 before: h2_rejection 28.5 units, the model bench 31.8 and its fault
+  5.1, the duty benches 15.1. The LO path written as two-finger instances
+  has 14 more devices in the LO buffer and 27 more in each delay line,
+  which slows every run with the LO path, and most the duty runs, where the
+  LO path is a larger part of the circuit. The spans that review/run_times.tcl
+  counts also hold the waits of runs that share the cores, so the units
+  move by several from run to run.
+- **Open.** The total misses 90 units and is listed as cpu_budget.
   The unit itself took 3.50 minutes in that run, against 2.2 minutes on an
   idle machine, because both configurations and the model bench's own
   runs shared the cores, so the units are a ratio under load. The model

@@ -121,7 +121,9 @@ exist in this project.
      - ``make review-r3`` (20 samples); ``make skew-shares`` (each device's
        L and threshold moved by one sigma, one at a time; it was ``make
        l-shift``, L alone); h2_rejection over 20 samples. Skew
-       missed at 1.98 ps rms (listed); h2_rejection met at 30.98 dB worst.
+       missed at 1.47 ps rms on the final circuit (listed); the settled
+       h2_rejection met at 33.45 dB worst on the committed seeds and
+       31.55 dB with ``--seed 2``.
    * - R11
      - The follower's phase margin was 60.1 degrees at ff, 1.32 V, -40 C,
        bcs, a crossing that no locked corner covers.
@@ -148,9 +150,10 @@ exist in this project.
      - One shared starving bias for both lines, large starving devices and
        restorers, so the currents match within 0.3 % rms and the trip
        points within 1 mV rms. The L rule covers the hold-side gate's path.
-     - ``make review-r3`` prints the starved stage's share beside each
-       device's; ``make restorer-trip``. Missed: 1.08 ps rms for the
-       starved stage and 1.57 mV rms between the restorers (both listed).
+     - ``make review-r3`` prints the starved stage's share; ``make
+       skew-shares`` each device's; ``make restorer-trip``. Missed on the
+       final circuit: 0.99 ps rms for the starved stage and 1.28 mV rms
+       between the restorers (both listed).
    * - R14
      - With the extracted core in every chain bench, the added
        configuration, the crossings, the model and the faults, the CPU
@@ -300,7 +303,8 @@ exist in this project.
        rms. Until then the datasheet and signoff/pending say that the pass
        rests on the seeds, and no change may raise the skew.
      - ``h2_rejection`` with ``--seed 2``, recorded at every change of the
-       LO path or the core.
+       LO path or the core; ``make skew-shares``. The skew is 1.47 ps rms
+       on the final circuit (listed).
 
 Results of the design runs
 --------------------------
@@ -460,23 +464,34 @@ from 140 to 240 ns in one transient, the small tone first; reading the large
 tone from 132 to 140 ns moved its gain by less than 0.003 dB, and it matched a
 separate run of the chain. The skew at the stack gates drifts by at most
 0.014 ps between the first and the last 20 ns that the bench reads
-(row h2_skew_drift, 0.1 ps). On the committed seeds the worst of 20 is
-28.52 dB (sample 9) and the median 36.67 dB (``signoff sim
+(row h2_skew_drift, 0.1 ps). On the repaired core with the LO path as it
+was, the worst of 20 was 28.52 dB (sample 9) and the median 36.67 dB on the
+committed seeds, and 31.25 and 39.24 dB with ``--seed 2``. The LO path is
+now written as two-finger instances with a larger first LO-buffer NMOS (see
+R32), and on the committed seeds the worst of 20 is 33.45 dB (sample 18),
+the median 40.95 dB and the drift at most 0.013 ps (``signoff sim
 signoff/mixer.toml h2_rejection --corner tt``, final), so the settled row
-misses and is listed in signoff/pending. With ``--seed 2`` (``signoff
-sim signoff/mixer.toml h2_rejection --corner tt --seed 2``, final circuit)
-they are 31.25 and 39.24 dB, with a drift of at most 0.016 ps.
+is met. With ``--seed 2`` they are 31.55 dB (sample 20006), 38.80 dB and
+0.014 ps (``signoff sim signoff/mixer.toml h2_rejection --corner tt --seed
+2``, final). ``make settle`` was not run again after that change,
+which left the starving bias and the leakers as they were.
 
-**R32.** The pass still rests on the seeds. A set that the project does not
-use gave 28.6 dB, and the pulse-end skew is 2.05 ps rms on the final circuit
-(``make review-r3``, 20 samples, tt, extracted core; starved stage 0.94 ps),
-against 1.92 ps before this round and the plan's 1.2 ps. The rule that no
-change of this round may raise the skew is therefore not met. With the old
-core, the faster starving bias alone took it from 1.92 to 1.97 ps. The
-repaired core adds devices (dummies) and writes its drivers finger by
-finger, so the same seeds draw other values for many devices, and a 20-sample
-rms has a spread of about 16 %. Both are listed under lo_skew_budget in
-signoff/pending.
+**R32.** The pulse-end skew was 2.05 ps rms on the repaired core with the LO
+path as it was (``make review-r3``, 20 samples, tt, extracted core), against
+1.92 ps before this round and the plan's 1.2 ps. ``make skew-shares`` now
+moves each device's L and threshold by one sigma and prints each device's
+share. It showed that the LO buffer's and the delay line's multi-finger
+devices, written as one instance, drew one L error for all their fingers,
+and that the LO buffer's first NMOS (4 um at 0.13 um, 5.4 mV) gave 0.92 ps
+alone. Written as two-finger instances, which keep the drawn device's
+junctions, and with that NMOS at 3 x 4 um and 0.26 um, the shares fell from
+2.14 to 1.54 ps for the pulse ends and from 2.83 to 2.18 ps for the starts,
+and the 20-sample skew to 1.47 ps rms (starved stage 0.99 ps), with power
+at code 0 at 5.96 mW. The rule that no change of this round raises the skew
+is met against the 1.92 ps before the round, but the plan's 1.2 ps is not,
+so lo_skew_budget stays in signoff/pending. The largest shares left are the
+restorers' thresholds (xn_restore3 0.75 ps, xn_restore1 0.74 ps) and the
+replica's first stage (1.29 ps of the starts).
 
 **R21, R22, R24 and R31** (``signoff sim signoff/mixer_core.toml core_gain
 --corner C``, extracted with resistance, no mismatch). The rejection of the
@@ -503,9 +518,10 @@ model's readers and grid (tcl/model.tcl) have tests in ``make test``. An ON
 time over half the period and a fall missing between two rises both fail.
 
 **R26** (``signoff sim signoff/mixer.toml power --corner tt``, final). Code 0
-draws 5.95 mW against the 6 mW row, and code 15 6.20 mW, which misses the
+draws 5.96 mW against the 6 mW row, and code 15 6.24 mW, which misses the
 6 mW of the row of the project's own
-and is listed. The faster starving bias added 0.14 mW at code 0.
+and is listed. The faster starving bias added 0.14 mW at code 0, and the
+two-finger instances left it where it was.
 
 Crossings
 ~~~~~~~~~

@@ -13,39 +13,15 @@ set level [expr {[lindex [measure::column $data supply] 0] / 2.0}]
 set ends_0 [measure::crossings $times [measure::column $data gate_b0] $level fall]
 set ends_180 [measure::crossings $times [measure::column $data gate_b180] $level fall]
 
-set skews {}
-foreach end $ends_0 {
-    foreach other $ends_180 {
-        if {$other > $end} {
-            lappend skews [expr {$other - $end - $period / 2.0}]
-            break
-        }
-    }
-}
-if {[llength $skews] == 0} {
-    error "lo_skew: no pair of pulse ends found"
-}
+set skews [lmap delay [measure::delays_to_next $ends_0 $ends_180] {expr {$delay - $period / 2.0}}]
 
 set on_0 [measure::on_times $times [measure::column $data gate_a0] [measure::column $data gate_b0] $level]
 set on_180 [measure::on_times $times [measure::column $data gate_a180] [measure::column $data gate_b180] $level]
 # Starved stage: from the input stage's output falling to the first restorer's
 # output falling, which holds the ramp and the first restorer's trip point.
 proc stage_delays {times input output level} {
-    set starts [measure::crossings $times $input $level fall]
-    set ends [measure::crossings $times $output $level fall]
-    set delays {}
-    foreach start $starts {
-        foreach end $ends {
-            if {$end > $start} {
-                lappend delays [expr {$end - $start}]
-                break
-            }
-        }
-    }
-    if {[llength $delays] == 0} {
-        error "lo_skew: no starved-stage delay found"
-    }
-    return $delays
+    measure::delays_to_next [measure::crossings $times $input $level fall] \
+        [measure::crossings $times $output $level fall]
 }
 set starved_0 [measure::mean [stage_delays $times [measure::column $data input_0] [measure::column $data restorer_0] $level]]
 set starved_180 [measure::mean [stage_delays $times [measure::column $data input_180] [measure::column $data restorer_180] $level]]

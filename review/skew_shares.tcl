@@ -178,19 +178,7 @@ proc offsets {run} {
 }
 
 proc offset {events ends_180} {
-    set values {}
-    foreach end $ends_180 {
-        foreach event $events {
-            if {$event > $end} {
-                lappend values [expr {$event - $end}]
-                break
-            }
-        }
-    }
-    if {[llength $values] == 0} {
-        error "skew_shares: no phase-0 edge after a phase-180 pulse end"
-    }
-    expr {[tcl::mathop::+ {*}$values] / [llength $values]}
+    measure::mean [measure::delays_to_next $ends_180 $events]
 }
 
 # DECKS

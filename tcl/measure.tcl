@@ -179,6 +179,35 @@ proc measure::crossings {times values level edge} {
     return $found
 }
 
+# For each time of starts, the time to the first of events after it, in the
+# order of starts; a start with no later event gives nothing. Both lists must
+# be sorted, and at least one delay must be found.
+proc measure::delays_to_next {starts events} {
+    foreach list [list $starts $events] {
+        foreach value $list {
+            if {![is_number $value]} {
+                error "measure: a time is no number: $value"
+            }
+        }
+        if {$list ne [lsort -real $list]} {
+            error "measure: times out of order: $list"
+        }
+    }
+    set delays {}
+    set k 0
+    foreach start $starts {
+        while {$k < [llength $events] && [lindex $events $k] <= $start} {
+            incr k
+        }
+        if {$k == [llength $events]} break
+        lappend delays [expr {[lindex $events $k] - $start}]
+    }
+    if {[llength $delays] == 0} {
+        error "measure: no event after any start"
+    }
+    return $delays
+}
+
 # Value of a sampled waveform at time t, linearly interpolated.
 proc measure::value_at {times values t} {
     if {$t < [lindex $times 0] || $t > [lindex $times end]} {

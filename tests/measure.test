@@ -118,6 +118,26 @@ test crossings-edge {an unknown edge fails} -body {
     measure::crossings $ramp_times $ramp_values 0.5 both
 } -returnCodes error -match glob -result {*rise or fall*}
 
+test delays-to-next {each start takes the first event after it} -body {
+    measure::delays_to_next {1.0 4.0 9.0} {0.5 1.5 2.5 6.0}
+} -result {0.5 2.0}
+
+test delays-to-next-equal {an event at the start itself is not after it} -body {
+    measure::delays_to_next {1.0 2.0} {1.0 3.0}
+} -result {2.0 1.0}
+
+test delays-to-next-none {no event after any start fails} -body {
+    measure::delays_to_next {5.0 6.0} {1.0 2.0}
+} -returnCodes error -match glob -result {*no event*}
+
+test delays-to-next-garbled {a time that is no number fails} -body {
+    measure::delays_to_next {1.0 x} {2.0}
+} -returnCodes error -match glob -result {*no number*}
+
+test delays-to-next-order {unsorted events fail} -body {
+    measure::delays_to_next {1.0} {3.0 2.0}
+} -returnCodes error -match glob -result {*out of order*}
+
 test value-at {a value between samples interpolates} -body {
     measure::value_at {0 1 2} {0.0 1.0 3.0} 1.5
 } -result 2.0

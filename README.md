@@ -31,55 +31,57 @@ extraction.
 The chain figures simulate the drawn core's extraction (capacitance only)
 with the other blocks as schematics with estimated wire loads; signoff's own
 table calls these rows "met on the schematic", because the blocks around the
-core are not drawn. Each row names its run. "Final" runs are `signoff sim`
-of the row's bench on the committed circuit. The last clean-clone `.ci/run`
-(commit 5bfaafe) also wrote the LO buffer's and delay line's multi-finger
-devices one instance a finger, which raised power above its row and was
-reverted, so its figures are given only where no final run exists, and
-marked "CI 5bfaafe". The worst corner is given.
+core are not drawn. Each row names its run. "CI 943be07" is the clean-clone
+`.ci/run` at commit 943be07. The committed circuit differs from it only in
+the delay line's reset device, which that run had as four instances of
+2.5 um fingers and which is now two instances of 5 um fingers (see the
+design notes); "final" runs are `signoff sim` of the row's bench on the
+committed circuit. The worst corner is given.
 
 | row | limit | figure | where | run and source | status |
 |---|---|---|---|---|---|
-| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.32 dB | tt | `make trim-search` (final), extracted core | met |
-| function: the same at every corner | at least -6 dB | -3.77 dB | ss_cold | `make trim-search` (final), extracted core | met |
-| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.23 dB (code 2) | ss_cold | `make trim-search` (final), extracted core | met |
-| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.76 dB (code 0) | ss_cold | `make trim-search` (final), extracted core | met |
-| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 12.72 % | ff_hot | final, extracted core as load | met |
-| duty_810_high: longest ON time, 810 MHz | at least 25 % | 30.95 % | ff_hot | final, extracted core as load | met |
-| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 12.89 % | ss_cold | final, extracted core as load | met |
-| duty_302_high: longest ON time, 302 MHz | at least 25 % | 27.81 % | ff_hot | final, extracted core as load | met |
-| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +2.15 dBm | tt | final, extracted core | met |
-| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20, settled | at least 30 dB | 28.52 dB (median 36.67 dB) | tt | final, extracted core | missed, listed |
-| power: total at code 0, 810 MHz LO | at most 6 mW | 5.95 mW | tt | final, extracted core | met |
-| follower_phase_margin | at least 60 deg | 71.8 deg | ff_hot | CI 5bfaafe, schematic | met |
-| core_gain_2g4: core alone (signoff/mixer_core.toml) | at least -6 dB | -2.41 dB | ss_cold | CI 5bfaafe, extracted with resistance | met |
-| model_810: model against transistors at the best code | at most 1 dB | 1.19 dB | ss_cold | final model bench, model against extracted core | missed, listed |
-| model_302: the same, 302 MHz LO | at most 1 dB | 0.38 dB | ss_cold | final model bench at tt and ss_cold, model against extracted core | met |
-| nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | CI 5bfaafe, extracted core | missed (18.5 dB at tt) |
+| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.31 dB | tt | CI 943be07, extracted core | met |
+| function: the same at every corner | at least -6 dB | -4.59 dB | ss_cold | CI 943be07, extracted core | met |
+| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.28 dB (code 2) | ss_cold | CI 943be07, extracted core | met |
+| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.86 dB (code 0) | ss_cold | CI 943be07, extracted core | met |
+| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 12.92 % | ff_hot | CI 943be07, extracted core as load | met |
+| duty_810_high: longest ON time, 810 MHz | at least 25 % | 31.65 % | ff_hot | CI 943be07, extracted core as load | met |
+| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 13.83 % | ss_cold | CI 943be07, extracted core as load | met |
+| duty_302_high: longest ON time, 302 MHz | at least 25 % | 28.69 % | ff_hot | CI 943be07, extracted core as load | met |
+| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +1.95 dBm | tt | CI 943be07, extracted core | met |
+| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20, settled | at least 30 dB | 33.45 dB (median 40.95 dB; 31.55 dB with `--seed 2`) | tt | final, extracted core | met |
+| power: total at code 0, 810 MHz LO | at most 6 mW | 5.96 mW | tt | final, extracted core | met |
+| follower_phase_margin | at least 60 deg | 71.8 deg | ff_hot | CI 943be07, schematic | met |
+| core_gain_2g4: core alone (signoff/mixer_core.toml) | at least -6 dB | -2.41 dB | ss_cold | CI 943be07, extracted with resistance | met |
+| model_810: model against transistors at the best code | at most 1 dB | 1.29 dB | ss_cold | CI 943be07, model against extracted core | missed, listed |
+| model_302: the same, 302 MHz LO | at most 1 dB | 0.25 dB | ss_cold | CI 943be07, model against extracted core | met |
+| nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | CI 943be07, extracted core | missed (17.8 to 21.9 dB over the corners) |
 
-The settled h2_rejection misses on the committed seeds (28.52 dB at sample 9,
-`signoff sim signoff/mixer.toml h2_rejection --corner tt`), and its pass
-before this round rested on the seeds drawn: with `--seed 2` the worst of
-20 is 31.25 dB, and a set that the project does not use gave 28.6 dB. The
-pulse-end skew is 2.05 ps rms (`make review-r3`) against the plan's 1.2 ps,
-and only a smaller skew fixes the row. The skew at the stack gates drifts by
-at most 0.014 ps over the window that the bench reads, so the figure is
-settled.
+The settled h2_rejection is met on the committed seeds (33.45 dB at sample
+18, `signoff sim signoff/mixer.toml h2_rejection --corner tt`) and on a
+second seed set (31.55 dB with `--seed 2`). The skew at the stack gates
+drifts by at most 0.014 ps over the window that the bench reads, so the
+figure is settled. The pulse-end skew was 1.47 ps rms over 20 samples
+(`make review-r3`, circuit of CI 943be07) against the plan's 1.2 ps, so the
+margin still rests in part on the samples drawn (lo_skew_budget is listed).
+`make skew-shares` prints each device's share of it.
 
 The drawn core passes DRC and LVS and ends `SIGNOFF PASS` in its own
 configuration, with its rejection at 64.0 dB or more with no mismatch (a row
 of the project's own at 55 dB). signoff/mixer.toml cannot end `SIGNOFF
-PASS` yet: h2_rejection, model_810 and rows of the project's own (the
-model's second code and compression, and power at code 15) miss and are
-listed in [signoff/pending](signoff/pending) with their figures and
-attempts, so its best verdict is `SIGNOFF OPEN`. The CI
-run at 5bfaafe ended 212 passed, 1 failed: mixer_core ended `SIGNOFF PASS`
-with its layout fault caught, and mixer `SIGNOFF FAIL` on the power row alone
-(6.13 mW), with both planted faults caught. The revert that followed brings
-power at code 0 back to 5.95 mW (final run); the whole CI was not run again
-on the final commit. It took 40 minutes on 8 cores, 11.4 chain-run units of
-wall time and 93.4 in all, against the plan's 14 and 90 (cpu_budget is
-listed). The datasheet in
+PASS` yet: model_810 and rows of the project's own (the model's second code
+and compression, and power at code 15) miss and are listed in
+[signoff/pending](signoff/pending) with their figures and attempts, so its
+best verdict is `SIGNOFF OPEN`. The CI run at 943be07 ended 212 passed,
+1 failed: mixer_core ended `SIGNOFF PASS` with its layout fault caught, and
+mixer `SIGNOFF FAIL` for two causes that were not listed. The delay line's
+planted fault no longer applied to the rewritten cell, and the starved
+node's reset reached 51.13 mV at ss_cold against the 50 mV of a row of the
+project's own. Both are mended in the committed circuit (the fault's patch
+is rewritten, and the reset device has wider fingers, 46.32 mV at ss_cold and 46.63 mV at ff_hot in final `duty_810` runs), and
+the whole CI was not run again on the final commit. That run took 48.7
+minutes on 8 cores, 11.7 chain-run units of wall time and 96.8 in all,
+against the plan's 14 and 90 (cpu_budget is listed). The datasheet in
 [doc/datasheet.rst](doc/datasheet.rst) gives every corner, the ON time of
 every code, the best trim codes, the model and the crossings, and
 [doc/design_review.rst](doc/design_review.rst) the review's findings with
