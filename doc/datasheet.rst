@@ -203,8 +203,8 @@ final, and the model's second code at ss_cold, 4.10 dB, and its
 compression, 0.62 dB, CI 943be07) are listed in signoff/pending with their
 attempts. In the CI run at 943be07 the starved node's reset (a row of the
 project's own at 50 mV) gave 51.13 mV at ss_cold with the reset device's
-narrow fingers; the committed device gives 46.32 mV there and 46.63 mV at
-ff_hot (final ``duty_810`` runs).
+narrow fingers; the committed device gives 46.32 mV there, 44.34 mV at tt
+and 46.63 mV at ff_hot (final ``duty_810`` runs).
 
 Per corner
 ----------

@@ -1158,10 +1158,10 @@ Reset device and the delay line's fault after the two-finger instances
   narrow fingers hold the node less firmly. The last moved code 0 at ss,
   1.32 V, 85 C from 13.45 to 13.97 % of the period, since it loads the
   node more, so the reset device is now two instances of 10 um in 5 um
-  fingers. It gives 46.32 mV at ss_cold and 46.63 mV at ff_hot (``signoff sim
-  signoff/mixer.toml duty_810 --corner ss_cold`` and ``--corner ff_hot``,
-  extracted core as load); tt was not run again, where the CI run gave
-  46.83 mV with the narrow fingers. Power at code 0 is 5.96 mW (``signoff
+  fingers. It gives 44.34 mV at tt, 46.32 mV at ss_cold and 46.63 mV at
+  ff_hot (``signoff sim signoff/mixer.toml duty_810 --corner C``, extracted
+  core as load), against 46.83, 51.13 and 48.41 mV with the narrow
+  fingers. Power at code 0 is 5.96 mW (``signoff
   sim signoff/mixer.toml power --corner tt``).
 - **The planted delay-line fault stopped applying.** tests/faults/
   delay_polarity.patch named the last restorer's former one-instance

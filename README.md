@@ -78,7 +78,7 @@ mixer `SIGNOFF FAIL` for two causes that were not listed. The delay line's
 planted fault no longer applied to the rewritten cell, and the starved
 node's reset reached 51.13 mV at ss_cold against the 50 mV of a row of the
 project's own. Both are mended in the committed circuit (the fault's patch
-is rewritten, and the reset device has wider fingers, 46.32 mV at ss_cold and 46.63 mV at ff_hot in final `duty_810` runs), and
+is rewritten, and the reset device has wider fingers, 44.34 to 46.63 mV over the locked corners in final `duty_810` runs), and
 the whole CI was not run again on the final commit. That run took 48.7
 minutes on 8 cores, 11.7 chain-run units of wall time and 96.8 in all,
 against the plan's 14 and 90 (cpu_budget is listed). The datasheet in
