@@ -1117,6 +1117,15 @@ skew-shares``).
   (``signoff sim signoff/mixer.toml h2_rejection --corner tt``, extracted
   core), so the row is met. Power at code 0 is 5.95 mW and at code 15
   6.24 mW (``signoff sim signoff/mixer.toml power --corner tt``).
+- **Trims on the way to the replica's width.** Code 0 at tt (``signoff sim
+  review/review.toml lo_skew --corner tt``, extracted core, no mismatch):
+  xp_replica1 at 7.0 and 6.5 um gave 137.6 and 129.2 ps against 145.1 ps
+  at 7.3 um with the replica in one instance a device; written as two
+  instances, 2 x 3.5, 2 x 3.7 and 2 x 3.3 um gave 149.5, 155.3 and 142.9 ps,
+  and 2 x 3.5 um gave 110.1 ps at ss_cold and 164.8 ps at ff_hot. Copying
+  xn_restore3 at 0.2 um into xn_replica3 gave 136.9 ps, xp_restore2 as two
+  instances of 4 um fingers 151.8 ps, and xn_in left as it was 149.5 ps
+  (each against 148.4 ps with the first set of changes).
 - **Left.** The largest shares of the ends are now the restorers'
   thresholds: xn_restore3 0.75 ps and xn_restore1 0.74 ps, then the core's
   xp_b0_1 0.55 ps. Of the starts: xp_replica1 1.29 ps, the core's xn_a0_1

@@ -174,11 +174,8 @@ proc offsets {run} {
     set ends_180 [measure::crossings $times [measure::column $data gate_b180] $level fall]
     set ends_0 [measure::crossings $times [measure::column $data gate_b0] $level fall]
     set starts_0 [measure::crossings $times [measure::column $data gate_a0] $level rise]
-    return [list [offset $ends_0 $ends_180] [offset $starts_0 $ends_180]]
-}
-
-proc offset {events ends_180} {
-    measure::mean [measure::delays_to_next $ends_180 $events]
+    return [list [measure::mean [measure::delays_to_next $ends_180 $ends_0]] \
+        [measure::mean [measure::delays_to_next $ends_180 $starts_0]]]
 }
 
 # DECKS
