@@ -70,25 +70,16 @@ set units 8
 # BLOCK DECKS
 
 proc block_deck {name params include {control {}} {lines {}}} {
-    global top
-    set run [file join $top $name]
-    file mkdir $run
-    set deck [open [file join $run deck.sp] w]
-    puts $deck "Model parameters, $name"
-    puts $deck ".include [chain::environment SIGNOFF_HEADER]"
-    puts $deck ".include [chain::environment SIGNOFF_NETLIST]"
+    set body {}
     dict for {key value} $params {
-        puts $deck ".param $key = $value"
+        lappend body ".param $key = $value"
     }
-    foreach line $lines {
-        puts $deck $line
-    }
+    lappend body {*}$lines
     if {$control ne {}} {
-        puts $deck ".control\n$control\n.endc"
+        lappend body ".control\n$control\n.endc"
     }
-    puts $deck ".include [file join $chain::root benches $include]"
-    puts $deck ".end"
-    close $deck
+    lappend body ".include [file join $chain::root benches $include]"
+    set run [chain::write_deck $name "Model parameters, $name" $body]
     return [list $name [list sh -c "cd '$run' && exec ngspice -b deck.sp > run.log 2>&1"]]
 }
 

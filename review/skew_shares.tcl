@@ -12,7 +12,6 @@ source [file join [file dirname [info script]] .. tcl chain.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder [chain::environment SIGNOFF_DIR]
-set header [chain::environment SIGNOFF_HEADER]
 set netlist_path [chain::environment SIGNOFF_NETLIST]
 set channel [open $netlist_path r]
 set netlist [read $channel]
@@ -128,39 +127,31 @@ proc threshold_sigma {netlist cell names} {
 
 # The deck of one run of the LO path with the core as its load.
 proc deck {name extra lo_cell line_cell core_cell} {
-    global folder header netlist_path root flo
-    set run [file join $folder $name]
-    file mkdir $run
-    set deck [open [file join $run deck.sp] w]
-    puts $deck "LO path with one device moved, $name"
-    puts $deck ".include $header"
-    puts $deck ".include $netlist_path"
-    puts $deck $extra
-    puts $deck ".include [file join $root benches typical.inc]"
-    puts $deck ".param flo = $flo code = {typical_code} rng = 0"
-    puts $deck ".include [file join $root benches lo_drive.inc]"
-    puts $deck ".include [file join $root benches trim_static.inc]"
-    puts $deck "xbias iref vbs vbo vcm vdd 0 bias"
-    puts $deck "xrf rf_p rf_n vcm 0 rf_input"
-    puts $deck "xlo lo_p lo_n ck0 ck180 vdd 0 $lo_cell"
-    puts $deck "xdl0 ck0 dl0 ref0 trim0 trim1 trim2 trim3 range vbs vdd 0 $line_cell"
-    puts $deck "xdl180 ck180 dl180 ref180 trim0 trim1 trim2 trim3 range vbs vdd 0 delay_line"
-    puts $deck "xcore rf_p rf_n hold_p hold_n ref0 ref180 dl0 dl180 vdd 0 $core_cell"
-    puts $deck ".control"
-    puts $deck "save v(xcore.ga0) v(xcore.gb0) v(xcore.gb180) v(vdd)"
-    puts $deck "tran 1p [expr {8.0 / $flo}] 0 5p"
-    puts $deck "linearize v(xcore.ga0) v(xcore.gb0) v(xcore.gb180) v(vdd)"
-    puts $deck "let gate_a0 = v(xcore.ga0)"
-    puts $deck "let gate_b0 = v(xcore.gb0)"
-    puts $deck "let gate_b180 = v(xcore.gb180)"
-    puts $deck "let supply = v(vdd)"
-    puts $deck "set wr_singlescale"
-    puts $deck "set wr_vecnames"
-    puts $deck "wrdata shift.dat gate_a0 gate_b0 gate_b180 supply"
-    puts $deck ".endc"
-    puts $deck ".end"
-    close $deck
-    return $run
+    global root flo
+    chain::write_deck $name "LO path with one device moved, $name" [list \
+        $extra \
+        ".include [file join $root benches typical.inc]" \
+        ".param flo = $flo code = {typical_code} rng = 0" \
+        ".include [file join $root benches lo_drive.inc]" \
+        ".include [file join $root benches trim_static.inc]" \
+        "xbias iref vbs vbo vcm vdd 0 bias" \
+        "xrf rf_p rf_n vcm 0 rf_input" \
+        "xlo lo_p lo_n ck0 ck180 vdd 0 $lo_cell" \
+        "xdl0 ck0 dl0 ref0 trim0 trim1 trim2 trim3 range vbs vdd 0 $line_cell" \
+        "xdl180 ck180 dl180 ref180 trim0 trim1 trim2 trim3 range vbs vdd 0 delay_line" \
+        "xcore rf_p rf_n hold_p hold_n ref0 ref180 dl0 dl180 vdd 0 $core_cell" \
+        ".control" \
+        "save v(xcore.ga0) v(xcore.gb0) v(xcore.gb180) v(vdd)" \
+        "tran 1p [expr {8.0 / $flo}] 0 5p" \
+        "linearize v(xcore.ga0) v(xcore.gb0) v(xcore.gb180) v(vdd)" \
+        "let gate_a0 = v(xcore.ga0)" \
+        "let gate_b0 = v(xcore.gb0)" \
+        "let gate_b180 = v(xcore.gb180)" \
+        "let supply = v(vdd)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata shift.dat gate_a0 gate_b0 gate_b180 supply" \
+        ".endc"]
 }
 
 # Mean time from each phase-180 pulse end to the next phase-0 pulse end and

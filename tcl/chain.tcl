@@ -22,32 +22,37 @@ proc chain::environment {name} {
     return $env($name)
 }
 
+# Writes deck.sp in the folder name of the run folder and returns the folder:
+# the title, the kit's header and the netlist that signoff gives, then lines,
+# one to a line, and .end.
+proc chain::write_deck {name title lines} {
+    set run [file join [environment SIGNOFF_DIR] $name]
+    file mkdir $run
+    set deck [open [file join $run deck.sp] w]
+    puts $deck $title
+    puts $deck ".include [environment SIGNOFF_HEADER]"
+    puts $deck ".include [environment SIGNOFF_NETLIST]"
+    foreach line $lines {
+        puts $deck $line
+    }
+    puts $deck ".end"
+    close $deck
+    return $run
+}
+
 # Writes the chain's deck in its own folder and returns the folder. plan is a
 # dict from chain::plan, code and pav_dbm pick the trim code and the available
 # RF power, and control names the transient include, from the project root.
 proc chain::deck {name plan code pav_dbm {control benches/chain_tran.inc}} {
     variable root
-    set folder [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-
     set t0 [dict get $plan tsettle]
     set t1 [expr {$t0 + 1.0 / [dict get $plan fif]}]
-    set run [file join $folder $name]
-    file mkdir $run
-
-    set deck [open [file join $run deck.sp] w]
-    puts $deck "Whole chain, $name"
-    puts $deck ".include $header"
-    puts $deck ".include $netlist"
-    puts $deck [format ".param flo = %s frf = %s pav_dbm = %s code = %s rng = %s" \
-        [dict get $plan flo] [dict get $plan frf] $pav_dbm $code [dict get $plan rng]]
-    puts $deck [format ".param tsettle = %s tstop = %.6g" $t0 $t1]
-    puts $deck ".include [file join $root benches chain.inc]"
-    puts $deck ".include [file join $root $control]"
-    puts $deck ".end"
-    close $deck
-    return $run
+    write_deck $name "Whole chain, $name" [list \
+        [format ".param flo = %s frf = %s pav_dbm = %s code = %s rng = %s" \
+            [dict get $plan flo] [dict get $plan frf] $pav_dbm $code [dict get $plan rng]] \
+        [format ".param tsettle = %s tstop = %.6g" $t0 $t1] \
+        ".include [file join $root benches chain.inc]" \
+        ".include [file join $root $control]"]
 }
 
 # Runs the chain once in its own folder and returns the table it wrote.
