@@ -24,7 +24,7 @@ puts [format "rejection_db = %.4f" [h2::rejection_db $wanted $unwanted]]
 # SKEW OVER THE SPAN THAT IS READ
 set gates [measure::read_columns [file join $folder h2_gates.dat]]
 set gate_times [measure::column $gates time]
-set level [expr {[lindex [measure::column $gates supply] 0] / 2.0}]
+set level [measure::half_supply $gates]
 set pairs [h2::pulse_end_skews $gate_times [measure::column $gates gate_0] \
     [measure::column $gates gate_180] $level $period]
 lassign [h2::skew_drift $pairs $unwanted_start [expr {$wanted_start + $window}] $span $period] \

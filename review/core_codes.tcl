@@ -36,7 +36,7 @@ foreach code {0 4 8 12} {
     set times [measure::column $data time]
     set rf [measure::column $data rf]
     set hold [measure::column $data hold]
-    set level [expr {[lindex [measure::column $data supply] 0] / 2.0}]
+    set level [measure::half_supply $data]
 
     set ons [measure::on_times $times [measure::column $data gate_a] [measure::column $data gate_b] $level]
     set duty [expr {100.0 * [tcl::mathop::+ {*}$ons] / [llength $ons] / $period}]

@@ -8,10 +8,10 @@ set period [expr {1.0 / 810e6}]
 set data [measure::read_columns [file join $folder lo_skew.dat]]
 set data [measure::after $data [expr {60.0 * $period}]]
 set times [measure::column $data time]
-set level [expr {[lindex [measure::column $data supply] 0] / 2.0}]
+set level [measure::half_supply $data]
 
-set ends_0 [measure::crossings $times [measure::column $data gate_b0] $level fall]
-set ends_180 [measure::crossings $times [measure::column $data gate_b180] $level fall]
+set ends_0 [measure::edges $data gate_b0 fall]
+set ends_180 [measure::edges $data gate_b180 fall]
 
 set skews [lmap delay [measure::delays_to_next $ends_0 $ends_180] {expr {$delay - $period / 2.0}}]
 

@@ -5,7 +5,7 @@ set period [expr {1.0 / 810e6}]
 
 set data [measure::read_columns [file join $folder settle.dat]]
 set times [measure::column $data time]
-set level [expr {[lindex [measure::column $data supply] 0] / 2.0}]
+set level [measure::half_supply $data]
 
 # EACH LO PERIOD
 set rows [h2::periods $times [measure::column $data gate_a0] [measure::column $data gate_b0] \

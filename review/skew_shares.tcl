@@ -160,11 +160,9 @@ proc offsets {run} {
     global period
     set data [measure::read_columns [file join $run shift.dat]]
     set data [measure::after $data [expr {3.0 * $period}]]
-    set times [measure::column $data time]
-    set level [expr {[lindex [measure::column $data supply] 0] / 2.0}]
-    set ends_180 [measure::crossings $times [measure::column $data gate_b180] $level fall]
-    set ends_0 [measure::crossings $times [measure::column $data gate_b0] $level fall]
-    set starts_0 [measure::crossings $times [measure::column $data gate_a0] $level rise]
+    set ends_180 [measure::edges $data gate_b180 fall]
+    set ends_0 [measure::edges $data gate_b0 fall]
+    set starts_0 [measure::edges $data gate_a0 rise]
     return [list [measure::mean [measure::delays_to_next $ends_180 $ends_0]] \
         [measure::mean [measure::delays_to_next $ends_180 $starts_0]]]
 }

@@ -10,7 +10,7 @@ proc sweep {folder moved period} {
     set reset_worst 0.0
     for {set code 0} {$code < 16} {incr code} {
         set data [measure::read_columns [file join $folder shift_${moved}_$code.dat]]
-        set level [expr {[lindex [measure::column $data supply] 0] / 2.0}]
+        set level [measure::half_supply $data]
         set data [measure::after $data [expr {2.0 * $period}]]
         set times [measure::column $data time]
         lappend on_times [measure::mean [measure::on_times $times [measure::column $data gate_a] \

@@ -179,6 +179,22 @@ proc measure::crossings {times values level edge} {
     return $found
 }
 
+# Half the first sample of a table's supply column: the level at which the
+# benches time the LO path's edges.
+proc measure::half_supply {table} {
+    set supply [lindex [column $table supply] 0]
+    if {![is_number $supply]} {
+        error "measure: supply is no number: $supply"
+    }
+    return [expr {$supply / 2.0}]
+}
+
+# Times at which a table's column crosses half the supply in the direction
+# edge, on the table's time column.
+proc measure::edges {table name edge} {
+    crossings [column $table time] [column $table $name] [half_supply $table] $edge
+}
+
 # For each time of starts, the time to the first of events after it, in the
 # order of starts; a start with no later event gives nothing. Both lists must
 # be sorted, and at least one delay must be found.

@@ -118,6 +118,31 @@ test crossings-edge {an unknown edge fails} -body {
     measure::crossings $ramp_times $ramp_values 0.5 both
 } -returnCodes error -match glob -result {*rise or fall*}
 
+test half-supply {the level is half the first supply sample} -body {
+    measure::half_supply {time {0 1} supply {1.2 1.08}}
+} -result 0.6
+
+test half-supply-missing {a table with no supply column fails} -body {
+    measure::half_supply {time {0 1} gate {0 1.2}}
+} -returnCodes error -match glob -result {*no column supply*}
+
+test half-supply-garbled {a supply that is no number fails} -body {
+    measure::half_supply {time {0 1} supply {x 1.2}}
+} -returnCodes error -match glob -result {*no number*}
+
+test edges-known {a gate crosses half of a 1.2 V supply at the interpolated times} -body {
+    set table {time {0 1 2 3 4} supply {1.2 1.2 1.2 1.2 1.2} gate {0.0 1.2 1.2 0.0 0.0}}
+    list [measure::edges $table gate rise] [measure::edges $table gate fall]
+} -result {0.5 2.5}
+
+test edges-level {the level follows the supply, not a fixed 0.6 V} -body {
+    measure::edges {time {0 1} supply {1.0 1.0} gate {0.0 2.0}} gate rise
+} -result 0.25
+
+test edges-missing {a missing gate column fails} -body {
+    measure::edges {time {0 1} supply {1.2 1.2}} gate rise
+} -returnCodes error -match glob -result {*no column gate*}
+
 test delays-to-next {each start takes the first event after it} -body {
     measure::delays_to_next {1.0 4.0 9.0} {0.5 1.5 2.5 6.0}
 } -result {0.5 2.0}
