@@ -286,9 +286,10 @@ worst of the 20 committed samples is 33.45 dB (sample 18) and the median
 final, extracted core), with the skew at the stack gates drifting by
 0.013 ps at most over the window. On a second seed set (the same with
 ``--seed 2``) the worst is 31.55 dB (sample 20006) and the median 38.80 dB,
-with a drift of at most 0.014 ps. The pulse-end skew between the phases was
-1.47 ps rms over 20 samples (``make review-r3``, extracted core) on the
-circuit of CI 943be07, and the h2 bench's own skew at the stack gates has a
+with a drift of at most 0.014 ps. The pulse-end skew between the phases is
+1.33 ps rms over 20 samples (``make review-r3``, tt, extracted core,
+committed circuit; 1.47 ps on the circuit of CI 943be07), and the h2 bench's
+own skew at the stack gates has a
 standard deviation of 1.37 ps over the committed samples and 1.79 ps over
 the second set, against the plan's 1.2 ps. The row is met on both sets, but
 its margin rests in part on the samples drawn:
@@ -521,15 +522,9 @@ Crossings
 
 The crossings of supply and temperature that no locked corner reaches, and
 two corners of the project's own with the MOS against the passives, were run
-once with each block's shortest bench (``make crossings``, extracted core),
-on the circuit at 2e7a465, before the LO path was written as two-finger
-instances. ``make crossings`` was not run on the committed circuit. The CI
-run at 943be07 ran the crossing rows of the project's own: code 0 at ss,
-1.32 V took 13.52 % (810 MHz, -40 C) and 14.12 % (302 MHz, -40 C), code 15
-at ff, 1.08 V, 85 C 28.10 % (810 MHz) and 27.55 % (302 MHz), and the
-follower's margin at ff, 1.32 V, -40 C was 72.5 degrees. All rows are met,
-but at 302 MHz the plan's 1.5 points inside 15 % are not kept (listed as
-duty_crossing_margin).
+once with each block's shortest bench on the committed circuit (``make
+crossings``, extracted core: ``signoff sim`` of stability, duty_810, duty_302
+and function at each crossing with both its supply and temperature given).
 
 .. list-table::
    :header-rows: 1
@@ -541,70 +536,87 @@ duty_crossing_margin).
      - duty_810 low / high (%)
      - duty_302 low / high (%)
      - gap, 810 / 302 MHz (ps)
+     - reset, 810 / 302 MHz (mV)
    * - ss, 1.08 V, 85 C, wcs
      - 79.2
      - 0.141
-     - -7.87
-     - 5.82 / 38.68
-     - 12.73 / 37.93
-     - 349.6 / 395.3
+     - -52.35
+     - no pulse at codes 0 to 4 / 39.84
+     - 13.54 / 39.58
+     - none / 400.7
+     - not read / 24.37
    * - ff, 1.32 V, -40 C, bcs
      - 72.5
      - 0.048
-     - -1.15
-     - 11.64 / 30.44
-     - 11.40 / 27.58
-     - 195.7 / 185.7
+     - -1.19
+     - 12.03 / 31.40
+     - 11.98 / 28.56
+     - 199.1 / 188.8
+     - 39.69 / 19.38
    * - ff, 1.08 V, 85 C, bcs
      - 72.0
      - 0.074
-     - -1.28
-     - 9.98 / 27.73
-     - 11.08 / 26.61
-     - 334.8 / 307.8
+     - -1.23
+     - 9.65 / 28.28
+     - 11.65 / 27.57
+     - 340.2 / 312.7
+     - 51.33 / 23.07
    * - ss, 1.32 V, -40 C, wcs
      - 80.8
      - 0.084
-     - -1.48
-     - 13.00 / 43.01
-     - 13.33 / 39.05
-     - 153.1 / 215.3
+     - -1.56
+     - 13.56 / 44.77
+     - 14.12 / 40.65
+     - 164.8 / 218.3
+     - 37.87 / 18.98
    * - ss, 1.32 V, 85 C, wcs
      - 78.8
      - 0.135
-     - -1.65
-     - 13.36 / 41.91
-     - 13.22 / 38.04
-     - 188.9 / 263.1
+     - -1.66
+     - 13.55 / 43.33
+     - 13.92 / 39.48
+     - 206.4 / 266.4
+     - 47.72 / 23.26
    * - ss_bcs (1.32 V, 85 C)
      - 71.8
      - 0.069
-     - -1.46
-     - 13.07 / 36.14
-     - 12.98 / 32.81
-     - 254.9 / 272.5
+     - -1.47
+     - 13.25 / 37.17
+     - 13.67 / 34.07
+     - 270.0 / 276.4
+     - 43.64 / 20.21
    * - ff_wcs (1.08 V, -40 C)
      - 80.8
      - 0.089
-     - -1.65
-     - 9.76 / 34.00
-     - 11.08 / 32.13
-     - 279.1 / 259.5
+     - -1.59
+     - 9.91 / 35.04
+     - 11.73 / 33.37
+     - 287.0 / 263.7
+     - 48.55 / 22.91
 
-The table's figures are from the circuit at 2e7a465 with the extracted
-core, from ``make crossings`` (``signoff sim`` of stability, duty_810,
-duty_302 and function at each crossing with both its supply and temperature
-given). There the duty rows were met at every crossing, with 1.64 points
-below 15 % at worst (13.36 %, 810 MHz, ss, 1.32 V, 85 C) and 1.61 points
-above 25 % (26.61 %, 302 MHz, ff, 1.08 V, 85 C). The narrowest gap
-from the hold-side gate falling to the RF-side gate rising is 153.1 ps
-(810 MHz, ss, 1.32 V, -40 C), against 15 ps. At ss, 1.08 V, 85 C code 0
-conducts for only 2.6 % of the 810 MHz period, and the chain gives -7.87 dB
-there at code 0, below the -6 dB of the function rows, which run at code 0
-at the locked corners only. The trim search at that crossing (``signoff sim
-signoff/mixer.toml gain_2g4 --corner ss_cold --at temp=85``, before this
-round's changes) found code 4 best with -2.28 dB, so the gain after trim is
-met. The code-0 figure is listed in signoff/pending.
+At ss, 1.08 V, 85 C trim codes 0 to 4 of the 810 MHz range form no sampling
+pulse: the hold-side gate of the stack never rises, so the duty bench cannot
+read its map there and the chain gives -52.35 dB at code 0. Codes 5 to 15
+span 8.7 to 39.8 % of the period, read from the same duty run with the
+bench's half-supply definition, so the range of 15 to 25 % is still
+reached with codes 6 to 9. The chain gives -3.14 dB at code 7 and -4.33 dB at code 8 there (the
+crossing's function deck run with the code changed, extracted core), so the
+gain after trim still meets -6 dB; the search of ``make trim-search`` was
+not run at this crossing. The LO buffer keeps ck0 high for 709 of the
+1235 ps there (656 ps with the LO buffer before its first NMOS became
+3 x 4 um at 0.26 um), and the first restorer then has too little of the
+reset to recover: its output reaches 0.71 V, not the supply, before the
+next ramp pulls it down. A larger PMOS in the LO buffer's first stage
+brings the pulses back, but a longer reset draws more of the starving
+current, and power at code 0 rose from 5.96 to 6.01 to 6.05 mW at tt
+against the 6 mW row. At ff, 1.08 V, 85 C the starved node's reset reaches
+51.33 mV against the 50 mV of the row duty_810_reset. Both are listed in
+signoff/pending, with the attempts in doc/design_notes.rst. Everywhere
+else the duty rows are met: the shortest ON time is 14.12 % (302 MHz, ss,
+1.32 V, -40 C), 0.88 points inside 15 % against the plan's 1.5 (listed as
+duty_crossing_margin), the longest at least 27.57 % (302 MHz, ff, 1.08 V,
+85 C), and the narrowest gap from the hold-side gate falling to the RF-side
+gate rising 164.8 ps (810 MHz, ss, 1.32 V, -40 C), against 15 ps.
 
 Layout
 ------

@@ -1190,6 +1190,56 @@ Reset device and the delay line's fault after the two-finger instances
   It is listed as duty_crossing_margin. Going back to wide fingers for that
   device gives up part of its L averaging; this was not tried.
 
+The LO buffer's duty at ss, 1.08 V, 85 C
+----------------------------------------
+
+- **Codes 0 to 4 formed no pulse at one crossing.** ``make crossings`` on
+  the final circuit gave -52.35 dB at code 0 at ss, 1.08 V, 85 C, where the
+  circuit before this round gave -7.87 dB, and the duty_810 bench stopped
+  there because the hold-side gate never rose. Read from the same duty run,
+  codes 0 to 4 form no pulse and codes 5 to 15 take 8.7 to 39.8 % of the
+  period. The same crossing at 302 MHz, and every other crossing, form
+  every pulse.
+  The chain gives -3.14 dB at code 7 and -4.33 dB at code 8 there (the
+  crossing's function deck with the code changed), so the gain after trim
+  is met.
+- **Cause.** A run of the LO path with the core as load at that crossing
+  (code 0, 30 ns, internal nodes saved) showed ck0 high for 709 of the
+  1235 ps, against 656 ps with the LO buffer of 2e7a465. The first stage's
+  NMOS, now 3 x 4 um at 0.26 um, pulls a0 down faster than the 12 um PMOS
+  pulls it up, so ck0 rises early and falls late. The starved node then
+  stays below the first restorer's trip for 505 ps instead of 572 ps, and
+  the restorer's output, charged by its 6 um PMOS into the gates of the
+  second restorer, reaches only 0.71 V before the next ramp pulls it down,
+  so dl0 never rises. The delay line of 2e7a465 with the committed LO
+  buffer fails the same way, and the circuit of 2e7a465 forms a 71.7 ps
+  pulse.
+- **Attempts**, each the same 30 ns run at the crossing for ck0's high
+  time and code 0's ON time, and ``signoff sim signoff/mixer.toml power
+  --corner tt``'s deck with the cell swapped for power at code 0 (5.96 mW
+  with the committed cells):
+
+  - first stage's NMOS 2 x 4 um at 0.26 um: ck0 high 688 ps, still no
+    pulse;
+  - first stage's PMOS 3 x 6 um: 666 ps, code 0 66.5 ps, 6.01 mW;
+  - first stage's PMOS 4 x 6 um: 644 ps, code 0 94.3 ps, 6.05 mW. In the
+    duty_810 bench on a copy it gave 7.65 % at code 0 and a reset of
+    48.71 mV at the crossing, 47.67 mV at ff, 1.08 V, 85 C (51.33 mV with
+    the committed cells) and every row met at ss, 1.32 V, -40 C;
+  - NMOS 2 x 4 um with PMOS 3 x 6 um: 645 ps, 92.6 ps, 6.02 mW, and with
+    PMOS 4 x 6 um: 623 ps, 106.4 ps, 6.05 mW;
+  - a 2 um or 4 um PMOS that pulls the first restorer's output up while
+    the delay line's input is low: 6.06 and 6.16 mW, since it fights the
+    restorer's NMOS until the node has reset.
+
+  Every cure lengthens the reset at tt as well, and the starving current
+  flows through the reset device for as long as the reset lasts, so power
+  at code 0 follows the reset's share of the period and misses the 6 mW
+  row. None was kept. Both crossing cases are listed in signoff/pending
+  (duty_810_ss_1v08_85c, duty_810_reset_ff_1v08_85c) until the LO path's
+  next change takes power down (power_budget), which leaves room for a
+  first stage whose rise and fall match.
+
 CI time in chain-run units
 --------------------------
 

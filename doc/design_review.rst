@@ -121,7 +121,7 @@ exist in this project.
      - ``make review-r3`` (20 samples); ``make skew-shares`` (each device's
        L and threshold moved by one sigma, one at a time; it was ``make
        l-shift``, L alone); h2_rejection over 20 samples. Skew
-       missed at 1.47 ps rms on the final circuit (listed); the settled
+       missed at 1.33 ps rms on the final circuit (listed); the settled
        h2_rejection met at 33.45 dB worst on the committed seeds and
        31.55 dB with ``--seed 2``.
    * - R11
@@ -473,8 +473,10 @@ the median 40.95 dB and the drift at most 0.013 ps (``signoff sim
 signoff/mixer.toml h2_rejection --corner tt``, final), so the settled row
 is met. With ``--seed 2`` they are 31.55 dB (sample 20006), 38.80 dB and
 0.014 ps (``signoff sim signoff/mixer.toml h2_rejection --corner tt --seed
-2``, final). ``make settle`` was not run again after that change,
-which left the starving bias and the leakers as they were.
+2``, final). ``make settle`` on the final circuit gives the same picture:
+code 0 within 0.2 ps of its final value from 31.5 ns at tt and 32.8 ns at
+ss_cold, the skew within 0.1 ps from 17.9 and 23.0 ns, vbs with 4.04 and
+4.03 ns, and code 0 0.23 and 0.24 ps short at 30 ns.
 
 **R32.** The pulse-end skew was 2.05 ps rms on the repaired core with the LO
 path as it was (``make review-r3``, 20 samples, tt, extracted core), against
@@ -487,8 +489,11 @@ alone. Written as two-finger instances, which keep the drawn device's
 junctions, and with that NMOS at 3 x 4 um and 0.26 um, the shares fell from
 2.14 to 1.54 ps for the pulse ends and from 2.83 to 2.18 ps for the starts,
 and the 20-sample skew to 1.47 ps rms (starved stage 0.99 ps), with power
-at code 0 at 5.96 mW. The rule that no change of this round raises the skew
-is met against the 1.92 ps before the round, but the plan's 1.2 ps is not,
+at code 0 at 5.96 mW. With the replica and the reset device written the
+same way, the final circuit gives 1.33 ps rms (starved stage 0.82 ps;
+``make review-r3``, tt, extracted core). The rule that no change of this
+round raises the skew is met against the 1.92 ps before the round, but the
+plan's 1.2 ps is not,
 so lo_skew_budget stays in signoff/pending. The largest shares left are the
 restorers' thresholds (xn_restore3 0.75 ps, xn_restore1 0.74 ps) and the
 replica's first stage (1.29 ps of the starts).
@@ -526,8 +531,8 @@ two-finger instances left it where it was.
 Crossings
 ~~~~~~~~~
 
-``make crossings``, run once on the final circuit with the extracted core,
-gives these figures. ss_bcs and ff_wcs are corners of the project's own in
+``make crossings``, run on the final circuit with the extracted core, gives
+these figures. ss_bcs and ff_wcs are corners of the project's own in
 review/review.toml (ss MOS with bcs passives at 1.32 V and 85 C, ff MOS with
 wcs passives at 1.08 V and -40 C).
 
@@ -541,71 +546,76 @@ wcs passives at 1.08 V and -40 C).
      - duty_810 low / high (%)
      - duty_302 low / high (%)
      - gap, 810 / 302 MHz (ps)
+     - reset, 810 / 302 MHz (mV)
    * - ss, 1.08 V, 85 C, wcs
      - 79.2
      - 0.141
-     - -7.90
-     - 6.16 / 38.30
-     - 12.83 / 37.71
-     - 356.4 / 396.9
+     - -52.35
+     - no pulse at codes 0 to 4 / 39.84
+     - 13.54 / 39.58
+     - none / 400.7
+     - not read / 24.37
    * - ff, 1.32 V, -40 C, bcs
      - 72.5
      - 0.048
-     - -1.18
-     - 11.83 / 30.15
-     - 11.04 / 27.39
-     - 196.6 / 187.9
+     - -1.19
+     - 12.03 / 31.40
+     - 11.98 / 28.56
+     - 199.1 / 188.8
+     - 39.69 / 19.38
    * - ff, 1.08 V, 85 C, bcs
      - 72.0
      - 0.074
-     - -1.32
-     - 10.08 / 27.41
-     - 11.16 / 26.48
-     - 336.0 / 309.7
+     - -1.23
+     - 9.65 / 28.28
+     - 11.65 / 27.57
+     - 340.2 / 312.7
+     - 51.33 / 23.07
    * - ss, 1.32 V, -40 C, wcs
      - 80.8
      - 0.084
-     - -1.51
-     - 13.12 / 42.62
-     - 12.77 / 38.76
-     - 159.7 / 216.0
+     - -1.56
+     - 13.56 / 44.77
+     - 14.12 / 40.65
+     - 164.8 / 218.3
+     - 37.87 / 18.98
    * - ss, 1.32 V, 85 C, wcs
      - 78.8
      - 0.135
      - -1.66
-     - 13.41 / 41.54
-     - 13.22 / 37.80
-     - 195.4 / 264.1
+     - 13.55 / 43.33
+     - 13.92 / 39.48
+     - 206.4 / 266.4
+     - 47.72 / 23.26
    * - ss_bcs (1.32 V, 85 C)
      - 71.8
      - 0.069
      - -1.47
-     - 13.14 / 35.78
-     - 12.98 / 32.61
-     - 258.8 / 274.4
+     - 13.25 / 37.17
+     - 13.67 / 34.07
+     - 270.0 / 276.4
+     - 43.64 / 20.21
    * - ff_wcs (1.08 V, -40 C)
      - 80.8
      - 0.089
-     - -1.66
-     - 9.98 / 33.62
-     - 10.93 / 31.91
-     - 281.6 / 261.8
+     - -1.59
+     - 9.91 / 35.04
+     - 11.73 / 33.37
+     - 287.0 / 263.7
+     - 48.55 / 22.91
 
-All figures are from the final circuit with the extracted core, from
-``make crossings`` (``signoff sim`` of stability, duty_810, duty_302 and
-function at each crossing with both its supply and temperature given). These
-runs came before the duty deck got the RF port at rest, which moves the
-half-supply duty by at most 0.08 points (ss_cold, CI run). The duty rows are
-met at every crossing, with 1.59 points below 15 % at worst (13.41 %, 810 MHz,
-ss, 1.32 V, 85 C) and 1.48 points above 25 % (26.48 %, 302 MHz, ff, 1.08 V,
-85 C), just short of the plan's 1.5. The narrowest gap from the hold-side
-gate falling to the RF-side gate rising is 159.7 ps (810 MHz, ss, 1.32 V,
--40 C), against 15 ps. At ss, 1.08 V, 85 C code 0 conducts for only 2.4 % of
-the 810 MHz period, and the chain gives -7.90 dB there at code 0, below the
--6 dB of the function rows, which run at code 0 at the locked corners only.
-The trim search at that crossing (``signoff sim signoff/mixer.toml gain_2g4
---corner ss_cold --at temp=85``) finds code 4 best with -2.28 dB, so the gain
-after trim is met. The code-0 figure is listed in signoff/pending.
+Two cases fail, and both are listed in signoff/pending. At ss, 1.08 V, 85 C
+codes 0 to 4 of the 810 MHz range form no pulse: the LO buffer's first
+NMOS, made 3 x 4 um at 0.26 um for the skew (R32), left ck0 high for 709 of
+the 1235 ps there, and the first restorer no longer recovers within the
+rest of the period. At ff, 1.08 V, 85 C the starved node's reset reaches
+51.33 mV against the 50 mV of duty_810_reset. A larger PMOS in the LO
+buffer's first stage mends both (7.65 % at code 0 and a reset of 47.67 mV),
+but lengthens the reset at tt too, and power at code 0 then misses its
+6 mW row (6.05 mW); see the design notes. Elsewhere the duty rows are met,
+with 14.12 % at worst at the low end (302 MHz, ss, 1.32 V, -40 C, 0.88
+points inside 15 % against the plan's 1.5) and 27.57 % at the high end, and
+the narrowest gap is 164.8 ps against 15 ps.
 
 **R4, R14, R17 and R29** (``.ci/run`` on a clean clone at commit 5bfaafe,
 8 cores, no other runs sharing the machine). The whole run took 40 minutes

@@ -61,10 +61,20 @@ The settled h2_rejection is met on the committed seeds (33.45 dB at sample
 18, `signoff sim signoff/mixer.toml h2_rejection --corner tt`) and on a
 second seed set (31.55 dB with `--seed 2`). The skew at the stack gates
 drifts by at most 0.014 ps over the window that the bench reads, so the
-figure is settled. The pulse-end skew was 1.47 ps rms over 20 samples
-(`make review-r3`, circuit of CI 943be07) against the plan's 1.2 ps, so the
-margin still rests in part on the samples drawn (lo_skew_budget is listed).
-`make skew-shares` prints each device's share of it.
+figure is settled. The pulse-end skew is 1.33 ps rms over 20 samples
+(`make review-r3`, tt, extracted core, committed circuit) against the plan's
+1.2 ps, so the margin still rests in part on the samples drawn
+(lo_skew_budget is listed). `make skew-shares` prints each device's share
+of it.
+
+At the crossing of ss, 1.08 V and 85 C (`make crossings`, extracted core,
+committed circuit) trim codes 0 to 4 of the 810 MHz range form no sampling
+pulse, and codes 5 to 15 span 8.7 to 39.8 % of the period. The LO buffer
+keeps ck0 high for 709 of 1235 ps there, so the first restorer has too
+little of the reset to recover; a longer reset costs power, which stands at
+5.96 of the 6 mW at tt. At ff, 1.08 V, 85 C the starved node's reset reaches
+51.33 mV against the 50 mV of a row of the project's own. Both are listed in
+[signoff/pending](signoff/pending) with the attempts.
 
 The drawn core passes DRC and LVS and ends `SIGNOFF PASS` in its own
 configuration, with its rejection at 64.0 dB or more with no mismatch (a row
