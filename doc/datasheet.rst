@@ -81,10 +81,8 @@ rf_p minus rf_n, correlated over one whole IF period after 30 ns, with
 -20 dBm available from the 100 ohm source. "Extracted" means the drawn
 core's extraction in the chain, "schematic" a block that is not drawn.
 "Final" runs are ``signoff sim`` of the row's bench, or the make target
-named, on the committed circuit. "CI 943be07" is the clean-clone ``.ci/run``
-at commit 943be07, whose circuit differs from the committed one only in the
-delay line's reset device (four instances with 2.5 um fingers there, two
-with 5 um fingers now; see the design notes).
+named, on the committed circuit. "CI 5c4f8a8" is the clean-clone ``.ci/run``
+at commit 5c4f8a8, whose circuit is the committed one.
 
 .. list-table::
    :header-rows: 1
@@ -99,112 +97,109 @@ with 5 um fingers now; see the design notes).
      - at least -6 dB
      - -1.31 dB
      - tt
-     - CI 943be07, extracted; ``make trim-search`` (final) the same
+     - CI 5c4f8a8, extracted; ``make trim-search`` at 10fe75c gave the same codes
      - met
    * - function, the same at every corner
      - at least -6 dB
-     - -4.59 dB
+     - -4.13 dB
      - ss_cold
-     - CI 943be07, extracted; ``make trim-search`` (final) the same
+     - CI 5c4f8a8, extracted; ``make trim-search`` at 10fe75c gave the same codes
      - met
    * - gain_2g4, gain at the best code, 2.44 GHz
      - at least -6 dB
-     - -2.28 dB (code 2)
+     - -2.26 dB (code 2)
      - ss_cold
-     - CI 943be07, extracted; ``make trim-search`` (final) the same
+     - CI 5c4f8a8, extracted; ``make trim-search`` at 10fe75c gave the same codes
      - met
    * - gain_915, gain at the best code, 915 MHz
      - at least -6 dB
-     - -1.86 dB (code 0)
+     - -1.89 dB (code 0)
      - ss_cold
-     - CI 943be07, extracted; ``make trim-search`` (final) the same
+     - CI 5c4f8a8, extracted; ``make trim-search`` at 10fe75c gave the same codes
      - met
    * - duty_810_low, shortest ON time, 810 MHz LO
      - at most 15 %
      - 12.95 %
      - ff_hot
-     - final, extracted core as load
+     - CI 5c4f8a8, extracted core as load
      - met
    * - duty_810_high, longest ON time, 810 MHz LO
      - at least 25 %
      - 31.73 %
      - ff_hot
-     - final, extracted core as load
+     - CI 5c4f8a8, extracted core as load
      - met
    * - duty_302_low, shortest ON time, 302 MHz LO
      - at most 15 %
      - 13.83 %
      - ss_cold
-     - CI 943be07, extracted core as load
+     - CI 5c4f8a8, extracted core as load
      - met
    * - duty_302_high, longest ON time, 302 MHz LO
      - at least 25 %
-     - 28.69 %
+     - 28.70 %
      - ff_hot
-     - CI 943be07, extracted core as load
+     - CI 5c4f8a8, extracted core as load
      - met
    * - icp1db, input 1 dB compression, 2.44 GHz
      - at least -2 dBm
-     - +1.95 dBm
+     - +1.97 dBm
      - tt
-     - CI 943be07, extracted
+     - CI 5c4f8a8, extracted
      - met
    * - h2_rejection, 1.63 GHz below 2.44 GHz, worst of 20, settled
      - at least 30 dB
      - 33.45 dB (median 40.95 dB; 31.55 dB with ``--seed 2``)
      - tt
-     - final, extracted
+     - CI 5c4f8a8 (``--seed 2`` final), extracted
      - met
    * - power, total at code 0, 810 MHz LO
      - at most 6 mW
      - 5.96 mW
      - tt
-     - final, extracted
+     - CI 5c4f8a8, extracted
      - met
    * - follower_phase_margin
      - at least 60 deg
      - 71.8 deg
      - ff_hot
-     - CI 943be07, schematic
+     - CI 5c4f8a8, schematic
      - met
    * - core_gain_2g4, core alone, 2.44 GHz to the hold nodes
      - at least -6 dB
      - -2.41 dB
      - ss_cold
-     - CI 943be07, extracted with resistance
+     - CI 5c4f8a8, extracted with resistance
      - met
    * - model_810, model against transistors at the best code, 810 MHz LO
      - at most 1 dB
-     - 1.29 dB
+     - 1.20 dB
      - ss_cold
-     - CI 943be07, model against extracted
+     - CI 5c4f8a8, model against extracted
      - missed, listed
    * - model_302, the same, 302 MHz LO
      - at most 1 dB
-     - 0.25 dB
+     - 0.28 dB
      - ss_cold
-     - CI 943be07, model against extracted
+     - CI 5c4f8a8, model against extracted
      - met
    * - nf_ssb (stretch), SSB noise figure estimate
      - at most 18 dB
      - 21.9 dB
      - ss_cold
-     - CI 943be07, extracted core (an estimate)
+     - CI 5c4f8a8, extracted core (an estimate)
      - missed by 3.9 dB (17.8 dB at ff_hot)
 
 The rows of the project's own hold the duty at the conduction threshold, the
-gap between the gates on the other LO edge, the starved node's reset, a
-rising trim map, the duty at the crossings that bound it, the follower at
-fast and cold, the skew drift of the rejection bench (0.013 ps at most,
-final), the core's rejection with no mismatch (64.0 dB at worst, CI
-943be07, extracted with resistance) and the model at its second code, at
-+4 dBm and in compression. Those that miss (power at code 15, 6.24 mW,
-final, and the model's second code at ss_cold, 4.10 dB, and its
-compression, 0.62 dB, CI 943be07) are listed in signoff/pending with their
-attempts. In the CI run at 943be07 the starved node's reset (a row of the
-project's own at 50 mV) gave 51.13 mV at ss_cold with the reset device's
-narrow fingers; the committed device gives 46.32 mV there, 44.34 mV at tt
-and 46.63 mV at ff_hot (final ``duty_810`` runs).
+gap between the gates on the other LO edge, the starved node's reset
+(46.63 mV at worst, ff_hot), a rising trim map, the duty at the crossings
+that bound it, the follower at fast and cold, the skew drift of the
+rejection bench (0.013 ps at most), the core's rejection with no mismatch
+(64.0 dB at worst, extracted with resistance) and the model at its second
+code, at +4 dBm and in compression, all in CI 5c4f8a8. Those that miss
+(power at code 15, 6.24 mW, the model's second code at ss_cold, 3.64 dB,
+and its compression, 0.62 dB) are listed in signoff/pending with their
+attempts.
 
 Per corner
 ----------
@@ -219,59 +214,59 @@ Per corner
      - run
    * - gain at code 0, 2.44 GHz to 10 MHz (dB)
      - -1.31
-     - -4.59
+     - -4.13
      - -1.51
-     - ``make trim-search`` (at 10fe75c, the circuit of CI 943be07)
+     - function, CI 5c4f8a8
    * - gain at the best code, 2.44 GHz (dB)
      - -1.31 (0)
-     - -2.28 (2)
+     - -2.26 (2)
      - -1.51 (0)
-     - ``make trim-search`` (at 10fe75c)
+     - gain_2g4, CI 5c4f8a8, codes of ``make trim-search`` at 10fe75c
    * - gain at the best code, 915 MHz to 9 MHz (dB)
-     - -1.29 (0)
-     - -1.86 (0)
-     - -1.08 (0)
-     - ``make trim-search`` (at 10fe75c)
+     - -1.28 (0)
+     - -1.89 (0)
+     - -1.07 (0)
+     - gain_915, CI 5c4f8a8, codes of ``make trim-search`` at 10fe75c
    * - ON time at code 0 and 15, 810 MHz, half supply (ps)
-     - 143 / 447
-     - 103 / 531
-     - 159 / 391
-     - duty_810, CI 943be07
+     - 144 / 448
+     - 108 / 534
+     - 160 / 392
+     - duty_810, CI 5c4f8a8
    * - the same at the conduction threshold, code 0 (ps)
-     - 129
-     - 56
-     - 162
-     - duty_810, CI 943be07
+     - 130
+     - 62
+     - 163
+     - duty_810, CI 5c4f8a8
    * - ON time at code 0 and 15, 302 MHz, half supply (ps)
-     - 419 / 1118
-     - 458 / 1403
+     - 419 / 1119
+     - 458 / 1404
      - 409 / 950
-     - duty_302, CI 943be07
+     - duty_302, CI 5c4f8a8
    * - follower phase margin (deg)
      - 76.1
      - 81.4
      - 71.8
-     - stability, CI 943be07
+     - stability, CI 5c4f8a8
    * - follower unity-gain frequency (MHz)
      - 62.8
      - 68.9
      - 59.6
-     - stability, CI 943be07
+     - stability, CI 5c4f8a8
    * - follower loss at 10 MHz (dB)
      - 0.09
      - 0.08
-     - 0.07
-     - stability, CI 943be07
+     - 0.08
+     - stability, CI 5c4f8a8
    * - core alone: gain (dB) and rejection with no mismatch (dB)
      - -1.45 / 64.0
      - -2.41 / 69.0
      - -1.51 / 64.1
-     - core_gain, CI 943be07, extracted with resistance
+     - core_gain, CI 5c4f8a8, extracted with resistance
    * - SSB noise figure, estimate (dB)
      - 18.5
      - 21.9
      - 17.8
-     - noise, CI 943be07
+     - noise, CI 5c4f8a8
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench holds the phase-0 stacks ON, integrates the hold-node noise from
@@ -317,9 +312,10 @@ The best trim code of each corner and range is kept in
 benches/best_codes.dat, which gain_2g4 and gain_915 read. ``make
 trim-search`` writes it from a neighbour search at each corner (at most four
 chain runs, climbing from code 0 in steps of two, then the better
-neighbour). The search below ran at commit 10fe75c, the circuit of the CI
-run at 943be07, with the LO path written as two-finger instances, and gave
-the same codes as the table before it.
+neighbour). The search below ran at commit 10fe75c, with the LO path
+written as two-finger instances, and gave the same codes as the table before
+it. It was not run again after the reset device was widened (b5ebb60); CI
+5c4f8a8's gains at these codes are in the table above.
 
 .. list-table:: Neighbour search, chain gain in dB at each code run (``make trim-search``, extracted core)
    :header-rows: 1
@@ -444,7 +440,7 @@ doc/design_notes.rst; a pumped-charge term met ss_cold but missed at tt and
 was not kept. model_810, model_810_second and model_compression are listed in
 signoff/pending.
 
-.. list-table:: Model against transistors (model bench in CI 943be07, -20 dBm, extracted core)
+.. list-table:: Model against transistors (model bench in CI 5c4f8a8, -20 dBm, extracted core)
    :header-rows: 1
 
    * - corner
@@ -456,46 +452,45 @@ signoff/pending.
    * - tt
      - 810 MHz
      - 0 (best), 1
-     - -1.03, -1.35
-     - -1.31, -1.53
-     - 0.28, 0.18
+     - -1.04, -1.37
+     - -1.31, -1.54
+     - 0.27, 0.18
    * - tt
      - 302 MHz
      - 0 (best), 1
      - -1.21, -1.50
-     - -1.29, -1.51
-     - 0.08, 0.00
+     - -1.28, -1.50
+     - 0.07, 0.00
    * - ss_cold
      - 810 MHz
      - 2 (best), 0
-     - -0.99, -0.50
-     - -2.28, -4.59
-     - 1.29, 4.10 (both missed)
+     - -1.06, -0.49
+     - -2.26, -4.13
+     - 1.20, 3.64 (both missed)
    * - ss_cold
      - 302 MHz
      - 0 (best), 1
      - -1.61, -2.15
-     - -1.86, -2.42
-     - 0.25, 0.27
+     - -1.89, -2.41
+     - 0.28, 0.26
    * - ff_hot
      - 810 MHz
      - 0 (best), 1
-     - -1.48, -1.77
-     - -1.51, -1.77
-     - 0.02, 0.01
+     - -1.49, -1.78
+     - -1.51, -1.78
+     - 0.02, 0.00
    * - ff_hot
      - 302 MHz
      - 0 (best), 1
      - -1.13, -1.36
-     - -1.08, -1.28
+     - -1.07, -1.28
      - 0.05, 0.08
 
 At tt the model's gain at +4 dBm lies 0.90 dB from the chain's (row
 model_810_large, met), and its drop from -20 to +4 dBm is 0.82 dB against
-1.45 dB on transistors (row model_compression, 0.62 dB, missed). The model
+1.44 dB on transistors (row model_compression, 0.62 dB, missed). The model
 puts code 0 first in both ranges at every corner; the trim search puts
-code 2 first at ss_cold, 810 MHz. The committed circuit's wider reset
-fingers were not run through the model bench.
+code 2 first at ss_cold, 810 MHz.
 
 The planted fault tests/faults/core_port_order.patch swaps dl0 and dl180 on
 the core instance in the top cell. The model's block runs wire the blocks

@@ -1288,7 +1288,14 @@ extracted core, timed in the same CI run (review/run_times.tcl, printed by
   LO path is a larger part of the circuit. The spans that review/run_times.tcl
   counts also hold the waits of runs that share the cores, so the units
   move by several from run to run.
-- **Open.** The total misses 90 units and is listed as cpu_budget.
+- **Open.** The clean-clone ``.ci/run`` at 5c4f8a8, with the same runs as
+  at 943be07 and the delay line's fault running again, took 84.4 units in
+  all and 10.3 units of wall time (46.0 minutes), with the unit at 4.45
+  minutes: h2_rejection 27.3 units, the model bench 24.0 and its fault 4.3,
+  the duty benches 12.2. Nothing was changed to cut time between the two
+  runs, so the 12 units between them are the noise of a ratio taken under
+  load, and cpu_budget stays listed until the total holds with margin.
+  Before that run the total missed 90 units.
   The unit itself took 3.50 minutes in that run, against 2.2 minutes on an
   idle machine, because both configurations and the model bench's own
   runs shared the cores, so the units are a ratio under load. The model

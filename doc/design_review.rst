@@ -617,15 +617,18 @@ with 14.12 % at worst at the low end (302 MHz, ss, 1.32 V, -40 C, 0.88
 points inside 15 % against the plan's 1.5) and 27.57 % at the high end, and
 the narrowest gap is 164.8 ps against 15 ps.
 
-**R4, R14, R17 and R29** (``.ci/run`` on a clean clone at commit 5bfaafe,
-8 cores, no other runs sharing the machine). The whole run took 40 minutes
-of wall time, 11.4 units against the budget's 14, and 93.4 units in all
-against its 90, so cpu_budget stays listed. The unit, one 130 ns chain run
-at tt timed in the same run, took 3.50 minutes, against 2.2 minutes on an
-idle machine, because both configurations and the model bench's own runs
-shared the cores. The excess over the specification's 30-minute aim is
-10 minutes, and comes from h2_rejection and the model bench. The CI run
-before this round took about 115 units and 73 minutes.
+**R4, R14, R17 and R29** (``.ci/run`` on a clean clone at commit 5c4f8a8,
+8 cores, with an empty HOME). The whole run took 46.0 minutes of wall time,
+10.3 units against the budget's 14, and 84.4 units in all against its 90.
+The unit, one 130 ns chain run at tt timed in the same run, took 4.45
+minutes, against 2.2 minutes on an idle machine, because both
+configurations and the model bench's own runs shared the cores. The run at
+943be07, with the same runs but for the delay line's fault, took 96.8
+units, and the one at 5bfaafe 93.4, so the total moves by more than its
+margin from run to run and cpu_budget stays listed. The excess over the
+specification's 30-minute aim is 16 minutes, and comes from h2_rejection
+and the model bench. The CI run before this round took about 115 units and
+73 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -635,43 +638,43 @@ before this round took about 115 units and 73 minutes.
      - units
    * - mixer, h2_rejection
      - 20
-     - 26.43
+     - 27.33
    * - mixer, model
-     - 25
-     - 26.22
+     - 28
+     - 23.97
    * - mixer, duty_302
      - 6
-     - 10.59
+     - 6.48
    * - mixer, duty_810
      - 6
-     - 6.10
+     - 5.72
    * - mixer_core, core_gain (extracted with resistance)
      - 3
-     - 5.48
+     - 4.06
    * - mixer, fault core_port_order (model bench at tt)
-     - 9
-     - 4.90
+     - 10
+     - 4.34
    * - mixer, icp1db
      - 3
-     - 3.09
+     - 2.82
    * - mixer, function
      - 3
-     - 3.02
+     - 2.87
    * - mixer, gain_2g4 and gain_915
      - 6
-     - 6.00
+     - 5.39
    * - mixer, power
      - 1
-     - 0.85
+     - 0.73
    * - mixer, fault delay_polarity
      - 1
-     - 0.66
+     - 0.61
    * - mixer, stability and noise
      - 7
-     - 0.02
+     - 0.01
    * - mixer_core, DRC, LVS, extraction and the layout fault
      -
      - under 0.1
    * - total
      -
-     - 93.37
+     - 84.36

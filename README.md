@@ -31,31 +31,29 @@ extraction.
 The chain figures simulate the drawn core's extraction (capacitance only)
 with the other blocks as schematics with estimated wire loads; signoff's own
 table calls these rows "met on the schematic", because the blocks around the
-core are not drawn. Each row names its run. "CI 943be07" is the clean-clone
-`.ci/run` at commit 943be07. The committed circuit differs from it only in
-the delay line's reset device, which that run had as four instances of
-2.5 um fingers and which is now two instances of 5 um fingers (see the
-design notes); "final" runs are `signoff sim` of the row's bench on the
-committed circuit. The worst corner is given.
+core are not drawn. Each row names its run. "CI 5c4f8a8" is the clean-clone
+`.ci/run` at commit 5c4f8a8, whose circuit is the committed one; "final"
+runs are `signoff sim` of the row's bench on the committed circuit. The
+worst corner is given.
 
 | row | limit | figure | where | run and source | status |
 |---|---|---|---|---|---|
-| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.31 dB | tt | CI 943be07, extracted core | met |
-| function: the same at every corner | at least -6 dB | -4.59 dB | ss_cold | CI 943be07, extracted core | met |
-| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.28 dB (code 2) | ss_cold | CI 943be07, extracted core | met |
-| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.86 dB (code 0) | ss_cold | CI 943be07, extracted core | met |
-| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 12.92 % | ff_hot | CI 943be07, extracted core as load | met |
-| duty_810_high: longest ON time, 810 MHz | at least 25 % | 31.65 % | ff_hot | CI 943be07, extracted core as load | met |
-| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 13.83 % | ss_cold | CI 943be07, extracted core as load | met |
-| duty_302_high: longest ON time, 302 MHz | at least 25 % | 28.69 % | ff_hot | CI 943be07, extracted core as load | met |
-| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +1.95 dBm | tt | CI 943be07, extracted core | met |
-| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20, settled | at least 30 dB | 33.45 dB (median 40.95 dB; 31.55 dB with `--seed 2`) | tt | final, extracted core | met |
-| power: total at code 0, 810 MHz LO | at most 6 mW | 5.96 mW | tt | final, extracted core | met |
-| follower_phase_margin | at least 60 deg | 71.8 deg | ff_hot | CI 943be07, schematic | met |
-| core_gain_2g4: core alone (signoff/mixer_core.toml) | at least -6 dB | -2.41 dB | ss_cold | CI 943be07, extracted with resistance | met |
-| model_810: model against transistors at the best code | at most 1 dB | 1.29 dB | ss_cold | CI 943be07, model against extracted core | missed, listed |
-| model_302: the same, 302 MHz LO | at most 1 dB | 0.25 dB | ss_cold | CI 943be07, model against extracted core | met |
-| nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | CI 943be07, extracted core | missed (17.8 to 21.9 dB over the corners) |
+| function_tt: chain gain at code 0, 2.44 GHz | at least -6 dB | -1.31 dB | tt | CI 5c4f8a8, extracted core | met |
+| function: the same at every corner | at least -6 dB | -4.13 dB | ss_cold | CI 5c4f8a8, extracted core | met |
+| gain_2g4: gain at the best code, 2.44 GHz | at least -6 dB | -2.26 dB (code 2) | ss_cold | CI 5c4f8a8, extracted core | met |
+| gain_915: gain at the best code, 915 MHz | at least -6 dB | -1.89 dB (code 0) | ss_cold | CI 5c4f8a8, extracted core | met |
+| duty_810_low: shortest ON time, 810 MHz | at most 15 % | 12.95 % | ff_hot | CI 5c4f8a8, extracted core as load | met |
+| duty_810_high: longest ON time, 810 MHz | at least 25 % | 31.73 % | ff_hot | CI 5c4f8a8, extracted core as load | met |
+| duty_302_low: shortest ON time, 302 MHz | at most 15 % | 13.83 % | ss_cold | CI 5c4f8a8, extracted core as load | met |
+| duty_302_high: longest ON time, 302 MHz | at least 25 % | 28.70 % | ff_hot | CI 5c4f8a8, extracted core as load | met |
+| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +1.97 dBm | tt | CI 5c4f8a8, extracted core | met |
+| h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20, settled | at least 30 dB | 33.45 dB (median 40.95 dB; 31.55 dB with `--seed 2`) | tt | CI 5c4f8a8 (the `--seed 2` run final), extracted core | met |
+| power: total at code 0, 810 MHz LO | at most 6 mW | 5.96 mW | tt | CI 5c4f8a8, extracted core | met |
+| follower_phase_margin | at least 60 deg | 71.8 deg | ff_hot | CI 5c4f8a8, schematic | met |
+| core_gain_2g4: core alone (signoff/mixer_core.toml) | at least -6 dB | -2.41 dB | ss_cold | CI 5c4f8a8, extracted with resistance | met |
+| model_810: model against transistors at the best code | at most 1 dB | 1.20 dB | ss_cold | CI 5c4f8a8, model against extracted core | missed, listed |
+| model_302: the same, 302 MHz LO | at most 1 dB | 0.28 dB | ss_cold | CI 5c4f8a8, model against extracted core | met |
+| nf_ssb (stretch, an estimate from ON-state .noise) | at most 18 dB | 21.9 dB | ss_cold | CI 5c4f8a8, extracted core | missed (17.8 to 21.9 dB over the corners) |
 
 The settled h2_rejection is met on the committed seeds (33.45 dB at sample
 18, `signoff sim signoff/mixer.toml h2_rejection --corner tt`) and on a
@@ -82,16 +80,13 @@ of the project's own at 55 dB). signoff/mixer.toml cannot end `SIGNOFF
 PASS` yet: model_810 and rows of the project's own (the model's second code
 and compression, and power at code 15) miss and are listed in
 [signoff/pending](signoff/pending) with their figures and attempts, so its
-best verdict is `SIGNOFF OPEN`. The CI run at 943be07 ended 212 passed,
-1 failed: mixer_core ended `SIGNOFF PASS` with its layout fault caught, and
-mixer `SIGNOFF FAIL` for two causes that were not listed. The delay line's
-planted fault no longer applied to the rewritten cell, and the starved
-node's reset reached 51.13 mV at ss_cold against the 50 mV of a row of the
-project's own. Both are mended in the committed circuit (the fault's patch
-is rewritten, and the reset device has wider fingers, 44.34 to 46.63 mV over the locked corners in final `duty_810` runs), and
-the whole CI was not run again on the final commit. That run took 48.7
-minutes on 8 cores, 11.7 chain-run units of wall time and 96.8 in all,
-against the plan's 14 and 90 (cpu_budget is listed). The datasheet in
+best verdict is `SIGNOFF OPEN`. The clean-clone CI run at 5c4f8a8 ended
+224 passed, 0 failed: mixer_core `SIGNOFF PASS` with its layout fault
+caught, and mixer `SIGNOFF OPEN` with both planted faults caught and only
+listed rows missing. It took 46.0 minutes on 8 cores, 10.3 chain-run units
+of wall time and 84.4 in all, against the plan's 14 and 90; the run before
+it (943be07) took 96.8 units, so the total moves by more than its margin
+from run to run (cpu_budget stays listed). The datasheet in
 [doc/datasheet.rst](doc/datasheet.rst) gives every corner, the ON time of
 every code, the best trim codes, the model and the crossings, and
 [doc/design_review.rst](doc/design_review.rst) the review's findings with
