@@ -303,8 +303,8 @@ exist in this project.
        rms. Until then the datasheet and signoff/pending say that the pass
        rests on the seeds, and no change may raise the skew.
      - ``h2_rejection`` with ``--seed 2``, recorded at every change of the
-       LO path or the core; ``make skew-shares``. The skew is 1.47 ps rms
-       on the final circuit (listed).
+       LO path or the core; ``make skew-shares``. The skew is 1.33 ps rms
+       on the final circuit (``make review-r3``, listed).
 
 Results of the design runs
 --------------------------
