@@ -1295,8 +1295,7 @@ extracted core, timed in the same CI run (review/run_times.tcl, printed by
   the duty benches 12.2. Nothing was changed to cut time between the two
   runs, so the 12 units between them are the noise of a ratio taken under
   load, and cpu_budget stays listed until the total holds with margin.
-  Before that run the total missed 90 units.
-  The unit itself took 3.50 minutes in that run, against 2.2 minutes on an
+  In the run at 5bfaafe the unit took 3.50 minutes, against 2.2 minutes on an
   idle machine, because both configurations and the model bench's own
   runs shared the cores, so the units are a ratio under load. The model
   bench and h2_rejection are the next places to look: the model bench
