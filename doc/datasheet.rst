@@ -97,25 +97,25 @@ at commit 5c4f8a8, whose circuit is the committed one.
      - at least -6 dB
      - -1.31 dB
      - tt
-     - CI 5c4f8a8, extracted; ``make trim-search`` at 10fe75c gave the same codes
+     - CI 5c4f8a8, extracted; ``make trim-search`` (final) the same codes
      - met
    * - function, the same at every corner
      - at least -6 dB
      - -4.13 dB
      - ss_cold
-     - CI 5c4f8a8, extracted; ``make trim-search`` at 10fe75c gave the same codes
+     - CI 5c4f8a8, extracted; ``make trim-search`` (final) the same codes
      - met
    * - gain_2g4, gain at the best code, 2.44 GHz
      - at least -6 dB
      - -2.26 dB (code 2)
      - ss_cold
-     - CI 5c4f8a8, extracted; ``make trim-search`` at 10fe75c gave the same codes
+     - CI 5c4f8a8, extracted; ``make trim-search`` (final) the same codes
      - met
    * - gain_915, gain at the best code, 915 MHz
      - at least -6 dB
      - -1.89 dB (code 0)
      - ss_cold
-     - CI 5c4f8a8, extracted; ``make trim-search`` at 10fe75c gave the same codes
+     - CI 5c4f8a8, extracted; ``make trim-search`` (final) the same codes
      - met
    * - duty_810_low, shortest ON time, 810 MHz LO
      - at most 15 %
@@ -221,12 +221,12 @@ Per corner
      - -1.31 (0)
      - -2.26 (2)
      - -1.51 (0)
-     - gain_2g4, CI 5c4f8a8, codes of ``make trim-search`` at 10fe75c
+     - gain_2g4, CI 5c4f8a8, codes of ``make trim-search`` (final)
    * - gain at the best code, 915 MHz to 9 MHz (dB)
      - -1.28 (0)
      - -1.89 (0)
      - -1.07 (0)
-     - gain_915, CI 5c4f8a8, codes of ``make trim-search`` at 10fe75c
+     - gain_915, CI 5c4f8a8, codes of ``make trim-search`` (final)
    * - ON time at code 0 and 15, 810 MHz, half supply (ps)
      - 144 / 448
      - 108 / 534
@@ -312,12 +312,10 @@ The best trim code of each corner and range is kept in
 benches/best_codes.dat, which gain_2g4 and gain_915 read. ``make
 trim-search`` writes it from a neighbour search at each corner (at most four
 chain runs, climbing from code 0 in steps of two, then the better
-neighbour). The search below ran at commit 10fe75c, with the LO path
-written as two-finger instances, and gave the same codes as the table before
-it. It was not run again after the reset device was widened (b5ebb60); CI
-5c4f8a8's gains at these codes are in the table above.
+neighbour). The search below ran on the final circuit and gave the same
+codes as benches/best_codes.dat held before, so the file is unchanged.
 
-.. list-table:: Neighbour search, chain gain in dB at each code run (``make trim-search``, extracted core)
+.. list-table:: Neighbour search, chain gain in dB at each code run (``make trim-search``, final, extracted core)
    :header-rows: 1
 
    * - range and corner
@@ -329,41 +327,41 @@ it. It was not run again after the reset device was widened (b5ebb60); CI
      - best code
    * - 810 MHz LO, tt
      - -1.31
-     - -1.53
-     - -1.85
+     - -1.54
+     - -1.87
      -
      -
      - 0
    * - 810 MHz LO, ss_cold
-     - -4.59
+     - -4.13
      -
-     - -2.28
-     - -2.35
-     - -2.77
+     - -2.26
+     - -2.40
+     - -2.86
      - 2
    * - 810 MHz LO, ff_hot
      - -1.51
-     - -1.77
-     - -2.08
+     - -1.78
+     - -2.09
      -
      -
      - 0
    * - 302 MHz LO, tt
-     - -1.29
-     - -1.51
+     - -1.28
+     - -1.50
      - -1.83
      -
      -
      - 0
    * - 302 MHz LO, ss_cold
-     - -1.86
-     - -2.42
+     - -1.89
+     - -2.41
      - -2.99
      -
      -
      - 0
    * - 302 MHz LO, ff_hot
-     - -1.08
+     - -1.07
      - -1.28
      - -1.54
      -
@@ -381,9 +379,9 @@ climbs in steps of two and then tries the neighbour on the higher side (code
    b91e94e, before this round's faster starving bias (which moves code 0 by
    under 3 ps). Drawn by ``tclsh doc/plots.tcl``.
 
-At ss_cold code 0 of range 0 conducts for only 65 ps above the switch's
-threshold (duty_810, final), so codes 2 and 3 convert 1.5
-and 1.4 dB better there (``make trim-search``, final). The typical
+At ss_cold code 0 of range 0 conducts for only 62 ps above the switch's
+threshold (duty_810, CI 5c4f8a8), so codes 2 and 3 convert 1.87 and
+1.73 dB better there (``make trim-search``, final). The typical
 code in ``benches/typical.inc``, used by icp1db and h2_rejection, is 0. The
 power bench runs code 0 and code 15.
 

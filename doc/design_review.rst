@@ -491,7 +491,8 @@ junctions, and with that NMOS at 3 x 4 um and 0.26 um, the shares fell from
 and the 20-sample skew to 1.47 ps rms (starved stage 0.99 ps), with power
 at code 0 at 5.96 mW. With the replica and the reset device written the
 same way, the final circuit gives 1.33 ps rms (starved stage 0.82 ps;
-``make review-r3``, tt, extracted core). The rule that no change of this
+``make review-r3``, tt, extracted core), and ``make skew-shares`` 1.55 ps
+for the ends and 2.19 ps for the starts. The rule that no change of this
 round raises the skew is met against the 1.92 ps before the round, but the
 plan's 1.2 ps is not,
 so lo_skew_budget stays in signoff/pending. The largest shares left are the
