@@ -591,11 +591,11 @@ At ss, 1.08 V, 85 C trim codes 0 to 4 of the 810 MHz range form no sampling
 pulse: the hold-side gate of the stack never rises, so the duty bench cannot
 read its map there and the chain gives -52.35 dB at code 0. Codes 5 to 15
 span 8.7 to 39.8 % of the period, read from the same duty run with the
-bench's half-supply definition, so the range of 15 to 25 % is still
-reached with codes 6 to 9. The chain gives -3.14 dB at code 7 and -4.33 dB at code 8 there (the
-crossing's function deck run with the code changed, extracted core), so the
-gain after trim still meets -6 dB; the search of ``make trim-search`` was
-not run at this crossing. The LO buffer keeps ck0 high for 709 of the
+bench's half-supply definition, so the duty can still be trimmed into 15
+to 25 % (codes 6 to 8 give 16.1 to 23.4 %). The chain gives -3.14 dB at
+code 7 and -4.33 dB at code 8 there (the crossing's function deck run with
+the code changed, extracted core), so the gain after trim still meets
+-6 dB; the search of ``make trim-search`` was not run at this crossing. The LO buffer keeps ck0 high for 709 of the
 1235 ps there (656 ps with the LO buffer before its first NMOS became
 3 x 4 um at 0.26 um), and the first restorer then has too little of the
 reset to recover: its output reaches 0.71 V, not the supply, before the
