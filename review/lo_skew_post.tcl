@@ -19,12 +19,11 @@ set on_0 [measure::on_times $times [measure::column $data gate_a0] [measure::col
 set on_180 [measure::on_times $times [measure::column $data gate_a180] [measure::column $data gate_b180] $level]
 # Starved stage: from the input stage's output falling to the first restorer's
 # output falling, which holds the ramp and the first restorer's trip point.
-proc stage_delays {times input output level} {
-    measure::delays_to_next [measure::crossings $times $input $level fall] \
-        [measure::crossings $times $output $level fall]
+proc stage_delays {data input output} {
+    measure::delays_to_next [measure::edges $data $input fall] [measure::edges $data $output fall]
 }
-set starved_0 [measure::mean [stage_delays $times [measure::column $data input_0] [measure::column $data restorer_0] $level]]
-set starved_180 [measure::mean [stage_delays $times [measure::column $data input_180] [measure::column $data restorer_180] $level]]
+set starved_0 [measure::mean [stage_delays $data input_0 restorer_0]]
+set starved_180 [measure::mean [stage_delays $data input_180 restorer_180]]
 
 puts [format "skew_ps = %.3f" [expr {1e12 * [measure::mean $skews]}]]
 puts [format "starved_skew_ps = %.3f" [expr {1e12 * ($starved_180 - $starved_0)}]]
