@@ -17,9 +17,10 @@ The switch-and-hold core with its final LO drivers is drawn
 (doc/mixer_core_layout.png, 4100 um2) and every chain figure below comes from
 the core's extraction (capacitance only) with the other blocks as schematics
 with estimated wire loads. Unless a row says otherwise, the figures come
-from the ``signoff run signoff/mixer.toml`` that ``.ci/run`` made on a clean
-clone at commit b91e94e, which ended SIGNOFF PASS. The corners are tt
-(1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, worst-case passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives).
+from the clean-clone CI run at commit 5c4f8a8, in which mixer_core ended
+SIGNOFF PASS and mixer SIGNOFF OPEN, with only listed rows missing. The
+corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, worst-case
+passives) and ff_hot (ff, 1.32 V, 85 C, best-case passives).
 
 Pins
 ----
@@ -72,6 +73,10 @@ Operating conditions
      - 100 ohm differential, AC coupled
    * - IF load, each side
      - 1 pF and 10 kohm to vss
+   * - settling after power-up
+     - vcm charges the RF DC blocks and 2 pF through 28 kohm, a time
+       constant near 1.2 us with 20 pF blocks (28 kohm times 42 pF), and the
+       figures hold once it has settled
 
 Results against the specification
 ---------------------------------
@@ -143,7 +148,8 @@ at commit 5c4f8a8, whose circuit is the committed one.
      - met
    * - icp1db, input 1 dB compression, 2.44 GHz
      - at least -2 dBm
-     - +1.97 dBm
+     - at least +1.97 dBm (linear between the -2 and +4 dBm runs, a lower
+       bound)
      - tt
      - CI 5c4f8a8, extracted
      - met
@@ -385,6 +391,11 @@ threshold (duty_810, CI 5c4f8a8), so codes 2 and 3 convert 1.87 and
 code in ``benches/typical.inc``, used by icp1db and h2_rejection, is 0. The
 power bench runs code 0 and code 15.
 
+The best code moves with supply and temperature, so it must be set for the
+conditions of use. At ss, 1.08 V, 85 C codes 0 to 4 form no pulse, and
+code 0, the best code at tt, gives -52.35 dB there (``make crossings``,
+final, extracted core).
+
 Real-number model
 -----------------
 
@@ -505,10 +516,11 @@ They were not rerun on the final model of this round, so no plot of them is
 given here, and the earlier plots, drawn from a model without pins, were
 removed. The last sweep at tt, with the model of the first attempt, gave a
 1 dB compression point of +4.63 dBm available (code 0, 810 MHz), against
-+2.65 dBm on transistors (icp1db bench), with a gain that first rose by
-0.8 dB from the follower transfer that the second attempt replaced. Until
-the sweeps are rerun, the transistor figures of this datasheet are the
-record of compression.
+at least +1.97 dBm on transistors (icp1db, CI 5c4f8a8, the lower bound of
+the results table), with a gain that first rose by 0.8 dB from the
+follower transfer that the second attempt replaced. Until the sweeps are
+rerun, the transistor figures of this datasheet are the record of
+compression.
 
 Crossings
 ---------

@@ -46,7 +46,7 @@ worst corner is given.
 | duty_810_high: longest ON time, 810 MHz | at least 25 % | 31.73 % | ff_hot | CI 5c4f8a8, extracted core as load | met |
 | duty_302_low: shortest ON time, 302 MHz | at most 15 % | 13.83 % | ss_cold | CI 5c4f8a8, extracted core as load | met |
 | duty_302_high: longest ON time, 302 MHz | at least 25 % | 28.70 % | ff_hot | CI 5c4f8a8, extracted core as load | met |
-| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | +1.97 dBm | tt | CI 5c4f8a8, extracted core | met |
+| icp1db: input 1 dB compression, 2.44 GHz | at least -2 dBm | at least +1.97 dBm (linear between the -2 and +4 dBm runs, a lower bound) | tt | CI 5c4f8a8, extracted core | met |
 | h2_rejection: 1.63 GHz below 2.44 GHz, worst of 20, settled | at least 30 dB | 33.45 dB (median 40.95 dB; 31.55 dB with `--seed 2`) | tt | CI 5c4f8a8 (the `--seed 2` run final), extracted core | met |
 | power: total at code 0, 810 MHz LO | at most 6 mW | 5.96 mW | tt | CI 5c4f8a8, extracted core | met |
 | follower_phase_margin | at least 60 deg | 71.8 deg | ff_hot | CI 5c4f8a8, schematic | met |
